@@ -1,0 +1,32 @@
+// erdcell control latches
+
+module erdcell_ctrl (
+  input  logic        hold,
+  input  logic        rst_n,
+  input  logic        ce,
+  input  logic        we,
+  input  logic [3:0]  a,
+  input  logic [15:0] d,
+  output logic [3:0]  addr,
+  output logic [15:0] data,
+  output logic        read,
+  output logic        write
+);
+
+  // The timer raises hold at the CLK edge and drops it only once the
+  // wordlines, the write enable and the sense enable are low again.
+  always_latch begin
+    if (!rst_n) begin
+      addr  = '0;
+      data  = '0;
+      read  = 1'b0;
+      write = 1'b0;
+    end else if (!hold) begin
+      addr  = a;
+      data  = d;
+      read  = ce & ~we;
+      write = ce & we;
+    end
+  end
+
+endmodule
