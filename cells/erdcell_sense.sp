@@ -2,7 +2,8 @@
 .subckt erdcell_sense RBL VREF PCH_N SAE Q VDD VSS
 * reference sample, the twin of the RBL precharge so both see the same feedthrough
 XREFSW REF PCH_N VREF VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XREFC REF VSS cap_cmim w=2.6u l=2.6u $ stands in for the 16 read-port drains and the wire on RBL
+XREFD REF VSS VSS VSS sg13_lv_nmos w=6.4u l=0.13u ad=1.856p as=1.856p pd=22.08u ps=22.08u $ the 16 read-port drains of RBL, so the kickback and the leakage fall alike on both inputs
+XREFW REF VSS cparasitic c=4f $ dummy line beside RBL
 
 * input pair, sized for about 6 mV sigma
 XIN1 X1 RBL TAIL VSS sg13_lv_nmos w=2u l=0.45u ad=0.58p as=0.29p pd=4.58u ps=2.29u
@@ -21,15 +22,21 @@ XR2 OUT2 SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps
 XR3 X1 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XR4 X2 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
+* output inverters, the same load on OUT1 and OUT2 whatever Q holds
+XSIN SET OUT1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XSIP SET OUT1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ weak PMOS, low trip point, so the common-mode dip sets nothing
+XRIN RESET OUT2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XRIP RESET OUT2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+
 * SR latch holds the result while the amplifier resets
-XSP1 LQ OUT1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ weak PMOS, the common-mode dip of OUT1 and OUT2 must not set it
-XSP2 LQ LQB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XSN1 LQ OUT1 SN1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.116p pd=2.18u ps=1.09u
-XSN2 SN1 LQB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.116p as=0.232p pd=1.09u ps=2.18u
-XRP1 LQB OUT2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XRP2 LQB LQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XRN1 LQB OUT2 RN1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.116p pd=2.18u ps=1.09u
-XRN2 RN1 LQ VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.116p as=0.232p pd=1.09u ps=2.18u
+XLN1 LQB SET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XLN2 LQB LQ VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XLP1 LQB SET LP1 VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.116p pd=2.18u ps=1.09u
+XLP2 LP1 LQ VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.116p as=0.232p pd=1.09u ps=2.18u
+XMN1 LQ RESET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XMN2 LQ LQB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XMP1 LQ RESET MP1 VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.116p pd=2.18u ps=1.09u
+XMP2 MP1 LQB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.116p as=0.232p pd=1.09u ps=2.18u
 
 * output buffer for 10 fF
 XQN Q LQB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u

@@ -1,8 +1,8 @@
 * erdcell timer
 .subckt erdcell_timer CLK READ WRITE WL_EN WR_EN PCH_N SAE HOLD VDD VSS
 * clock buffer
-XC1N CK1 CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XC1P CK1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XC1N CK1 CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XC1P CK1 CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XC2N CLKB CK1 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XC2P CLKB CK1 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
@@ -87,8 +87,8 @@ XH3N IDLE SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u p
 XH4N IDLE ACTD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XH3P IDLE SAE HP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
 XH4P HP ACTD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.145p as=0.29p pd=1.29u ps=2.58u
-XH5N HOLD CK1 H5 VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u $ CK1 at the top, HOLD rises two gates after CLK
-XH6N H5 IDLE VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.145p as=0.29p pd=1.29u ps=2.58u
-XH5P HOLD CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XH5N HOLD CK1 H5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.29p pd=4.58u ps=2.29u $ CK1 at the top, HOLD rises two gates after CLK
+XH6N H5 IDLE VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.29p as=0.58p pd=2.29u ps=4.58u
+XH5P HOLD CK1 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 22 latch gates
 XH6P HOLD IDLE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 .ends erdcell_timer

@@ -1,0 +1,48 @@
+# Erdcell build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export TMPDIR := /tmp
+
+.PHONY: all build ctrl generated pattern test pytest signoff leak-clocked crossings clean
+
+all: build pattern
+
+build: ctrl generated
+
+# Synthesise the control latches and type them into SPICE
+ctrl: build/erdcell_ctrl.sp
+
+build/erdcell_ctrl.sp: rtl/erdcell_ctrl.sv rtl/synth.tcl rtl/sg13g2_latch_map.v rtl/netlist_spice.py
+	mkdir -p build
+	yosys -q -l build/synth.log -c rtl/synth.tcl
+	$(PYTHON) rtl/netlist_spice.py build/erdcell_ctrl.json $@
+
+# Type out the regular netlists and decks again
+generated:
+	$(PYTHON) cells/make_core.py
+	$(PYTHON) benches/make_benches.py
+
+# Main job: the pattern bench at the typical corner
+pattern: build
+	$(SIGNOFF) sim signoff/erdcell.toml pattern --corner tt
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+# Outside CI: the macro's current with the clock running
+leak-clocked: build
+	$(SIGNOFF) sim signoff/erdcell.toml leak_clocked --corner ff_hot
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+"""Hold noise margin from the butterfly."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+Q_CURVE = "hold_q.txt"
+QB_CURVE = "hold_qb.txt"
+MIN_POINTS = 50
+
+
+class CurveError(ValueError):
+    pass
+
+
+def read_curve(path):
+    """Return (input, output) of one transfer curve written by wrdata."""
+    path = Path(path)
+    if not path.is_file():
+        raise CurveError(f"{path.name} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or len(lines[0]) != 2:
+        raise CurveError(f"{path.name} has no two-column header")
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != 2:
+            raise CurveError(f"line {number} of {path.name} holds {len(line)} values, not 2")
+    try:
+        table = np.array([[float(word) for word in line] for line in lines[1:]]).reshape(-1, 2)
+    except ValueError as error:
+        raise CurveError(f"{path.name} holds a value that is not a number: {error}") from None
+    if len(table) < MIN_POINTS:
+        raise CurveError(f"{path.name} holds {len(table)} points, fewer than {MIN_POINTS}")
+    if not np.all(np.isfinite(table)):
+        raise CurveError(f"{path.name} holds a value that is not finite")
+    return table[:, 0], table[:, 1]
+
+
+def check_sweep(name, sweep, vdd):
+    if np.any(np.diff(sweep) <= 0):
+        raise CurveError(f"the input of {name} does not rise at every point")
+    if abs(sweep[0]) > 0.01 * vdd or abs(sweep[-1] - vdd) > 0.01 * vdd:
+        raise CurveError(f"the input of {name} runs from {sweep[0]:.3f} to {sweep[-1]:.3f} V, not from 0 to {vdd:.3f} V")
+
+
+def _along_diagonals(offset, position, name):
+    """Return position as a function of offset = y - x, for a curve that crosses each diagonal once."""
+    steps = np.diff(offset)
+    if np.all(steps > 0):
+        return offset, position
+    if np.all(steps < 0):
+        return offset[::-1], position[::-1]
+    raise CurveError(f"{name} is not monotonic, so a diagonal can cross it twice")
+
+
+def lobe_margins(q_input, q_output, qb_input, qb_output):
+    """Return the sides (V) of the largest squares in the lobes with Q high and with Q low.
+
+    The butterfly is drawn with Q on x and QB on y. The QB half-cell gives the
+    curve y = f(x) and the Q half-cell gives x = g(y). A square in a lobe has
+    two corners on the curves and its diagonal on a line y = x + c, so its side
+    is the x distance between the curves along that line. A lobe that is
+    gone gives about 0, where the curves meet at a corner.
+    """
+    qb_offset, qb_x = _along_diagonals(qb_output - qb_input, qb_input, "the QB curve")
+    q_offset, q_x = _along_diagonals(q_input - q_output, q_output, "the Q curve")
+
+    # compare along the diagonals that cross both curves
+    low, high = max(qb_offset[0], q_offset[0]), min(qb_offset[-1], q_offset[-1])
+    if low >= high:
+        raise CurveError("the two curves share no diagonal")
+    offsets = np.union1d(qb_offset, q_offset)
+    offsets = offsets[(offsets >= low) & (offsets <= high)]
+    side = np.interp(offsets, q_offset, q_x) - np.interp(offsets, qb_offset, qb_x)
+    return float(side.max()), float(-side.min())
+
+
+def measure(folder, vdd):
+    q_input, q_output = read_curve(Path(folder) / Q_CURVE)
+    qb_input, qb_output = read_curve(Path(folder) / QB_CURVE)
+    check_sweep("the Q half-cell", q_input, vdd)
+    check_sweep("the QB half-cell", qb_input, vdd)
+    return lobe_margins(q_input, q_output, qb_input, qb_output)
+
+
+def main():
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("hold: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    print(f"hold: reading the butterfly in {folder}", file=sys.stderr)
+    try:
+        high, low = measure(folder, float(vdd))
+    except (CurveError, ValueError) as error:
+        print(f"hold: no margin, {error}", file=sys.stderr)
+        return 1
+    print(f"snm_mv = {1000 * min(high, low):.2f}")
+    print(f"snm_high_mv = {1000 * high:.2f}")
+    print(f"snm_low_mv = {1000 * low:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

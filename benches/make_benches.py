@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+"""Type out the macro-level decks: readsignal, leak and pattern."""
+
+import sys
+from pathlib import Path
+
+import pattern_sequence as seq
+
+HERE = Path(__file__).resolve().parent
+WORDS = seq.WORDS
+BITS = seq.BITS
+EDGE_NS = 0.1
+VREF_FRACTION = 0.8
+
+
+def names(prefix, count):
+    return " ".join(f"{prefix}{index}" for index in range(count))
+
+
+def supplies():
+    return [
+        "* supplies, the bench drivers on their own source",
+        "VVDD vdd 0 {vdd}",
+        "VVDDA vdda 0 {vdd}",
+        "VBUF vbuf 0 {vdd}",
+        "",
+        "* reference from its own source through 1 kOhm",
+        f"VVREF vrefsrc 0 {{{VREF_FRACTION}*vdd}}",
+        "RVREF vrefsrc vref 1k",
+    ]
+
+
+def driver(pin, source, cell="sg13g2_buf_1"):
+    return [f"X{pin}BUF {pin} {source} vbuf 0 {cell}"]
+
+
+def static_driver(pin, level):
+    value = "{vdd}" if level else "0"
+    return [f"V{pin}SRC {pin}_src 0 {value}"] + driver(pin, f"{pin}_src")
+
+
+def pwl_driver(pin, points, cell="sg13g2_buf_1"):
+    """Return a PWL source through a kit buffer; points are (ns, level)."""
+    text = []
+    level_now = points[0][1]
+    text.append(f"0 {level_now}")
+    for time_ns, level in points[1:]:
+        if level == level_now:
+            continue
+        text.append(f"{time_ns:.3f}n {level_now}")
+        text.append(f"{time_ns + EDGE_NS:.3f}n {level}")
+        level_now = level
+    body = " ".join(f"{t.split()[0]} {'{vdd}' if t.split()[1] == '1' else '0'}" for t in text)
+    return [f"V{pin}SRC {pin}_src 0 pwl({body})"] + driver(pin, f"{pin}_src", cell)
+
+
+def q_loads():
+    return ["* output loads"] + [f"CQ{bit} q{bit} 0 10f" for bit in range(BITS)]
+
+
+def cell_states(states):
+    """Return .ic lines from {(bit, word): value} for the core instance xdut."""
+    lines = []
+    for (bit, word), value in sorted(states.items()):
+        high, low = ("q", "qb") if value else ("qb", "q")
+        path = f"xdut.xcol{bit}.xb{word}"
+        lines.append(f".ic v({path}.{high})={{vdd}} v({path}.{low})=0")
+    return lines
+
+
+def core_instance(address_nets, data_nets, read, write, hold="hold"):
+    return [
+        "* device under test",
+        ".include $ROOT/cells/erdcell_core.sp",
+        f"Xdut clk {address_nets} {data_nets}",
+        f"+ {read} {write} {hold} {names('q', BITS)} vref vdd vdda 0 erdcell_core",
+    ]
+
+
+def readsignal():
+    edge = 4.0
+    lines = ["readsignal: read signal at the sense instant, 15 cells leaking against it"]
+    lines += supplies() + [""]
+    lines += ["* read word 0 on one rising edge"]
+    lines += pwl_driver("clk", [(0, "0"), (edge, "1")], "sg13g2_buf_4")
+    for bit in range(4):
+        lines += static_driver(f"addr{bit}", 0)
+    for bit in range(BITS):
+        lines += static_driver(f"data{bit}", 0)
+    lines += static_driver("read", 1) + static_driver("write", 0)
+    lines += [""] + core_instance(names("addr", 4), names("data", BITS), "read", "write")
+    lines += [""] + q_loads() + [""]
+    lines += ["* millivolt differences are measured", ".option reltol=1e-4", ""]
+
+    # Even columns read a 1 against 15 leaking 0s, odd columns read a 0
+    # beside 15 stored 1s that don't help it.
+    states = {}
+    for bit in range(BITS):
+        stored = 1 if bit % 2 == 0 else 0
+        for word in range(WORDS):
+            states[(bit, word)] = stored if word == 0 else 1 - stored
+    lines += ["* stored data"] + cell_states(states) + [""]
+
+    # Start the bitlines and reference nodes precharged, because uic starts
+    # every other node at 0 V.
+    lines += ["* precharged bitlines and reference nodes"]
+    for bit in range(BITS):
+        col = f"xdut.xcol{bit}"
+        lines.append(f".ic v({col}.rbl)={{vdd}} v({col}.xsa.ref)={{{VREF_FRACTION}*vdd}}")
+    lines.append("")
+
+    saves = ["v(vdd)", "v(xdut.sae)"]
+    for bit in range(BITS):
+        col = f"xdut.xcol{bit}"
+        saves += [f"v({col}.rbl)", f"v({col}.xsa.ref)", f"v({col}.xsa.out1)", f"v({col}.xsa.out2)"]
+    control = [
+        ".control",
+        "save " + " ".join(saves),
+        f"tran 20p {edge + 5}n uic",
+        "meas tran supply find v(vdd) at=1n",
+        "let half = supply / 2",
+        "meas tran t_sae when v(xdut.sae)=$&half rise=1",
+        "let signal = unitvec(16)",
+        "let split_signal = unitvec(16)",
+    ]
+    for bit in range(BITS):
+        col = f"xdut.xcol{bit}"
+        rbl, ref = f"v({col}.rbl)", f"v({col}.xsa.ref)"
+        out1, out2 = f"v({col}.xsa.out1)", f"v({col}.xsa.out2)"
+        if bit % 2 == 0:
+            diff, split = f"{rbl} - {ref}", f"{out2} - {out1}"
+        else:
+            diff, split = f"{ref} - {rbl}", f"{out1} - {out2}"
+        control += [
+            f"let diff{bit} = {diff}",
+            f"let split{bit} = {split}",
+            f"meas tran s{bit} find diff{bit} at=t_sae",
+            f"meas tran t_split{bit} when split{bit}=$&half rise=1",
+            f"meas tran p{bit} find diff{bit} at=t_split{bit}",
+            f"let signal[{bit}] = s{bit}",
+            f"let split_signal[{bit}] = p{bit}",
+        ]
+    control += [
+        "let signal_mv = vecmin(signal) * 1000",
+        "let split_signal_mv = vecmin(split_signal) * 1000",
+        f"let sae_ns = (t_sae - {edge}e-9) * 1e9",
+        'echo "signal_mv = $&signal_mv"',
+        'echo "split_signal_mv = $&split_signal_mv"',
+        'echo "sae_ns = $&sae_ns"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + control) + "\n"
+
+
+def macro_instance():
+    return [
+        "* device under test",
+        ".include $ROOT/cells/erdcell_core.sp",
+        ".include $ROOT/cells/erdcell_macro.sp",
+        f"Xdut clk rst_n ce we {names('a', 4)}",
+        f"+ {names('d', BITS)}",
+        f"+ {names('q', BITS)} vref vdd vdda 0 erdcell_macro",
+    ]
+
+
+def input_points(sequence, value):
+    """Return (ns, level) points for an input, set just after the edge before its cycle."""
+    points = []
+    for index, cycle in enumerate(sequence):
+        start = 0.0 if index == 0 else seq.edge_ns(index - 1) + seq.INPUT_DELAY_NS
+        points.append((start, "1" if value(cycle) else "0"))
+    return points
+
+
+def clock_points(count):
+    points = [(0.0, "0")]
+    for index in range(count):
+        points.append((seq.edge_ns(index), "1"))
+        points.append((seq.edge_ns(index) + seq.PERIOD_NS / 2, "0"))
+    return points
+
+
+def pattern(count=None):
+    sequence = seq.cycles()
+    if count is not None:
+        sequence = sequence[:count]
+    stop = seq.edge_ns(len(sequence))
+    lines = [f"pattern: checkerboard march over {len(sequence)} cycles"]
+    lines += supplies() + [""]
+    lines += ["* clock and reset"]
+    lines += pwl_driver("clk", clock_points(len(sequence)), "sg13g2_buf_4")
+    lines += pwl_driver("rst_n", [(0.0, "0"), (3.0, "1")])
+    lines += ["", "* inputs change just after each rising edge"]
+    lines += pwl_driver("ce", input_points(sequence, lambda cycle: cycle.enabled))
+    lines += pwl_driver("we", input_points(sequence, lambda cycle: cycle.write))
+    for bit in range(4):
+        lines += pwl_driver(f"a{bit}", input_points(sequence, lambda cycle, bit=bit: cycle.address >> bit & 1))
+    for bit in range(BITS):
+        lines += pwl_driver(f"d{bit}", input_points(
+            sequence, lambda cycle, bit=bit: cycle.write and cycle.data >> bit & 1))
+    lines += [""] + macro_instance() + [""] + q_loads() + [""]
+
+    saves = ["v(clk)", "v(xdut.xcore.sae)"] + [f"v(xdut.xcore.rwl{word})" for word in range(WORDS)]
+    saves += [f"v(q{bit})" for bit in range(BITS)] + ["i(vvdd)", "i(vvdda)"]
+    control = [
+        ".control",
+        "save " + " ".join(saves),
+        f"tran 0.1n {stop:g}n uic",
+        "write pattern.raw",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + control) + "\n"
+
+
+def leak(clocked=False):
+    stop = 60.0
+    title = "leak: idle supply current with every cell holding 0"
+    if clocked:
+        title = "leak_clocked: supply current with the clock running and the inputs still"
+    lines = [title] + supplies() + [""]
+    if clocked:
+        lines += ["* clock running, no access enabled"]
+        count = int(stop / seq.PERIOD_NS)
+        lines += pwl_driver("clk", clock_points(count), "sg13g2_buf_4")
+    else:
+        lines += ["* clock parked low"] + static_driver("clk", 0)
+    lines += static_driver("rst_n", 1) + static_driver("ce", 0) + static_driver("we", 0)
+    for bit in range(4):
+        lines += static_driver(f"a{bit}", 0)
+    for bit in range(BITS):
+        lines += static_driver(f"d{bit}", 0)
+    lines += [""] + macro_instance() + [""] + q_loads() + [""]
+    states = {(bit, word): 0 for bit in range(BITS) for word in range(WORDS)}
+    lines += ["* every cell holds 0"]
+    lines += [line.replace("xdut.", "xdut.xcore.") for line in cell_states(states)] + [""]
+
+    bits = WORDS * BITS
+    control = [
+        ".control",
+        "save i(vvdd) i(vvdda)",
+        f"tran 50p {stop:g}n uic",
+        f"meas tran vdd_avg avg i(vvdd) from=40n to={stop:g}n",
+        f"meas tran vdda_avg avg i(vvdda) from=40n to={stop:g}n",
+        f"let periphery_na = -vdd_avg / {bits} * 1e9",
+        f"let cell_na = -vdda_avg / {bits} * 1e9",
+        "let per_bit_na = periphery_na + cell_na",
+        'echo "per_bit_na = $&per_bit_na"',
+        'echo "cell_na = $&cell_na"',
+        'echo "periphery_na = $&periphery_na"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + control) + "\n"
+
+
+DECKS = {
+    "readsignal.sp": readsignal,
+    "pattern.sp": pattern,
+    "leak.sp": leak,
+    "leak_clocked.sp": lambda: leak(clocked=True),
+}
+
+
+def main(folder):
+    for name, make in DECKS.items():
+        (folder / name).write_text(make())
+        print(f"wrote {folder / name}")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else HERE)

@@ -1,0 +1,139 @@
+Erdcell sense amplifier offset
+
+* column with every word idle
+XCOL q wbl wblb
++ rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
++ wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
++ pch_n sae vref vdd vdd vss erdcell_column
+XQLOAD q vss cap_cmim w=2.55u l=2.55u
+
+* supplies and idle lines
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreadword rwl 0 0
+vwriteword wwl 0 0
+vwritebit wbl 0 {vdd}
+vwritebitb wblb 0 {vdd}
+
+* reference, from its own source as in the macro
+.param vref_level = 1.0
+vreference vref_source 0 {vref_level}
+rreference vref_source vref 1k
+XCVREF vref vss cap_cmim w=10u l=10u
+
+* precharge until 3 ns, sense enable 1 ns later
+vprecharge pch_in 0 pwl(0 0 3n 0 3.1n {vdd})
+vsense sae_in 0 pwl(0 0 4n 0 4.1n {vdd})
+XBPCH pch_n pch_in vdd vss sg13g2_buf_4
+XBSAE sae sae_in vdd vss sg13g2_buf_4
+
+* Store 1 in every word so that no read stack pulls on RBL.
+.ic v(xcol.xb0.qb)=0 v(xcol.xb1.qb)=0 v(xcol.xb2.qb)=0 v(xcol.xb3.qb)=0
+.ic v(xcol.xb4.qb)=0 v(xcol.xb5.qb)=0 v(xcol.xb6.qb)=0 v(xcol.xb7.qb)=0
+.ic v(xcol.xb8.qb)=0 v(xcol.xb9.qb)=0 v(xcol.xb10.qb)=0 v(xcol.xb11.qb)=0
+.ic v(xcol.xb12.qb)=0 v(xcol.xb13.qb)=0 v(xcol.xb14.qb)=0 v(xcol.xb15.qb)=0
+
+* Set the output latch to the previous read's value and search after each, so that
+* any pull of the stored Q on OUT1 and OUT2 shows as a moved flip point.
+.param previous_q = 0
+.ic v(xcol.xsa.lq)={previous_q * vdd} v(xcol.xsa.lqb)={vdd - previous_q * vdd}
+
+* the flip point is searched to a millivolt
+.option reltol=1e-4
+
+.csparam supply = {vdd}
+
+.control
+save v(sae) v(q) v(xcol.rbl) v(xcol.xsa.ref) v(xcol.xsa.out1) v(xcol.xsa.out2)
+setplot const
+let half = supply / 2
+let worst = 0
+let worst_signed = 0
+let flip_after_0 = 0
+let flip_after_1 = 0
+let failed = 0
+let previous = 0
+
+* search once after each previous value
+while previous < 2
+  alterparam previous_q = $&previous
+  let below = supply - 0.3
+  let above = supply + 0.2
+  let saw_high = 0
+  let saw_low = 0
+  let differential_high = 0
+  let differential_low = 0
+  let step = 0
+
+  * bisect VREF, RBL above REF sets Q
+  * Read the decision 7.8 ns after SAE, because near the flip point the amplifier
+  * can sit at mid-rail for 2 ns or more at ss_cold.
+  while step < 14
+    let middle = (below + above) / 2
+    alterparam vref_level = $&middle
+    reset
+    tran 20p 12n
+    let input_differential = v(xcol.rbl) - v(xcol.xsa.ref)
+    meas tran sense_differential find input_differential when v(sae)=$&half rise=1
+    meas tran start_q find v(q) at=2.9n
+    meas tran out1_end find v(xcol.xsa.out1) at=11.9n
+    meas tran out2_end find v(xcol.xsa.out2) at=11.9n
+    meas tran q_end find v(q) at=11.9n
+    if abs(start_q - previous * supply) > half
+      echo "Error: the output latch did not start at $&previous"
+      let failed = 1
+    end
+    if out2_end - out1_end > half
+      let below = middle
+      let saw_high = 1
+      let differential_high = sense_differential
+      if q_end < half
+        echo "Error: the amplifier decided high but Q stayed low"
+        let failed = 1
+      end
+    else
+      if out1_end - out2_end > half
+        let above = middle
+        let saw_low = 1
+        let differential_low = sense_differential
+        if q_end > half
+          echo "Error: the amplifier decided low but Q stayed high"
+          let failed = 1
+        end
+      else
+        echo "Error: the amplifier had not decided 7.8 ns after SAE"
+        let failed = 1
+      end
+    end
+    echo "previous Q $&previous, step $&step, VREF $&middle V"
+    let step = step + 1
+  end
+
+  * keep the worse flip point
+  if saw_high * saw_low > 0
+    let flip = 500 * (differential_high + differential_low)
+    if previous > 0
+      let flip_after_1 = flip
+    else
+      let flip_after_0 = flip
+    end
+    if abs(flip) > worst
+      let worst = abs(flip)
+      let worst_signed = flip
+    end
+  else
+    echo "Error: after Q $&previous the search saw one decision only, between $&below and $&above V"
+    let failed = 1
+  end
+  let previous = previous + 1
+end
+
+* report
+if failed < 1
+  echo "offset_after_0_mv = $&flip_after_0"
+  echo "offset_after_1_mv = $&flip_after_1"
+  echo "offset_signed_mv = $&worst_signed"
+  echo "offset_mv = $&worst"
+end
+.endc
+.end

@@ -1,0 +1,100 @@
+"""Write margin from the bitline sweeps."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SWEEP_FILE = "write_sweep.txt"
+COLUMNS = ("time", "v(wbl)", "v(wblb)", "v(xcell.q)", "v(xcell.qb)")
+START_LEVEL = 0.9
+HELD_BAND = 0.005
+MIN_POINTS = 100
+
+
+class SweepError(ValueError):
+    pass
+
+
+def read_sweep(path):
+    """Return {column name: values} of the file that the write deck wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path.name} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(word.lower() for word in lines[0]) != COLUMNS:
+        raise SweepError(f"{path.name} does not start with the columns {' '.join(COLUMNS)}")
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(COLUMNS):
+            raise SweepError(f"line {number} of {path.name} holds {len(line)} values, not {len(COLUMNS)}")
+    try:
+        table = np.array([[float(word) for word in line] for line in lines[1:]]).reshape(-1, len(COLUMNS))
+    except ValueError as error:
+        raise SweepError(f"{path.name} holds a value that is not a number: {error}") from None
+    if len(table) < MIN_POINTS:
+        raise SweepError(f"{path.name} holds {len(table)} points, fewer than {MIN_POINTS}")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise SweepError(f"{path.name} holds a value that is not finite or a time that does not rise")
+    return dict(zip(COLUMNS, table.T))
+
+
+def sweep_window(swept, vdd, name):
+    """Return the indices of the last point before the swept line falls and of its first point near 0 V."""
+    high = np.flatnonzero(swept >= (1 - 2 * HELD_BAND) * vdd)
+    if not len(high):
+        raise SweepError(f"{name} never stands at VDD")
+    low = np.flatnonzero((swept <= 0.02 * vdd) & (np.arange(len(swept)) > high[0]))
+    if not len(low):
+        raise SweepError(f"{name} is never swept down to 0 V")
+    end = low[0]
+    held = np.flatnonzero(swept[:end] >= (1 - HELD_BAND) * vdd)
+    if not len(held):
+        raise SweepError(f"{name} is not held at VDD before its sweep")
+    return held[-1], end
+
+
+def side_margin(swept, high_node, low_node, vdd, name):
+    """Return the swept bitline voltage (V) at which the stored high node crosses the low node."""
+    start, end = sweep_window(swept, vdd, name)
+    if high_node[start] < START_LEVEL * vdd or high_node[start] <= low_node[start]:
+        raise SweepError(f"wrong start state before the {name} sweep: the high node is at "
+                         f"{high_node[start]:.3f} V, below {START_LEVEL} x VDD or the low node")
+    difference = high_node[start:end + 1] - low_node[start:end + 1]
+    flipped = np.flatnonzero(difference <= 0)
+    if not len(flipped):
+        raise SweepError(f"the cell never flips while {name} is swept down to {swept[end]:.3f} V")
+    after = start + flipped[0]
+    before = after - 1
+    share = difference[flipped[0] - 1] / (difference[flipped[0] - 1] - difference[flipped[0]])
+    return float(swept[before] + share * (swept[after] - swept[before]))
+
+
+def measure(path, vdd):
+    """Return the margins (V) of writing 0 into Q (WBL swept) and of writing 0 into QB (WBLB swept)."""
+    columns = read_sweep(path)
+    q, qb = columns["v(xcell.q)"], columns["v(xcell.qb)"]
+    margin_q = side_margin(columns["v(wbl)"], q, qb, vdd, "WBL")
+    margin_qb = side_margin(columns["v(wblb)"], qb, q, vdd, "WBLB")
+    return margin_q, margin_qb
+
+
+def main():
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("write: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    print(f"write: reading the bitline sweeps in {folder}", file=sys.stderr)
+    try:
+        margin_q, margin_qb = measure(Path(folder) / SWEEP_FILE, float(vdd))
+    except (SweepError, ValueError) as error:
+        print(f"write: no margin, {error}", file=sys.stderr)
+        return 1
+    print(f"margin_mv = {1000 * min(margin_q, margin_qb):.2f}")
+    print(f"margin_q_mv = {1000 * margin_q:.2f}")
+    print(f"margin_qb_mv = {1000 * margin_qb:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and the table below keeps each
+finding with the bench or run that covers it. Severity is the one given in the
+review. Figures are from the schematic unless a row says otherwise, and each
+names the run that made it.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 1
+     - The StrongArm's kickback pulls the floating RBL down by 0.2 to 0.35 V
+       while the reference moves less, which removes the stored-1 signal.
+     - high
+     - Each amplifier compares RBL with its own reference node, sampled from
+       VREF with the precharge and loaded exactly as RBL is (a dummy drain
+       equal to the 16 read-port drains and a dummy line), so the kick is
+       common mode.
+     - readsignal prints the signal at the SAE crossing and again when OUT1
+       and OUT2 have split. The offset bench drives the amplifier through a
+       whole column.
+   * - 2
+     - SAE fires before the wordline at 1.0 V once flip-flops and decode
+       delay the wordline.
+     - high
+     - The control latches are open while CLK is low, so the address is
+       decoded before the edge. The SAE chain is sized at the slowest
+       crossing, and access is timed from the CLK pin.
+     - pattern at ss_cold with temp = 125 (rows bit_errors_slow_hot and
+       access_time_slow_hot) prints rwl_ns and sae_ns for the slowest read.
+   * - 3
+     - The CPU time of the pattern run and of CI.
+     - high
+     - Pattern rows come first, the pattern bench saves only the vectors it
+       measures, and its time was measured on an 8-cycle cut before the full
+       run.
+     - The 8-cycle cut at ss_cold, and one whole CI run (see the README).
+   * - 4
+     - Slow process at 125 C is slower than any locked corner, and the read
+       signal was taken at 1.32 V only.
+     - medium
+     - Rows on ss_cold with ``at = {temp = 125}``. read_signal and sa_offset
+       run at 1.0 and 1.32 V.
+     - Those rows run in every ``signoff run``.
+   * - 5
+     - The pattern can score a read that never happened.
+     - medium
+     - One uncounted read sets Q first, every counted read toggles all 16
+       bits, and a bit counts only if Q crossed mid-rail after that read's
+       SAE.
+     - pattern at tt prints q_edges, which must be 512.
+   * - 6
+     - The write bench judges one side only.
+     - medium
+     - Both sides are swept in each run and the smaller margin is printed.
+     - write prints margin_q_mv and margin_qb_mv.
+   * - 7
+     - The write bench's start state is undefined.
+     - medium
+     - Each sweep starts from a short write, and the run fails if the high
+       node is below 0.9 VDD before the sweep.
+     - write at every corner and sample prints a margin or fails.
+   * - 8
+     - The leakage budget and the idle state.
+     - medium
+     - The leak bench writes all zeros by ``.ic``, parks CLK low, feeds VREF
+       from its own source and measures VDD and VDDA apart.
+     - leak at ff_hot prints cell_na and periphery_na.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 1
+     - The control latches open when CLK falls, while the wordline, the write
+       enable and the SAE chain are still active, so late inputs reach a
+       running access.
+     - high
+     - The timer makes the latches' hold signal. It rises two gates after
+       CLK and falls only after the write wordline, then WR_EN, then SAE are
+       low, and SAE itself falls with CLK.
+     - The pattern bench changes every input 0.4 ns after the rising edge.
+   * - 2
+     - A decoder that maps two addresses to one row passes the pattern.
+     - high
+     - The pattern reads each word and writes its inverse, ascending, then
+       reads each word and writes the checkerboard back, descending.
+     - pattern, 32 counted reads in that order.
+   * - 3
+     - Read margin against mismatch is never judged where the stored-0 or
+       stored-1 signal is smallest.
+     - high
+     - Project rows read_signal_sf_hot and read_signal_slow (ss at -40 and
+       125 C), with their offsets and goals of 50 mV.
+     - Those rows in ``signoff/erdcell.toml``.
+
+Leakage measurements
+--------------------
+
+The leak bench at ff_hot (``signoff sim signoff/erdcell.toml leak --corner
+ff_hot``, schematic) gave 20.6 nA a bit: 3.8 nA from VDDA (the cells) and
+16.8 nA from VDD (the periphery, which also feeds the read-port leakage of the
+cells through the RBL precharge). The same macro with the clock running at
+10 ns and no access enabled (``leak_clocked``, run outside CI) drew 362 nA a
+bit, of which 358 nA came from VDD, so a bench with a running clock measures
+clock power and not leakage.
+
+A kit inverter (sg13g2_inv_1) at ff_hot drew 5.2 nA with its input low and
+16.6 nA with it high, which is 46 to 51 times the leakage in the kit's slow
+1.08 V, 125 C Liberty. A kit latch with reset (sg13g2_dllrq_1) drew 51 to
+75 nA, 41 to 52 times its Liberty figure, so the 22 control latches alone
+take about 1.4 uA, or 5.5 nA a bit. These figures come from a short deck run
+once at ff_hot with each cell on its own supply.
