@@ -37,3 +37,19 @@ fs_cold ngspice spent more than six minutes in gmin and source stepping before
 the transient began. The decks now start with ``uic`` from states set by
 ``.ic`` (stored cells, precharged bitlines and reference nodes) or by the
 pattern's own reset and writes.
+
+Hold time of the control latches
+--------------------------------
+
+In the first full pattern run at ss_cold, 488 of the 512 counted bits were
+wrong. The bench changes every input 0.4 ns after the rising edge, and the
+latches were still open then: HOLD was one NAND2 with a 1 um PMOS driving the
+gates of all 22 latches, so it crossed mid-rail 0.58 ns after the CLK edge, and
+WE, A and D of the next cycle leaked into the write in progress. The ascending
+and descending passes, which write right before a read, lost every write.
+
+The fix widens the clock inverter and the HOLD gate (4 um PMOS), which brings
+HOLD to 0.36 ns after the edge at ss_cold, and puts a starved two-stage delay
+(``erdcell_indelay``) in front of every latch input. A short deck of the timer,
+the latches and one delayed input at ss_cold then kept the old value for every
+input change from 0.1 ns after the edge on.
