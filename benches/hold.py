@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import read_table
+
 Q_CURVE = "hold_q.txt"
 QB_CURVE = "hold_qb.txt"
 MIN_POINTS = 50
@@ -17,23 +19,7 @@ class CurveError(ValueError):
 
 def read_curve(path):
     """Return (input, output) of one transfer curve written by wrdata."""
-    path = Path(path)
-    if not path.is_file():
-        raise CurveError(f"{path.name} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or len(lines[0]) != 2:
-        raise CurveError(f"{path.name} has no two-column header")
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != 2:
-            raise CurveError(f"line {number} of {path.name} holds {len(line)} values, not 2")
-    try:
-        table = np.array([[float(word) for word in line] for line in lines[1:]]).reshape(-1, 2)
-    except ValueError as error:
-        raise CurveError(f"{path.name} holds a value that is not a number: {error}") from None
-    if len(table) < MIN_POINTS:
-        raise CurveError(f"{path.name} holds {len(table)} points, fewer than {MIN_POINTS}")
-    if not np.all(np.isfinite(table)):
-        raise CurveError(f"{path.name} holds a value that is not finite")
+    table = read_table(path, 2, MIN_POINTS)
     return table[:, 0], table[:, 1]
 
 

@@ -232,7 +232,11 @@ def vector_names():
 
 
 def load_waveforms(path):
-    time, vectors = read_transient(path, vector_names())
+    return waveforms(*read_transient(path, vector_names()))
+
+
+def waveforms(time, vectors):
+    """Return the measured vectors of a transient as Waveforms."""
     return Waveforms(
         time=time,
         clk=vectors["clk"],

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import read_table
+
 SWEEP_FILE = "write_sweep.txt"
 COLUMNS = ("time", "v(wbl)", "v(wblb)", "v(xcell.q)", "v(xcell.qb)")
 START_LEVEL = 0.9
@@ -19,23 +21,9 @@ class SweepError(ValueError):
 
 def read_sweep(path):
     """Return {column name: values} of the file that the write deck wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path.name} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(word.lower() for word in lines[0]) != COLUMNS:
-        raise SweepError(f"{path.name} does not start with the columns {' '.join(COLUMNS)}")
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != len(COLUMNS):
-            raise SweepError(f"line {number} of {path.name} holds {len(line)} values, not {len(COLUMNS)}")
-    try:
-        table = np.array([[float(word) for word in line] for line in lines[1:]]).reshape(-1, len(COLUMNS))
-    except ValueError as error:
-        raise SweepError(f"{path.name} holds a value that is not a number: {error}") from None
-    if len(table) < MIN_POINTS:
-        raise SweepError(f"{path.name} holds {len(table)} points, fewer than {MIN_POINTS}")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise SweepError(f"{path.name} holds a value that is not finite or a time that does not rise")
+    table = read_table(path, len(COLUMNS), MIN_POINTS, header=COLUMNS)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise SweepError(f"{Path(path).name} holds a time that does not rise")
     return dict(zip(COLUMNS, table.T))
 
 

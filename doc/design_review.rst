@@ -28,7 +28,9 @@ Findings of the plan's review
        common mode.
      - readsignal prints the signal at the SAE crossing and again when OUT1
        and OUT2 have split. The offset bench drives the amplifier through a
-       whole column.
+       whole column. In the whole ``signoff run`` the worst signal was
+       181.4 mV (ff_hot, 1.0 V, sample 29) and the margin after the worst
+       offset 115.7 mV.
    * - 2
      - SAE fires before the wordline at 1.0 V once flip-flops and decode
        delay the wordline.
@@ -38,44 +40,54 @@ Findings of the plan's review
        crossing, and access is timed from the CLK pin.
      - pattern at ss_cold with temp = 125 (rows bit_errors_slow_hot and
        access_time_slow_hot) prints rwl_ns and sae_ns for the slowest read.
+       In the whole ``signoff run`` RWL crossed at 1.03 ns and SAE at 2.16 ns
+       there, and all 512 bits were right.
    * - 3
      - The CPU time of the pattern run and of CI.
      - high
      - Pattern rows come first, the pattern bench saves only the vectors it
        measures, and its time was measured on an 8-cycle cut before the full
        run.
-     - The 8-cycle cut at ss_cold, and one whole CI run (see the README).
+     - The 8-cycle cut took 136 s at ss_cold. In the whole ``signoff run``
+       each pattern run took 18 to 22 minutes of analysis time, and the run
+       took 42 minutes on 8 cores.
    * - 4
      - Slow process at 125 C is slower than any locked corner, and the read
        signal was taken at 1.32 V only.
      - medium
      - Rows on ss_cold with ``at = {temp = 125}``. read_signal and sa_offset
        run at 1.0 and 1.32 V.
-     - Those rows run in every ``signoff run``.
+     - Those rows run in every ``signoff run``. At ss, 125 C, access was
+       3.11 ns, the slowest of all corners. At ff_hot the read signal was
+       smaller at 1.0 V (181.4 mV) than at 1.32 V.
    * - 5
      - The pattern can score a read that never happened.
      - medium
      - One uncounted read sets Q first, every counted read toggles all 16
        bits, and a bit counts only if Q crossed mid-rail after that read's
        SAE.
-     - pattern at tt prints q_edges, which must be 512.
+     - pattern prints q_edges, which was 512 at every corner of the whole
+       ``signoff run``.
    * - 6
      - The write bench judges one side only.
      - medium
      - Both sides are swept in each run and the smaller margin is printed.
-     - write prints margin_q_mv and margin_qb_mv.
+     - write prints margin_q_mv and margin_qb_mv. The worst margin was
+       247.9 mV (ss_cold, sample 18).
    * - 7
      - The write bench's start state is undefined.
      - medium
      - Each sweep starts from a short write, and the run fails if the high
        node is below 0.9 VDD before the sweep.
-     - write at every corner and sample prints a margin or fails.
+     - write at every corner and sample prints a margin or fails. All 150
+       runs of the whole ``signoff run`` gave a margin.
    * - 8
      - The leakage budget and the idle state.
      - medium
      - The leak bench writes all zeros by ``.ic``, parks CLK low, feeds VREF
        from its own source and measures VDD and VDDA apart.
-     - leak at ff_hot prints cell_na and periphery_na.
+     - leak at ff_hot prints cell_na and periphery_na, 3.8 and 17.8 nA a
+       bit, so the row is missed (see Leakage measurements below).
 
 Cases from the second review
 ----------------------------
@@ -98,30 +110,38 @@ Cases from the second review
        CLK and falls only after the write wordline, then WR_EN, then SAE are
        low, and SAE itself falls with CLK.
      - The pattern bench changes every input 0.4 ns after the rising edge.
+       The first ss_cold run lost 488 bits to the latches' hold time. With
+       the faster HOLD and the input delays, every corner of the whole
+       ``signoff run`` read 512 bits right.
    * - 2
      - A decoder that maps two addresses to one row passes the pattern.
      - high
      - The pattern reads each word and writes its inverse, ascending, then
        reads each word and writes the checkerboard back, descending.
-     - pattern, 32 counted reads in that order.
+     - pattern, 32 counted reads in that order. A pytest case runs the
+       sequence on an ideal array behind decoders that ignore A0, A1 or A3
+       to A1, hold A2 high, or short two rows, and each reads wrong bits.
    * - 3
      - Read margin against mismatch is never judged where the stored-0 or
        stored-1 signal is smallest.
      - high
      - Project rows read_signal_sf_hot and read_signal_slow (ss at -40 and
        125 C), with their offsets and goals of 50 mV.
-     - Those rows in ``signoff/erdcell.toml``.
+     - Those rows in ``signoff/erdcell.toml``, with 30 samples each. The
+       worst signals were 201.1 mV at sf_hot and 204.0 mV at ss, 125 C, and
+       the margins after the worst offset 143.8 and 143.9 mV.
 
 Leakage measurements
 --------------------
 
-The leak bench at ff_hot (``signoff sim signoff/erdcell.toml leak --corner
-ff_hot``, schematic) gave 20.6 nA a bit: 3.8 nA from VDDA (the cells) and
-16.8 nA from VDD (the periphery, which also feeds the read-port leakage of the
-cells through the RBL precharge). The same macro with the clock running at
-10 ns and no access enabled (``leak_clocked``, run outside CI) drew 362 nA a
-bit, of which 358 nA came from VDD, so a bench with a running clock measures
-clock power and not leakage.
+In the whole ``signoff run`` the leak bench at ff_hot (schematic) gave 21.6 nA
+a bit, 3.8 nA from VDDA (the cells) and 17.8 nA from VDD (the periphery, which
+also feeds the read-port leakage of the cells through the RBL precharge). The
+same macro with the clock running at 10 ns and no access enabled
+(``make leak-clocked``, run once outside CI) drew 313 nA a bit, of which
+309 nA came from VDD, so a bench with a running clock measures clock power and
+not leakage. The split of the periphery's current by block is in the design
+failures, under the idle current.
 
 A kit inverter (sg13g2_inv_1) at ff_hot drew 5.2 nA with its input low and
 16.6 nA with it high, which is 46 to 51 times the leakage in the kit's slow

@@ -53,3 +53,65 @@ HOLD to 0.36 ns after the edge at ss_cold, and puts a starved two-stage delay
 (``erdcell_indelay``) in front of every latch input. A short deck of the timer,
 the latches and one delayed input at ss_cold then kept the old value for every
 input change from 0.1 ns after the edge on.
+
+Sense amplifier offset over its stretch limit
+---------------------------------------------
+
+In the whole ``signoff run`` of the schematic, the offset bench with 30
+mismatch samples found offsets up to 65.7 mV at ff_hot (1.32 V, sample 2),
+57.3 mV at sf_hot and 60.1 mV at ss_cold, against the stretch limit of 25 mV.
+The input pair was sized for about 6 mV sigma and is not the cause. When SAE
+rises, the kickback takes both inputs about 0.6 V down and leaves the pair
+little overdrive, so the cross-coupled devices (1 um by 0.13 um) decide while
+the pair carries almost no current. With the mismatch of those four devices
+switched off, the worst of the first five samples at ff_hot, 1.0 V, fell from
+60 mV to 7 mV.
+
+A first attempt with a longer input pair (1.5 um by 0.3 um) and longer latch
+devices (NMOS 2 um by 0.3 um, PMOS 1.5 um by 0.3 um) brought the first four
+samples down from 60 to 39 mV at the worst. That still misses the limit, so it
+was not adopted and the rows stay pending. The read signal still clears the
+offset by more than the goal of 50 mV (read_margin_mv 115.7 mV, 143.8 mV at
+sf_hot, 143.9 mV at the slow corners), so no read fails from it. The fix to try
+next lets the pair build its difference before the latch engages, either by a
+delayed second tail or by a pair with less kickback.
+
+Idle current over the budget
+----------------------------
+
+The leak bench at ff_hot gives 21.6 nA a bit against the limit of 10 (cells
+3.8, periphery 17.8). A copy of the leak deck with a zero-volt source in the
+supply of every block, run once at ff_hot, split the periphery's 4.55 uA as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+     - Per bit
+   * - 22 kit latches (erdcell_ctrl)
+     - 1.32 uA
+     - 5.1 nA
+   * - 16 columns' precharge, read ports and sense amplifiers
+     - 1.43 uA
+     - 5.6 nA
+   * - 16 write drivers
+     - 0.81 uA
+     - 3.2 nA
+   * - timer
+     - 0.42 uA
+     - 1.7 nA
+   * - decoder
+     - 0.36 uA
+     - 1.4 nA
+   * - 22 input delays
+     - 0.20 uA
+     - 0.8 nA
+
+The kit's devices leak 46 to 51 times their slow Liberty figure at ff_hot, so
+the plan's periphery budget of 4 nA a bit is taken by the kit latches alone.
+The first cut keeps them, and the row stays pending. Its fix needs latches of
+the project's own with stacked off paths, write-driver stacks that are off on
+both sides between writes, and a sense amplifier tail that is stacked while
+SAE is low.

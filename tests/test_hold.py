@@ -1,14 +1,13 @@
 """Hold noise margin post script."""
 
 import importlib.util
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "hold.py"
@@ -40,17 +39,7 @@ def write_butterfly(folder, vdd, q_threshold, qb_threshold, inverter=step_invert
 
 
 def run_script(folder, vdd="1.0"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment, cwd=ROOT)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return done.returncode, figures, done.stderr
+    return post_script.run_script(SCRIPT, folder, vdd)
 
 
 def brute_force_lobes(q_threshold, qb_threshold, vdd, inverter):

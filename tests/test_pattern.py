@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import pattern
-from pattern import MeasurementError, Waveforms, measure_pattern
+from pattern import MeasurementError, measure_pattern, waveforms
 from pattern_sequence import BITS, PERIOD_NS, WORDS, Cycle, cycles, edge_ns, stop_ns
 
 VDD = 1.2
@@ -129,17 +129,6 @@ def sample(signals, stop):
     time = np.array(sorted(times))
     vectors = {name: np.interp(time, signal.times, signal.values) for name, signal in signals.items()}
     return time * 1e-9, vectors
-
-
-def waveforms(time, vectors):
-    return Waveforms(
-        time=time,
-        clk=vectors["clk"],
-        sae=vectors["xdut.xcore.sae"],
-        rwl=np.array([vectors[f"xdut.xcore.rwl{word}"] for word in range(WORDS)]),
-        q=np.array([vectors[f"q{bit}"] for bit in range(BITS)]),
-        supply=vectors["i(vvdd)"] + vectors["i(vvdda)"],
-    )
 
 
 def measure(sequence=None, stop=None, **knobs):
