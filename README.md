@@ -148,7 +148,10 @@ Q. In a write, WR_EN lets each write driver pull WBL or WBLB low while the write
 wordline is high. When CLK falls, SAE falls at once, the wordlines follow, and the
 precharge resumes once they are low. The latches open again only after the write
 wordline, WR_EN and SAE are all low, so inputs may change any time after the hold
-time that follows the rising edge.
+time that follows the rising edge. The benches change every input 0.4 ns after
+the rising edge, and every corner of the run above wrote and read correctly
+with that timing. Setup and hold times are not characterised yet and will be
+given in the datasheet.
 
 ## Repository
 
