@@ -50,7 +50,9 @@ Findings of the plan's review
        run.
      - The 8-cycle cut took 136 s at ss_cold. In the whole ``signoff run``
        each pattern run took 18 to 22 minutes of analysis time, and the run
-       took 42 minutes on 8 cores.
+       took 42 minutes on 8 cores. The whole ``.ci/run`` on a clean clone
+       took 49 minutes, over the aim of 30 and the budget of 45, so the CI
+       time stays pending.
    * - 4
      - Slow process at 125 C is slower than any locked corner, and the read
        signal was taken at 1.32 V only.

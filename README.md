@@ -95,7 +95,12 @@ An 8-cycle cut of the pattern deck took 136 s of CPU at ss_cold, which scales
 to about 23 minutes for the 83 cycles, so the pattern bench has `minutes = 60`.
 In the whole run above, each pattern run took 18 to 22 minutes of ngspice
 analysis time (1304 s at tt, 1191 s at ss_cold), and the whole `signoff run`
-took 41 minutes 51 s of wall time and 325 minutes of CPU on 8 cores.
+took 41 minutes 51 s of wall time and 325 minutes of CPU on 8 cores. The whole
+`.ci/run` of the same design on a clean clone, with an empty HOME, took
+49 minutes (2937 s) on the same 8-core machine and ended `SIGNOFF OPEN`. That
+is over the specification's aim of 30 minutes and the plan's budget of 45, and
+stands in `signoff/pending`. Seven pattern runs take seven cores for about
+20 minutes while the 600 short runs of the mismatch rows queue behind them.
 
 ## Use
 
