@@ -37,8 +37,9 @@ schematic (no layout has been drawn yet, so rows that name the drawn column
 were simulated on the schematic netlist). Worst is the least favourable value
 over the row's corners and samples, and Where is the corner, supply,
 temperature or mismatch sample that gave it. The verdict of that run was
-`SIGNOFF FAIL`, because the pending list had not yet been written. Every item
-that failed now stands in `signoff/pending`.
+`SIGNOFF FAIL`, because the pending list had not yet been written. The
+`.ci/run` on a clean clone that followed gave the same figures to the last
+digit and ended `SIGNOFF OPEN`, with every failed item in `signoff/pending`.
 
 | Row | What | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
