@@ -1,11 +1,11 @@
 """Hold noise margin from the butterfly."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from signoff_env import run_settings
 from wrdata import read_table
 
 Q_CURVE = "hold_q.txt"
@@ -71,21 +71,17 @@ def measure(folder, vdd):
 
 
 def main():
-    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("hold: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
-    print(f"hold: reading the butterfly in {folder}", file=sys.stderr)
     try:
-        high, low = measure(folder, float(vdd))
-    except (CurveError, ValueError) as error:
+        folder, vdd = run_settings()
+        print(f"hold: reading the butterfly in {folder}", file=sys.stderr)
+        high, low = measure(folder, vdd)
+    except ValueError as error:
         print(f"hold: no margin, {error}", file=sys.stderr)
         return 1
     print(f"snm_mv = {1000 * min(high, low):.2f}")
     print(f"snm_high_mv = {1000 * high:.2f}")
     print(f"snm_low_mv = {1000 * low:.2f}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import pattern_sequence as seq
+from pattern import vector_names
 
 HERE = Path(__file__).resolve().parent
 WORDS = seq.WORDS
@@ -41,29 +42,30 @@ def static_driver(pin, level):
 
 def pwl_driver(pin, points, cell="sg13g2_buf_1"):
     """Return a PWL source through a kit buffer; points are (ns, level)."""
-    text = []
+    def value(level):
+        return "{vdd}" if level == "1" else "0"
+
     level_now = points[0][1]
-    text.append(f"0 {level_now}")
+    body = [f"0 {value(level_now)}"]
     for time_ns, level in points[1:]:
         if level == level_now:
             continue
-        text.append(f"{time_ns:.3f}n {level_now}")
-        text.append(f"{time_ns + EDGE_NS:.3f}n {level}")
+        body.append(f"{time_ns:.3f}n {value(level_now)}")
+        body.append(f"{time_ns + EDGE_NS:.3f}n {value(level)}")
         level_now = level
-    body = " ".join(f"{t.split()[0]} {'{vdd}' if t.split()[1] == '1' else '0'}" for t in text)
-    return [f"V{pin}SRC {pin}_src 0 pwl({body})"] + driver(pin, f"{pin}_src", cell)
+    return [f"V{pin}SRC {pin}_src 0 pwl({' '.join(body)})"] + driver(pin, f"{pin}_src", cell)
 
 
 def q_loads():
     return ["* output loads"] + [f"CQ{bit} q{bit} 0 10f" for bit in range(BITS)]
 
 
-def cell_states(states):
-    """Return .ic lines from {(bit, word): value} for the core instance xdut."""
+def cell_states(states, core="xdut"):
+    """Return .ic lines from {(bit, word): value} for the core instance at path core."""
     lines = []
     for (bit, word), value in sorted(states.items()):
         high, low = ("q", "qb") if value else ("qb", "q")
-        path = f"xdut.xcol{bit}.xb{word}"
+        path = f"{core}.xcol{bit}.xb{word}"
         lines.append(f".ic v({path}.{high})={{vdd}} v({path}.{low})=0")
     return lines
 
@@ -201,8 +203,7 @@ def pattern(count=None):
             sequence, lambda cycle, bit=bit: cycle.write and cycle.data >> bit & 1))
     lines += [""] + macro_instance() + [""] + q_loads() + [""]
 
-    saves = ["v(clk)", "v(xdut.xcore.sae)"] + [f"v(xdut.xcore.rwl{word})" for word in range(WORDS)]
-    saves += [f"v(q{bit})" for bit in range(BITS)] + ["i(vvdd)", "i(vvdda)"]
+    saves = [name if name.startswith("i(") else f"v({name})" for name in vector_names()]
     control = [
         ".control",
         "save " + " ".join(saves),
@@ -235,7 +236,7 @@ def leak(clocked=False):
     lines += [""] + macro_instance() + [""] + q_loads() + [""]
     states = {(bit, word): 0 for bit in range(BITS) for word in range(WORDS)}
     lines += ["* every cell holds 0"]
-    lines += [line.replace("xdut.", "xdut.xcore.") for line in cell_states(states)] + [""]
+    lines += cell_states(states, core="xdut.xcore") + [""]
 
     bits = WORDS * BITS
     control = [

@@ -1,15 +1,13 @@
 """Pattern bench read measurement."""
 
-import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from pattern_sequence import BITS, PERIOD_NS, WORDS, cycles, edge_ns
 from rawfile import RawFileError, read_transient
+from signoff_env import SettingError, run_settings
 
 NS = 1e-9
 PJ = 1e-12
@@ -247,37 +245,21 @@ def waveforms(time, vectors):
     )
 
 
-def supply_voltage(text):
-    if text is None:
-        raise MeasurementError("SIGNOFF_VDD is not set")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise MeasurementError(f"SIGNOFF_VDD is not a supply voltage: {text!r}")
-    return vdd
-
-
 def main():
     try:
-        directory = os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        vdd = supply_voltage(os.environ.get("SIGNOFF_VDD"))
-        path = Path(directory) / "pattern.raw"
+        folder, vdd = run_settings()
+        path = folder / "pattern.raw"
         wave = load_waveforms(path)
         print(f"pattern: {wave.time.size} points to {wave.time[-1] / NS:g} ns from {path}",
               file=sys.stderr)
         result = measure_pattern(wave, vdd)
-    except (RawFileError, MeasurementError) as error:
+    except (RawFileError, MeasurementError, SettingError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
 
     for line in result.lines():
         print(line)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

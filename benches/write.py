@@ -1,11 +1,11 @@
 """Write margin from the bitline sweeps."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from signoff_env import run_settings
 from wrdata import read_table
 
 SWEEP_FILE = "write_sweep.txt"
@@ -68,21 +68,17 @@ def measure(path, vdd):
 
 
 def main():
-    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("write: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
-    print(f"write: reading the bitline sweeps in {folder}", file=sys.stderr)
     try:
-        margin_q, margin_qb = measure(Path(folder) / SWEEP_FILE, float(vdd))
-    except (SweepError, ValueError) as error:
+        folder, vdd = run_settings()
+        print(f"write: reading the bitline sweeps in {folder}", file=sys.stderr)
+        margin_q, margin_qb = measure(folder / SWEEP_FILE, vdd)
+    except ValueError as error:
         print(f"write: no margin, {error}", file=sys.stderr)
         return 1
     print(f"margin_mv = {1000 * min(margin_q, margin_qb):.2f}")
     print(f"margin_q_mv = {1000 * margin_q:.2f}")
     print(f"margin_qb_mv = {1000 * margin_qb:.2f}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

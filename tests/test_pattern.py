@@ -1,6 +1,5 @@
 """Pattern measurement tests."""
 
-import os
 import shutil
 import subprocess
 import sys
@@ -8,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -160,22 +161,7 @@ def write_raw(path, time, vectors):
 
 
 def run_post(directory, vdd="1.2"):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_VDD", None)
-    environment["SIGNOFF_DIR"] = str(directory)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, "benches/pattern.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unparsed line {line!r}"
-        result[name] = float(value)
-    return result
+    return post_script.run(ROOT / "benches" / "pattern.py", directory, vdd)
 
 
 # measure the helpers on signals with known crossings
@@ -375,7 +361,7 @@ def test_post_script_on_raw(tmp_path):
     write_raw(tmp_path / "pattern.raw", *sample(stand_in(sequence), stop_ns()))
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
-    result = figures(run.stdout)
+    result = post_script.figures(run.stdout)
     assert list(result) == ["bits_correct", "bit_errors", "q_edges", "access_ns", "read_pj",
                             "rwl_ns", "sae_ns", "slowest_cycle"]
     assert result["bits_correct"] == 512
@@ -393,7 +379,7 @@ def test_post_script_supply_currents_add(tmp_path):
     write_raw(tmp_path / "pattern.raw", time, vectors)
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
-    assert figures(run.stdout)["read_pj"] == pytest.approx(READ_PJ, abs=1e-4)
+    assert post_script.figures(run.stdout)["read_pj"] == pytest.approx(READ_PJ, abs=1e-4)
 
 
 def test_post_script_missing_vector(tmp_path):
@@ -483,7 +469,7 @@ def test_post_script_on_ngspice_raw(tmp_path):
     assert simulation.returncode == 0, simulation.stdout + simulation.stderr
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
-    result = figures(run.stdout)
+    result = post_script.figures(run.stdout)
     assert result["bits_correct"] == 512
     assert result["q_edges"] == 512
     assert result["access_ns"] == pytest.approx(2.58, abs=1e-3)
