@@ -110,7 +110,8 @@ Cases from the second review
      - high
      - The timer makes the latches' hold signal. It rises two gates after
        CLK and falls only after the write wordline, then WR_EN, then SAE are
-       low, and SAE itself falls with CLK.
+       low, and SAE itself falls through a short path from CLK (0.58 ns after
+       it at ss, 125 C, in the pattern run of the CI run, schematic).
      - The pattern bench changes every input 0.4 ns after the rising edge.
        The first ss_cold run lost 488 bits to the latches' hold time. With
        the faster HOLD and the input delays, every corner of the whole

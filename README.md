@@ -151,8 +151,10 @@ reference switches open, WL_EN rises and the selected wordline follows. In a rea
 an RBL whose cell stores 0 discharges through the read stack, and the SAE chain,
 started by CLK and gated by READ, fires every amplifier. Its SR latch then drives
 Q. In a write, WR_EN lets each write driver pull WBL or WBLB low while the write
-wordline is high. When CLK falls, SAE falls at once, the wordlines follow, and the
-precharge resumes once they are low. The latches open again only after the write
+wordline is high. When CLK falls, SAE falls through a short gate path rather
+than the sense delay chain, the wordlines follow, and the precharge resumes once
+they are low. In the pattern run at ss, 1.0 V, 125 C of the CI run above
+(schematic), SAE fell 0.58 ns and the read wordline 1.05 ns after CLK. The latches open again only after the write
 wordline, WR_EN and SAE are all low, so inputs may change any time after the hold
 time that follows the rising edge. The benches change every input 0.4 ns after
 the rising edge, and every corner of the run above wrote and read correctly
