@@ -29,11 +29,11 @@ XRIN RESET OUT2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u
 XRIP RESET OUT2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 * SR latch holds the result while the amplifier resets
-XLN1 LQB SET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XLN1 LQB SET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ NOR2 latch, small: it only holds what the output inverters set
 XLN2 LQB LQ VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
-XLP1 LQB SET LP1 VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.116p pd=2.18u ps=1.09u
+XLP1 LQB SET LP1 VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.116p pd=2.18u ps=1.09u $ two PMOS in series in a NOR2, so each is twice the NMOS width
 XLP2 LP1 LQ VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.116p as=0.232p pd=1.09u ps=2.18u
-XMN1 LQ RESET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XMN1 LQ RESET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ mirror of the LQB side
 XMN2 LQ LQB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XMP1 LQ RESET MP1 VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.116p pd=2.18u ps=1.09u
 XMP2 MP1 LQB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.116p as=0.232p pd=1.09u ps=2.18u
