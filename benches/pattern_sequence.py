@@ -37,9 +37,9 @@ def inverse(word):
 def cycles():
     """Return the cycles in order, one per rising CLK edge.
 
-    The addresses of the two march passes are each read, then written
-    with new data, so a decoder that maps two addresses to one row reads
-    back the wrong word.
+    The ascending pass reads each word and writes its inverse over it, so
+    a decoder that maps two addresses to one row reads back the wrong word
+    there or in the descending pass, which only reads.
     """
     sequence = [Cycle("idle")]
 
@@ -55,10 +55,9 @@ def cycles():
         sequence.append(Cycle("read", word, checkerboard(word), counted=True))
         sequence.append(Cycle("write", word, inverse(word)))
 
-    # read the inverse and write the checkerboard back, descending
+    # read the inverse, descending
     for word in reversed(range(WORDS)):
         sequence.append(Cycle("read", word, inverse(word), counted=True))
-        sequence.append(Cycle("write", word, checkerboard(word)))
 
     sequence.append(Cycle("idle"))
     return sequence

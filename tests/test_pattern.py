@@ -251,7 +251,7 @@ def test_slowest_bit_wins_either_order(slow, fast):
 
 def test_rwl_of_slowest_read():
     print("RWL timed on the addressed word of the slowest read")
-    index = 70
+    index = 57
     result = measure(q_delay={index: 2.0}, rwl_delay={index: 0.8, 18: 0.3})
     assert result.slowest_cycle == index
     assert result.rwl_ns == pytest.approx(0.8, abs=1e-6)
@@ -301,10 +301,11 @@ def test_bit_right_without_toggle_does_not_count():
     assert result.access_ns == pytest.approx(ACCESS_NS, abs=1e-6)
 
 
-def test_wrong_word_counts_errors():
-    print("a read that keeps one bit, which the next read then finds already set")
-    data = cycles()[26].data
-    result = measure(output={26: data ^ (1 << 9)})
+@pytest.mark.parametrize("index", [26, 55])
+def test_wrong_word_counts_errors(index):
+    print(f"a read in cycle {index} that keeps one bit, which the next read then finds already set")
+    data = cycles()[index].data
+    result = measure(output={index: data ^ (1 << 9)})
     assert result.bits_correct == 510
     assert result.bit_errors == 2
     assert result.q_edges == 510

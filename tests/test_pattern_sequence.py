@@ -32,10 +32,13 @@ def test_good_decoder_reads_every_word_right():
 
 @pytest.mark.parametrize("name, row_of", [
     ("ignores A1", lambda address: address & ~0b0010),
+    ("ignores A3", lambda address: address & ~0b1000),
     ("ignores A3 to A1", lambda address: address & 0b0001),
     ("ignores A0", lambda address: address & ~0b0001),
     ("A2 stuck at 1", lambda address: address | 0b0100),
     ("rows 5 and 6 shorted", lambda address: 5 if address in (5, 6) else address),
+    ("rows 6 and 5 shorted", lambda address: 6 if address in (5, 6) else address),
+    ("rows 0 and 15 shorted", lambda address: 15 if address in (0, 15) else address),
 ])
 def test_aliasing_decoder_reads_wrong_bits(name, row_of):
     print(f"running the sequence on a decoder that {name}")
@@ -56,3 +59,12 @@ def test_counted_reads_toggle_every_bit():
     for before, after in zip(reads, reads[1:]):
         assert before.data ^ after.data == 2**BITS - 1
     assert reads[0].data == checkerboard(WORDS - 1)
+
+
+def test_descending_pass_only_reads():
+    print("checking the cycle count and the read-only descending pass")
+    sequence = cycles()
+    assert len(sequence) == 67
+    last_write = max(index for index, cycle in enumerate(sequence) if cycle.write)
+    descending = [cycle for cycle in sequence[last_write + 1:] if cycle.counted]
+    assert [cycle.address for cycle in descending] == list(reversed(range(WORDS)))
