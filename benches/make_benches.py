@@ -12,6 +12,7 @@ WORDS = seq.WORDS
 BITS = seq.BITS
 EDGE_NS = 0.1
 VREF_FRACTION = 0.8
+READ_COLUMNS = 2
 
 
 def names(prefix, count):
@@ -61,11 +62,12 @@ def q_loads():
 
 
 def cell_states(states, core="xdut"):
-    """Return .ic lines from {(bit, word): value} for the core instance at path core."""
+    """Return .ic lines from {(bit, word): value} for the columns inside core ("" for the top)."""
     lines = []
+    prefix = f"{core}." if core else ""
     for (bit, word), value in sorted(states.items()):
         high, low = ("q", "qb") if value else ("qb", "q")
-        path = f"{core}.xcol{bit}.xb{word}"
+        path = f"{prefix}xcol{bit}.xb{word}"
         lines.append(f".ic v({path}.{high})={{vdd}} v({path}.{low})=0")
     return lines
 
@@ -87,33 +89,67 @@ def readsignal():
     lines += pwl_driver("clk", [(0, "0"), (edge, "1")], "sg13g2_buf_4")
     for bit in range(4):
         lines += static_driver(f"addr{bit}", 0)
-    for bit in range(BITS):
+    for bit in range(READ_COLUMNS):
         lines += static_driver(f"data{bit}", 0)
     lines += static_driver("read", 1) + static_driver("write", 0)
-    lines += [""] + core_instance(names("addr", 4), names("data", BITS), "read", "write")
-    lines += [""] + q_loads() + [""]
-    lines += ["* millivolt differences are measured", ".option reltol=1e-4", ""]
 
-    # Even columns read a 1 against 15 leaking 0s, odd columns read a 0
-    # beside 15 stored 1s that don't help it.
+    rwl = names("rwl", WORDS)
+    wwl = names("wwl", WORDS)
+    lines += [
+        "",
+        "* timing and decode as in erdcell_core",
+        "Xtim clk read write wl_en wr_en pch_n sae hold vdd 0 erdcell_timer",
+        f"Xdec {names('addr', 4)} wl_en read write",
+        f"+ {rwl}",
+        f"+ {wwl} vdd 0 erdcell_decoder",
+        "",
+        "* column 0 reads a stored 1, column 1 a stored 0",
+    ]
+    for bit in range(READ_COLUMNS):
+        lines += [
+            f"Xwd{bit} data{bit} wr_en wbl{bit} wblb{bit} vdd 0 erdcell_writedriver",
+            f"Xcol{bit} q{bit} wbl{bit} wblb{bit}",
+            f"+ {rwl}",
+            f"+ {wwl} pch_n sae vref vdd vdda 0 erdcell_column",
+        ]
+    lines += [
+        "",
+        "* the other fourteen columns, half of them storing 0 in word 0",
+        ".include $ROOT/benches/erdcell_rowload.sp",
+        "Xload",
+        f"+ {rwl}",
+        f"+ {wwl}",
+        f"+ pch_n sae vref vdd 0 erdcell_rowload columns={BITS - READ_COLUMNS} zeros={(BITS - READ_COLUMNS) // 2}",
+        "",
+        "* the core's own loads",
+        "Xcwr wr_en 0 cparasitic c=10f",
+        "Xvrefc vref 0 cap_cmim w=10u l=10u",
+        "",
+        "* output loads",
+    ]
+    lines += [f"CQ{bit} q{bit} 0 10f" for bit in range(READ_COLUMNS)]
+    lines += ["", "* millivolt differences are measured", ".option reltol=1e-4", ""]
+
+    # Column 0 reads a 1 against 15 leaking 0s, column 1 reads a 0 beside
+    # 15 stored 1s that don't help it.
     states = {}
-    for bit in range(BITS):
-        stored = 1 if bit % 2 == 0 else 0
+    for bit in range(READ_COLUMNS):
+        stored = 1 - bit
         for word in range(WORDS):
             states[(bit, word)] = stored if word == 0 else 1 - stored
-    lines += ["* stored data"] + cell_states(states) + [""]
+    lines += ["* stored data"] + cell_states(states, core="") + [""]
 
     # Start the bitlines and reference nodes precharged, because uic starts
     # every other node at 0 V.
     lines += ["* precharged bitlines and reference nodes"]
-    for bit in range(BITS):
-        col = f"xdut.xcol{bit}"
-        lines.append(f".ic v({col}.rbl)={{vdd}} v({col}.xsa.ref)={{{VREF_FRACTION}*vdd}}")
+    for bit in range(READ_COLUMNS):
+        lines.append(f".ic v(xcol{bit}.rbl)={{vdd}} v(xcol{bit}.xsa.ref)={{{VREF_FRACTION}*vdd}}")
+    lines.append(".ic v(xload.ref)={" f"{VREF_FRACTION}*vdd" "}")
     lines.append("")
 
-    saves = ["v(vdd)", "v(xdut.sae)"]
-    for bit in range(BITS):
-        col = f"xdut.xcol{bit}"
+    saves = ["v(vdd)", "v(sae)"]
+    for bit in range(READ_COLUMNS):
+        col = f"xcol{bit}"
         saves += [f"v({col}.rbl)", f"v({col}.xsa.ref)", f"v({col}.xsa.out1)", f"v({col}.xsa.out2)"]
     control = [
         ".control",
@@ -121,15 +157,15 @@ def readsignal():
         f"tran 20p {edge + 5}n uic",
         "meas tran supply find v(vdd) at=1n",
         "let half = supply / 2",
-        "meas tran t_sae when v(xdut.sae)=$&half rise=1",
-        "let signal = unitvec(16)",
-        "let split_signal = unitvec(16)",
+        "meas tran t_sae when v(sae)=$&half rise=1",
+        f"let signal = unitvec({READ_COLUMNS})",
+        f"let split_signal = unitvec({READ_COLUMNS})",
     ]
-    for bit in range(BITS):
-        col = f"xdut.xcol{bit}"
+    for bit in range(READ_COLUMNS):
+        col = f"xcol{bit}"
         rbl, ref = f"v({col}.rbl)", f"v({col}.xsa.ref)"
         out1, out2 = f"v({col}.xsa.out1)", f"v({col}.xsa.out2)"
-        if bit % 2 == 0:
+        if bit == 0:
             diff, split = f"{rbl} - {ref}", f"{out2} - {out1}"
         else:
             diff, split = f"{ref} - {rbl}", f"{out1} - {out2}"
@@ -153,6 +189,83 @@ def readsignal():
         ".end",
     ]
     return "\n".join(lines + control) + "\n"
+
+
+# One column's devices on the row lines, as in erdcell_column: the name of the
+# device each stands for, its type, total width and length (um), and how many
+# devices share that width, which sets the junction perimeter.
+COLUMN_LOAD = {
+    "read_port": ("XRPG", "nmos", 0.4, 0.13, 1),
+    "write_pass": ("XPG", "nmos", 0.6, 0.13, 2),
+    "tail": ("XTAIL", "nmos", 2.0, 0.13, 1),
+    "reset": ("XR1 to XR4", "pmos", 1.6, 0.13, 4),
+    "precharge": ("XPCH", "pmos", 0.5, 0.13, 1),
+    "reference_switch": ("XREFSW", "pmos", 0.5, 0.13, 1),
+    "dummy_drains": ("XREFD", "nmos", 6.4, 0.13, 1),
+    "reference_input": ("XIN2", "nmos", 2.0, 0.45, 1),
+}
+
+# one column's wire segments (fF)
+COLUMN_WIRE_FF = {"row": 0.5, "control": 0.5, "dummy_line": 4.0}
+
+CONTACTED_UM = 0.29
+
+
+def load_device(name, nodes, part, count):
+    """Return a kit MOS for part of COLUMN_LOAD, widened by count (a parameter expression)."""
+    _, kind, width, length, devices = COLUMN_LOAD[part]
+    area = width * CONTACTED_UM
+    perimeter = 2 * width + 2 * CONTACTED_UM * devices
+    return (f"{name} {nodes} sg13_lv_{kind} w={{{count}*{width:g}u}} l={length:g}u"
+            f" ad={{{count}*{area:.4g}p}} as={{{count}*{area:.4g}p}}"
+            f" pd={{{count}*{perimeter:.4g}u}} ps={{{count}*{perimeter:.4g}u}}")
+
+
+def rowload():
+    rwl = names("RWL", WORDS)
+    wwl = names("WWL", WORDS)
+    lines = [
+        "* other columns' row-line load, generated by benches/make_benches.py",
+        ".subckt erdcell_rowload",
+        f"+ {rwl}",
+        f"+ {wwl}",
+        "+ PCH_N SAE VREF VDD VSS columns=14 zeros=7",
+        "",
+        "* Each device stands for one of erdcell_column and is as wide as that",
+        "* device in all the columns left out. Columns storing 0 in the read word",
+        "* put a channel on RWL, those storing 1 see the precharged RBL on both",
+        "* sides, so zeros (1 to columns - 1) sets the split.",
+    ]
+    for word in range(WORDS):
+        lines += [
+            f"* word {word}: read-port gates, write pass gates, wire",
+            load_device(f"XRPGZ{word}", f"VSS RWL{word} VSS VSS", "read_port", "zeros"),
+            load_device(f"XRPGO{word}", f"VDD RWL{word} VDD VSS", "read_port", "(columns-zeros)"),
+            load_device(f"XPG{word}", f"VSS WWL{word} VSS VSS", "write_pass", "columns"),
+            f"XCRWL{word} RWL{word} VSS cparasitic c={{columns*{COLUMN_WIRE_FF['row']:g}f}}",
+            f"XCWWL{word} WWL{word} VSS cparasitic c={{columns*{COLUMN_WIRE_FF['row']:g}f}}",
+        ]
+    control = COLUMN_WIRE_FF["control"]
+    lines += [
+        "",
+        "* sense enable: amplifier tails and reset gates, wire",
+        load_device("XTAIL", "VSS SAE VSS VSS", "tail", "columns"),
+        load_device("XRESET", "VDD SAE VDD VDD", "reset", "columns"),
+        f"XCSAE SAE VSS cparasitic c={{columns*{control:g}f}}",
+        "",
+        "* precharge: RBL precharge and reference switch gates, wire",
+        load_device("XPCH", "VDD PCH_N VDD VDD", "precharge", "columns"),
+        load_device("XREFSW", "REF PCH_N VREF VDD", "reference_switch", "columns"),
+        f"XCPCH PCH_N VSS cparasitic c={{columns*{control:g}f}}",
+        "",
+        "* reference nodes behind the switches: dummy drains, input gates, dummy line",
+        load_device("XREFD", "REF VSS VSS VSS", "dummy_drains", "columns"),
+        load_device("XIN2", "VSS REF VSS VSS", "reference_input", "columns"),
+        f"XREFW REF VSS cparasitic c={{columns*{COLUMN_WIRE_FF['dummy_line']:g}f}}",
+        f"XCVREF VREF VSS cparasitic c={{columns*{control:g}f}}",
+        ".ends erdcell_rowload",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def macro_instance():
@@ -258,6 +371,7 @@ def leak(clocked=False):
 
 
 DECKS = {
+    "erdcell_rowload.sp": rowload,
     "readsignal.sp": readsignal,
     "pattern.sp": pattern,
     "leak.sp": leak,

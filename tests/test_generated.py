@@ -31,3 +31,107 @@ def test_pattern_deck_covers_every_cycle():
     assert f"tran 0.1n {sequence.stop_ns():g}n uic" in deck
     clock = next(line for line in deck.splitlines() if line.startswith("VclkSRC"))
     assert clock.count("{vdd}") == 2 * len(sequence.cycles())
+
+
+# Row-line load of one column, read from the cells and from the fixture's table
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    text = text.lower()
+    if text[-1] in UNITS:
+        return float(text[:-1]) * UNITS[text[-1]]
+    return float(text)
+
+
+def subcircuits(*names):
+    """Return {name: (ports, [(instance, nodes, model, values)])} of the named cell files."""
+    found = {}
+    for name in names:
+        lines = []
+        for raw in (ROOT / "cells" / f"{name}.sp").read_text().splitlines():
+            raw = raw.split("$")[0].rstrip()
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw and not raw.startswith("*"):
+                lines.append(raw)
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = words[1].lower()
+                found[current] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current and words[0][0].upper() == "X":
+                values = dict(word.split("=", 1) for word in words if "=" in word)
+                plain = [word for word in words[1:] if "=" not in word]
+                found[current][1].append((words[0], plain[:-1], plain[-1].lower(), values))
+    return found
+
+
+def flatten(cells, name, mapping, devices, path=""):
+    _, instances = cells[name]
+    for instance, nodes, model, values in instances:
+        local = [mapping.get(node, f"{path}{node}") for node in nodes]
+        if model in cells:
+            inner_ports = cells[model][0]
+            flatten(cells, model, dict(zip(inner_ports, local)), devices, f"{path}{instance}.")
+        else:
+            devices.append((path + instance, local, model, values))
+    return devices
+
+
+def column_loads():
+    """Return the gate area (um2) by line and kind, and the wire (fF) by line, of one column."""
+    cells = subcircuits("erdcell_halfcell", "erdcell_bitcell", "erdcell_sense", "erdcell_column")
+    ports = cells["erdcell_column"][0]
+    devices = flatten(cells, "erdcell_column", {port: port for port in ports}, [])
+    gates, wires = {}, {}
+    for _, nodes, model, values in devices:
+        if model.startswith("sg13_lv_"):
+            key = (nodes[1], model[len("sg13_lv_"):])
+            area = number(values["w"]) * number(values["l"]) * 1e12
+            gates[key] = gates.get(key, 0.0) + area
+        elif model == "cparasitic":
+            wires[nodes[0]] = wires.get(nodes[0], 0.0) + number(values["c"]) * 1e15
+    return gates, wires
+
+
+def fixture_loads():
+    table = make_benches.COLUMN_LOAD
+    lines = {"read_port": "RWL0", "write_pass": "WWL0", "tail": "SAE", "reset": "SAE",
+             "precharge": "PCH_N", "reference_switch": "PCH_N", "reference_input": "XSA.REF"}
+    gates = {}
+    for part, line in lines.items():
+        _, kind, width, length, _ = table[part]
+        gates[(line, kind)] = gates.get((line, kind), 0.0) + width * length
+    return gates
+
+
+def test_row_load_follows_the_column():
+    print("comparing the row-line load fixture with erdcell_column's devices and wires")
+    gates, wires = column_loads()
+    expected = fixture_loads()
+    for key, area in expected.items():
+        assert gates.get(key, 0.0) == pytest.approx(area, rel=1e-6), key
+    for line in ("RWL0", "WWL0", "SAE", "PCH_N"):
+        on_line = {key: area for key, area in gates.items() if key[0] == line}
+        assert set(on_line) <= set(expected), f"a gate on {line} is missing from the fixture: {on_line}"
+    wire = make_benches.COLUMN_WIRE_FF
+    assert wires["RWL0"] == pytest.approx(wire["row"])
+    assert wires["WWL0"] == pytest.approx(wire["row"])
+    for line in ("SAE", "PCH_N", "VREF"):
+        assert wires[line] == pytest.approx(wire["control"]), line
+    assert wires["XSA.REF"] == pytest.approx(wire["dummy_line"])
+
+
+def test_row_load_count_is_the_columns_left_out():
+    print("checking that readsignal and offset hang the load of every column they leave out")
+    readsignal = make_benches.readsignal()
+    assert "erdcell_rowload columns=14 " in readsignal
+    assert readsignal.count("erdcell_column") == 2
+    offset = (ROOT / "benches" / "offset.sp").read_text()
+    assert "erdcell_rowload columns=15 " in offset
+    assert offset.count("erdcell_column") == 1
