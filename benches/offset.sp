@@ -7,9 +7,17 @@ XCOL q wbl wblb
 + pch_n sae vref vdd vdd vss erdcell_column
 XQLOAD q vss cap_cmim w=2.55u l=2.55u
 
+* the other fifteen columns on the same lines
+.include $ROOT/benches/erdcell_rowload.sp
+XLOAD
++ rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
++ wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
++ pch_n sae vref vdd vss erdcell_rowload columns=15 zeros=7
+
 * supplies and idle lines
 vsupply vdd 0 {vdd}
 vground vss 0 0
+vbuffer vbuf 0 {vdd}
 vreadword rwl 0 0
 vwriteword wwl 0 0
 vwritebit wbl 0 {vdd}
@@ -21,11 +29,12 @@ vreference vref_source 0 {vref_level}
 rreference vref_source vref 1k
 XCVREF vref vss cap_cmim w=10u l=10u
 
-* precharge until 3 ns, sense enable 1 ns later
-vprecharge pch_in 0 pwl(0 0 3n 0 3.1n {vdd})
-vsense sae_in 0 pwl(0 0 4n 0 4.1n {vdd})
-XBPCH pch_n pch_in vdd vss sg13g2_buf_4
-XBSAE sae sae_in vdd vss sg13g2_buf_4
+* precharge and sense enable from the macro's timer, CLK rising at 3 ns
+vclock clk_in 0 pwl(0 0 3n 0 3.1n {vdd})
+vread read_in 0 {vdd}
+XBCLK clk clk_in vbuf vss sg13g2_buf_4
+XBREAD read read_in vbuf vss sg13g2_buf_1
+XTIM clk read vss wl_en wr_en pch_n sae hold vdd vss erdcell_timer
 
 * Store 1 in every word so that no read stack pulls on RBL.
 .ic v(xcol.xb0.qb)=0 v(xcol.xb1.qb)=0 v(xcol.xb2.qb)=0 v(xcol.xb3.qb)=0
@@ -57,18 +66,19 @@ let previous = 0
 * search once after each previous value
 while previous < 2
   alterparam previous_q = $&previous
-  let below = supply - 0.3
-  let above = supply + 0.2
+  let below = supply - 0.128
+  let above = supply + 0.128
   let saw_high = 0
   let saw_low = 0
   let differential_high = 0
   let differential_low = 0
   let step = 0
 
-  * bisect VREF, RBL above REF sets Q
-  * Read the decision 7.8 ns after SAE, because near the flip point the amplifier
-  * can sit at mid-rail for 2 ns or more at ss_cold.
-  while step < 14
+  * bisect VREF to 1 mV, RBL above REF sets Q
+  * Read the decision near the end of the run, about 7 ns after SAE, because
+  * near the flip point the amplifier can sit at mid-rail for 2 ns or more at
+  * ss_cold.
+  while step < 8
     let middle = (below + above) / 2
     alterparam vref_level = $&middle
     reset
