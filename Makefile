@@ -44,5 +44,13 @@ signoff: build
 leak-clocked: build
 	$(SIGNOFF) sim signoff/erdcell.toml leak_clocked --corner ff_hot
 
+# Outside CI: each block's shortest bench at the crossings no locked corner holds
+CROSSINGS := ss_hot_best,ff_low_hot,ff_hot_worst,ss_cold_best
+CROSSING_BENCHES := hold write offset readsignal leak pattern
+
+crossings: build
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 -j 4 --out build/crossings
+
 clean:
 	rm -rf build

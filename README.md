@@ -161,6 +161,10 @@ the rising edge, and every corner of the run above wrote and read correctly
 with that timing. Setup and hold times are not characterised yet and will be
 given in the datasheet.
 
+The macro has no feedback amplifier and no self-biased block. The StrongArm
+is a clocked comparator that resets every cycle, and every bias comes from a
+supply or from VREF, so no stability or start-up row applies.
+
 ## Repository
 
 | Folder | Contents |
