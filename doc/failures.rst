@@ -72,9 +72,53 @@ devices (NMOS 2 um by 0.3 um, PMOS 1.5 um by 0.3 um) brought the first four
 samples down from 60 to 39 mV at the worst. That still misses the limit, so it
 was not adopted and the rows stay pending. The read signal still clears the
 offset by more than the goal of 50 mV (read_margin_mv 115.7 mV, 143.8 mV at
-sf_hot, 143.9 mV at the slow corners), so no read fails from it. The fix to try
-next lets the pair build its difference before the latch engages, either by a
-delayed second tail or by a pair with less kickback.
+sf_hot, 143.9 mV at the slow corners), so no read fails from it.
+
+The second and third attempts were judged with ten mismatch samples at ff_hot,
+1.32 V, in ``signoff sim`` runs of the first cut's offset deck (schematic). On
+that scale the first cut gave 65.7 mV at the worst, with a spread (sigma) of
+36.6 mV. Adding a device changes the draw of every sample, so the attempts are
+compared by their spread as well as by their worst sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst
+     - Sigma
+     - Decision at ss, 125 C
+   * - First cut, one tail of 2 um
+     - 65.7 mV
+     - 36.6 mV
+     - 400 ps
+   * - 2a: two tail devices of 2 um in series
+     - 64.2 mV
+     - 29.9 mV
+     -
+   * - 2b: two tail devices of 0.6 um in series
+     - 53.3 mV
+     - 27.8 mV
+     - 680 ps
+   * - 3: two tail devices of 1 um in series, latch NMOS 2 um by 0.3 um,
+       latch PMOS 1.5 um by 0.3 um
+     - 38.2 mV
+     - 17.3 mV
+     - 790 ps
+   * - 3b: as 3, latch NMOS 3 um by 0.45 um, latch PMOS 2 um by 0.45 um
+     - 32.6 mV
+     - 14.6 mV
+     - 1240 ps
+
+The decision time is from SAE to OUT1 and OUT2 split by half the supply, with
+30 mV at the inputs, in a single run at ss, 1.0 V, 125 C. A weak tail alone
+(attempt 2) lets X1 and X2 fall more slowly, but the latch devices still
+decide while the pair is in triode, so the spread fell by a quarter at most.
+The longer latch devices of attempt 3 halve the spread and cost about 0.4 ns of
+decision at the slowest crossing, which the access budget holds. Still larger
+devices (3b) gain only 3 mV of spread for another 0.45 ns. Attempt 3 is
+adopted, because it also halves the tail's idle leakage. Its worst sample is
+still over the stretch limit of 25 mV, so the offset rows stay pending with
+the figures of the whole run.
 
 Idle current over the budget
 ----------------------------
