@@ -197,11 +197,11 @@ def readsignal():
 COLUMN_LOAD = {
     "read_port": ("XRPG", "nmos", 0.4, 0.13, 1),
     "write_pass": ("XPG", "nmos", 0.6, 0.13, 2),
-    "tail": ("XTAIL", "nmos", 2.0, 0.13, 1),
+    "tail": ("XTAIL1, XTAIL2", "nmos", 2.0, 0.13, 2),
     "reset": ("XR1 to XR4", "pmos", 1.6, 0.13, 4),
     "precharge": ("XPCH", "pmos", 0.5, 0.13, 1),
     "reference_switch": ("XREFSW", "pmos", 0.5, 0.13, 1),
-    "dummy_drains": ("XREFD", "nmos", 6.4, 0.13, 1),
+    "dummy_drains": ("XREFD", "nmos", 3.2, 0.13, 1),
     "reference_input": ("XIN2", "nmos", 2.0, 0.45, 1),
 }
 
@@ -259,7 +259,7 @@ def rowload():
         f"XCPCH PCH_N VSS cparasitic c={{columns*{control:g}f}}",
         "",
         "* reference nodes behind the switches: dummy drains, input gates, dummy line",
-        load_device("XREFD", "REF VSS VSS VSS", "dummy_drains", "columns"),
+        load_device("XREFD", "REF VSS REF VSS", "dummy_drains", "columns"),
         load_device("XIN2", "VSS REF VSS VSS", "reference_input", "columns"),
         f"XREFW REF VSS cparasitic c={{columns*{COLUMN_WIRE_FF['dummy_line']:g}f}}",
         f"XCVREF VREF VSS cparasitic c={{columns*{control:g}f}}",

@@ -94,6 +94,8 @@ def column_loads():
             key = (nodes[1], model[len("sg13_lv_"):])
             area = number(values["w"]) * number(values["l"]) * 1e12
             gates[key] = gates.get(key, 0.0) + area
+            if nodes[0] == "XSA.REF" and nodes[1] == "VSS":
+                wires["XSA.REF dummy width"] = number(values["w"]) * 1e6
         elif model == "cparasitic":
             wires[nodes[0]] = wires.get(nodes[0], 0.0) + number(values["c"]) * 1e15
     return gates, wires
@@ -125,6 +127,7 @@ def test_row_load_follows_the_column():
     for line in ("SAE", "PCH_N", "VREF"):
         assert wires[line] == pytest.approx(wire["control"]), line
     assert wires["XSA.REF"] == pytest.approx(wire["dummy_line"])
+    assert wires["XSA.REF dummy width"] == pytest.approx(make_benches.COLUMN_LOAD["dummy_drains"][2])
 
 
 def test_row_load_count_is_the_columns_left_out():
