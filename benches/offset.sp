@@ -7,12 +7,9 @@ XCOL q wbl wblb
 + pch_n sae vref vdd vdd vss erdcell_column
 XQLOAD q vss cap_cmim w=2.55u l=2.55u
 
-* the other fifteen columns on the same lines
+* the other fifteen columns on the sense lines
 .include $ROOT/benches/erdcell_rowload.sp
-XLOAD
-+ rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
-+ wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
-+ pch_n sae vref vdd vss erdcell_rowload columns=15 zeros=7
+XLOAD pch_n sae vref vdd vss erdcell_senseload columns=15
 
 * supplies and idle lines
 vsupply vdd 0 {vdd}
@@ -24,8 +21,7 @@ vwritebit wbl 0 {vdd}
 vwritebitb wblb 0 {vdd}
 
 * reference, from its own source as in the macro
-.param vref_level = 1.0
-vreference vref_source 0 {vref_level}
+vreference vref_source 0 {vdd}
 rreference vref_source vref 1k
 XCVREF vref vss cap_cmim w=10u l=10u
 
@@ -66,6 +62,7 @@ let previous = 0
 * search once after each previous value
 while previous < 2
   alterparam previous_q = $&previous
+  reset
   let below = supply - 0.128
   let above = supply + 0.128
   let saw_high = 0
@@ -77,12 +74,12 @@ while previous < 2
   * bisect VREF to 1 mV, RBL above REF sets Q
   * Read the decision near the end of the run, about 7 ns after SAE, because
   * near the flip point the amplifier can sit at mid-rail for 2 ns or more at
-  * ss_cold.
+  * ss_cold. VREF is altered in place, so the deck is parsed again only when
+  * the previous Q changes.
   while step < 8
     let middle = (below + above) / 2
-    alterparam vref_level = $&middle
-    reset
-    tran 20p 12n
+    alter vreference dc = $&middle
+    tran 20p 12n 0 0.5n
     let input_differential = v(xcol.rbl) - v(xcol.xsa.ref)
     meas tran sense_differential find input_differential when v(sae)=$&half rise=1
     meas tran start_q find v(q) at=2.9n

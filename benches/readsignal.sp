@@ -46,10 +46,11 @@ Xcol1 q1 wbl1 wblb1
 
 * the other fourteen columns, half of them storing 0 in word 0
 .include $ROOT/benches/erdcell_rowload.sp
-Xload
+Xwordload
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pch_n sae vref vdd 0 erdcell_rowload columns=14 zeros=7
++ vdd 0 erdcell_wordload columns=14 zeros=7
+Xsenseload pch_n sae vref vdd 0 erdcell_senseload columns=14
 
 * the core's own loads
 Xcwr wr_en 0 cparasitic c=10f
@@ -99,7 +100,7 @@ CQ1 q1 0 10f
 * precharged bitlines and reference nodes
 .ic v(xcol0.rbl)={vdd} v(xcol0.xsa.ref)={0.8*vdd}
 .ic v(xcol1.rbl)={vdd} v(xcol1.xsa.ref)={0.8*vdd}
-.ic v(xload.ref)={0.8*vdd}
+.ic v(xsenseload.ref)={0.8*vdd}
 
 .control
 save v(vdd) v(sae) v(xcol0.rbl) v(xcol0.xsa.ref) v(xcol0.xsa.out1) v(xcol0.xsa.out2) v(xcol1.rbl) v(xcol1.xsa.ref) v(xcol1.xsa.out1) v(xcol1.xsa.out2)

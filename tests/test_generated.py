@@ -28,7 +28,7 @@ def test_pattern_deck_covers_every_cycle():
     print("checking the pattern deck's stop time and clock")
     import pattern_sequence as sequence
     deck = make_benches.pattern()
-    assert f"tran 0.1n {sequence.stop_ns():g}n uic" in deck
+    assert f"tran 0.1n {sequence.stop_ns():g}n 0 1n uic" in deck
     clock = next(line for line in deck.splitlines() if line.startswith("VclkSRC"))
     assert clock.count("{vdd}") == 2 * len(sequence.cycles())
 
@@ -133,8 +133,9 @@ def test_row_load_follows_the_column():
 def test_row_load_count_is_the_columns_left_out():
     print("checking that readsignal and offset hang the load of every column they leave out")
     readsignal = make_benches.readsignal()
-    assert "erdcell_rowload columns=14 " in readsignal
+    assert "erdcell_wordload columns=14 zeros=7" in readsignal
+    assert "erdcell_senseload columns=14\n" in readsignal
     assert readsignal.count("erdcell_column") == 2
     offset = (ROOT / "benches" / "offset.sp").read_text()
-    assert "erdcell_rowload columns=15 " in offset
+    assert "erdcell_senseload columns=15\n" in offset
     assert offset.count("erdcell_column") == 1
