@@ -150,7 +150,7 @@ def readsignal():
     lines += ["* precharged bitlines and reference nodes"]
     for bit in range(READ_COLUMNS):
         lines.append(f".ic v(xcol{bit}.rbl)={{vdd}} v(xcol{bit}.xsa.ref)={{{VREF_FRACTION}*vdd}}")
-    lines.append(".ic v(xsenseload.ref)={" f"{VREF_FRACTION}*vdd" "}")
+    lines.append(".ic v(xsenseload.ref)={" f"{VREF_FRACTION}*vdd" "} v(xsenseload.rbl)={vdd}")
     lines.append("")
 
     saves = ["v(vdd)", "v(sae)"]
@@ -203,8 +203,11 @@ def readsignal():
 COLUMN_LOAD = {
     "read_port": ("XRPG", "nmos", 0.4, 0.13, 1),
     "write_pass": ("XPG", "nmos", 0.6, 0.13, 2),
-    "tail": ("XTAIL1, XTAIL2", "nmos", 2.0, 0.13, 2),
-    "reset": ("XR1 to XR4", "pmos", 1.6, 0.13, 4),
+    "tail_upper": ("XTAIL1", "nmos", 1.0, 0.13, 1),
+    "tail_lower": ("XTAIL2", "nmos", 1.0, 0.13, 1),
+    "reset_outputs": ("XR1, XR2", "pmos", 1.0, 0.13, 2),
+    "reset_pair": ("XR3, XR4", "pmos", 0.6, 0.13, 2),
+    "bitline_input": ("XIN1", "nmos", 2.0, 0.45, 1),
     "precharge": ("XPCH", "pmos", 0.5, 0.13, 1),
     "reference_switch": ("XREFSW", "pmos", 0.5, 0.13, 1),
     "dummy_drains": ("XREFD", "nmos", 3.2, 0.13, 1),
@@ -257,19 +260,29 @@ def rowload():
         ".ends erdcell_wordload",
         "",
         ".subckt erdcell_senseload PCH_N SAE VREF VDD VSS columns=14",
-        "* sense enable: amplifier tails and reset gates, wire",
-        load_device("XTAIL", "VSS SAE VSS VSS", "tail", "columns"),
-        load_device("XRESET", "VDD SAE VDD VDD", "reset", "columns"),
+        "* The tails and input pairs are kept as a stack, because the tail node",
+        "* held up by the pair sets how much charge the stacked tail gates take",
+        "* from SAE. The pair's drains stand for X1 and X2, and the latch behind",
+        "* them is left out.",
+        "* sense enable: stacked tails, input pairs, reset gates, wire",
+        load_device("XTAIL1", "TAIL SAE T1 VSS", "tail_upper", "columns"),
+        load_device("XTAIL2", "T1 SAE VSS VSS", "tail_lower", "columns"),
+        load_device("XIN1", "X RBL TAIL VSS", "bitline_input", "columns"),
+        load_device("XIN2", "X REF TAIL VSS", "reference_input", "columns"),
+        load_device("XRPAIR", "X SAE VDD VDD", "reset_pair", "columns"),
+        load_device("XROUT", "VDD SAE VDD VDD", "reset_outputs", "columns"),
         f"XCSAE SAE VSS cparasitic c={{columns*{control:g}f}}",
         "",
         "* precharge: RBL precharge and reference switch gates, wire",
-        load_device("XPCH", "VDD PCH_N VDD VDD", "precharge", "columns"),
+        load_device("XPCH", "RBL PCH_N VDD VDD", "precharge", "columns"),
         load_device("XREFSW", "REF PCH_N VREF VDD", "reference_switch", "columns"),
         f"XCPCH PCH_N VSS cparasitic c={{columns*{control:g}f}}",
         "",
-        "* reference nodes behind the switches: dummy drains, input gates, dummy line",
+        "* reference nodes and bitlines behind the switches, with the read-port",
+        "* drains of a bitline on each",
         load_device("XREFD", "REF VSS REF VSS", "dummy_drains", "columns"),
-        load_device("XIN2", "VSS REF VSS VSS", "reference_input", "columns"),
+        load_device("XRBLD", "RBL VSS RBL VSS", "dummy_drains", "columns"),
+        f"XCRBL RBL VSS cparasitic c={{columns*{COLUMN_WIRE_FF['dummy_line']:g}f}}",
         f"XREFW REF VSS cparasitic c={{columns*{COLUMN_WIRE_FF['dummy_line']:g}f}}",
         f"XCVREF VREF VSS cparasitic c={{columns*{control:g}f}}",
         ".ends erdcell_senseload",

@@ -100,7 +100,7 @@ CQ1 q1 0 10f
 * precharged bitlines and reference nodes
 .ic v(xcol0.rbl)={vdd} v(xcol0.xsa.ref)={0.8*vdd}
 .ic v(xcol1.rbl)={vdd} v(xcol1.xsa.ref)={0.8*vdd}
-.ic v(xsenseload.ref)={0.8*vdd}
+.ic v(xsenseload.ref)={0.8*vdd} v(xsenseload.rbl)={vdd}
 
 .control
 save v(vdd) v(sae) v(xcol0.rbl) v(xcol0.xsa.ref) v(xcol0.xsa.out1) v(xcol0.xsa.out2) v(xcol1.rbl) v(xcol1.xsa.ref) v(xcol1.xsa.out1) v(xcol1.xsa.out2)

@@ -103,8 +103,9 @@ def column_loads():
 
 def fixture_loads():
     table = make_benches.COLUMN_LOAD
-    lines = {"read_port": "RWL0", "write_pass": "WWL0", "tail": "SAE", "reset": "SAE",
-             "precharge": "PCH_N", "reference_switch": "PCH_N", "reference_input": "XSA.REF"}
+    lines = {"read_port": "RWL0", "write_pass": "WWL0", "tail_upper": "SAE", "tail_lower": "SAE",
+             "reset_outputs": "SAE", "reset_pair": "SAE", "precharge": "PCH_N",
+             "reference_switch": "PCH_N", "bitline_input": "RBL", "reference_input": "XSA.REF"}
     gates = {}
     for part, line in lines.items():
         _, kind, width, length, _ = table[part]
