@@ -58,13 +58,16 @@ let flip_after_0 = 0
 let flip_after_1 = 0
 let failed = 0
 let previous = 0
+let center = supply
+let window = 0.128
+let steps = 8
 
 * search once after each previous value
 while previous < 2
   alterparam previous_q = $&previous
   reset
-  let below = supply - 0.128
-  let above = supply + 0.128
+  let below = center - window
+  let above = center + window
   let saw_high = 0
   let saw_low = 0
   let differential_high = 0
@@ -76,7 +79,7 @@ while previous < 2
   * near the flip point the amplifier can sit at mid-rail for 2 ns or more at
   * ss_cold. VREF is altered in place, so the deck is parsed again only when
   * the previous Q changes.
-  while step < 8
+  while step < steps
     let middle = (below + above) / 2
     alter vreference dc = $&middle
     tran 20p 12n 0 0.5n
@@ -132,6 +135,13 @@ while previous < 2
     echo "Error: after Q $&previous the search saw one decision only, between $&below and $&above V"
     let failed = 1
   end
+
+  * Search after a stored 1 within 8 mV of the first flip, on the same 1 mV
+  * grid, because the previous Q moves the flip by a millivolt or so. A larger
+  * move leaves one decision in the window and fails the run.
+  let center = below
+  let window = 0.008
+  let steps = 4
   let previous = previous + 1
 end
 
