@@ -14,10 +14,10 @@ EDGE_NS = 0.1
 VREF_FRACTION = 0.8
 READ_COLUMNS = 2
 
-# Without its own maximum step ngspice holds every step of the pattern to the
-# print step, also through the idle half of each cycle.
+# Keep the maximum step at the print step. A 1 ns maximum step saves only a
+# tenth of the CPU time, because the edges set the step, and it moves the access
+# and SAE crossings by more than a percent at ss, 1.0 V, 125 C.
 PRINT_STEP_NS = 0.1
-MAX_STEP_NS = 1.0
 
 
 def names(prefix, count):
@@ -342,7 +342,7 @@ def pattern(count=None):
     control = [
         ".control",
         "save " + " ".join(saves),
-        f"tran {PRINT_STEP_NS:g}n {stop:g}n 0 {MAX_STEP_NS:g}n uic",
+        f"tran {PRINT_STEP_NS:g}n {stop:g}n uic",
         "write pattern.raw",
         "rusage time",
         ".endc",

@@ -11,6 +11,10 @@ XQLOAD q vss cap_cmim w=2.55u l=2.55u
 .include $ROOT/benches/erdcell_rowload.sp
 XLOAD pch_n sae vref vdd vss erdcell_senseload columns=15
 
+* Guess the idle state of the load's tail stack and precharged nodes, because
+* at ss_cold the operating point fails without it.
+.nodeset v(xload.t1)=0 v(xload.tail)=0 v(xload.x)={vdd} v(xload.rbl)={vdd} v(xload.ref)={vdd}
+
 * supplies and idle lines
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -111,7 +115,7 @@ while previous < 2
           let failed = 1
         end
       else
-        echo "Error: the amplifier had not decided 7.8 ns after SAE"
+        echo "Error: the amplifier had not decided by 11.9 ns"
         let failed = 1
       end
     end
