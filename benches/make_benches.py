@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the macro-level decks: readsignal, leak and pattern."""
+"""Type out the macro-level decks and the row-line load of the columns they leave out."""
 
 import sys
 from pathlib import Path
@@ -215,7 +215,7 @@ COLUMN_LOAD = {
 }
 
 # one column's wire segments (fF)
-COLUMN_WIRE_FF = {"row": 0.5, "control": 0.5, "dummy_line": 4.0}
+COLUMN_WIRE_FF = {"row": 0.5, "control": 0.5, "bitline": 4.0, "dummy_line": 4.0}
 
 CONTACTED_UM = 0.29
 
@@ -282,7 +282,7 @@ def rowload():
         "* drains of a bitline on each",
         load_device("XREFD", "REF VSS REF VSS", "dummy_drains", "columns"),
         load_device("XRBLD", "RBL VSS RBL VSS", "dummy_drains", "columns"),
-        f"XCRBL RBL VSS cparasitic c={{columns*{COLUMN_WIRE_FF['dummy_line']:g}f}}",
+        f"XCRBL RBL VSS cparasitic c={{columns*{COLUMN_WIRE_FF['bitline']:g}f}}",
         f"XREFW REF VSS cparasitic c={{columns*{COLUMN_WIRE_FF['dummy_line']:g}f}}",
         f"XCVREF VREF VSS cparasitic c={{columns*{control:g}f}}",
         ".ends erdcell_senseload",

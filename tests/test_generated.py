@@ -127,6 +127,7 @@ def test_row_load_follows_the_column():
     assert wires["WWL0"] == pytest.approx(wire["row"])
     for line in ("SAE", "PCH_N", "VREF"):
         assert wires[line] == pytest.approx(wire["control"]), line
+    assert wires["RBL"] == pytest.approx(wire["bitline"])
     assert wires["XSA.REF"] == pytest.approx(wire["dummy_line"])
     assert wires["XSA.REF dummy width"] == pytest.approx(make_benches.COLUMN_LOAD["dummy_drains"][2])
 
@@ -140,3 +141,13 @@ def test_row_load_count_is_the_columns_left_out():
     offset = (ROOT / "benches" / "offset.sp").read_text()
     assert "erdcell_senseload columns=15\n" in offset
     assert offset.count("erdcell_column") == 1
+
+
+def test_readsignal_keeps_the_cores_own_loads():
+    print("checking that readsignal carries the WR_EN wire and VREF decoupling of erdcell_core")
+    core = make_core.core()
+    readsignal = make_benches.readsignal()
+    for core_line, bench_line in [("XCWR WR_EN VSS cparasitic c=10f", "Xcwr wr_en 0 cparasitic c=10f"),
+                                  ("XVREFC VREF VSS cap_cmim w=10u l=10u", "Xvrefc vref 0 cap_cmim w=10u l=10u")]:
+        assert core_line in core
+        assert bench_line in readsignal
