@@ -50,6 +50,9 @@ XTIM clk read vss wl_en wr_en pch_n sae hold vdd vss erdcell_timer
 * the flip point is searched to a millivolt
 .option reltol=1e-4
 
+* KLU takes the same steps as Sparse in less time
+.option klu
+
 .csparam supply = {vdd}
 
 .control
