@@ -197,24 +197,28 @@ FIRST_SLOT = 0.86         # first pin, clear of the ground track at the left edg
 DUMMY = ("dummy", "TAIL")
 BANDS = [
     ("pmos", [
-        ["SET", "XSIP", "VDD", "XRIP", "RESET"],
         ["VDD", "XLP2", "LP1", "XLP1", "LQB"],
         ["VDD", "XMP2", "MP1", "XMP1", "LQ"],
         ["VDD", "XQP", "Q"],
         "ntap",
     ]),
     ("nmos", [
-        ["SET", "XSIN", "VSS", "XRIN", "RESET"],
         ["VSS", "XLN1", "LQB", "XLN2", "VSS"],
         ["VSS", "XMN1", "LQ", "XMN2", "VSS"],
         ["VSS", "XQN", "Q"],
         "ptap",
     ]),
     ("nmos", [
+        ["SET", "XSIN", "VSS", "XRIN", "RESET"],
         ["X1", "XN1", "OUT1"],
         ["OUT2", "XN2", "X2"],
-        ["VSS", "XREFD", "REF", "XREFD", "VSS", "XREFD", "REF", "XREFD", "VSS"],
         "ptap",
+    ]),
+    ("pmos", [
+        ["SET", "XSIP", "VDD", "XRIP", "RESET"],
+        ["VDD", "XR1", "OUT1", "XP1", "VDD", "XP2", "OUT2", "XR2", "VDD"],
+        ["X1", "XR3", "VDD", "XR4", "X2"],
+        "ntap",
     ]),
     ("nmos", [
         ["TAIL", DUMMY, "TAIL", "XIN1", "X1"],
@@ -223,18 +227,20 @@ BANDS = [
         ["VSS", "XTAIL", "TAIL", "XTAIL", "VSS"],
         "ptap",
     ]),
-    ("pmos", [
-        ["VDD", "XR1", "OUT1", "XP1", "VDD", "XP2", "OUT2", "XR2", "VDD"],
-        ["X1", "XR3", "VDD", "XR4", "X2"],
-        "ntap",
+    ("nmos", [
+        ["VSS", "XREFD", "REF", "XREFD", "VSS", "XREFD", "REF", "XREFD", "VSS"],
+        "ptap",
     ]),
     ("pmos", [
-        ["RBL", "XPCH", "VDD"],
-        ["REF", "XREFSW", "VREF"],
         "ntap",
+        ["VREF", "XREFSW", "REF"],
+        ["VDD", "XPCH", "RBL"],
     ]),
 ]
+# Bands that end at the east side, next to the RBL spine, to keep RBL short
+EAST_BANDS = (6,)
 EDGE_NETS = ("PCH_N", "SAE", "VREF", "VSS", "VDD")
+APART = (("OUT1", "OUT2"), ("X1", "X2"), ("SET", "RESET"), ("RBL", "REF"))
 SUPPLY_EDGE = {"VSS": "W", "VDD": "E"}
 
 
@@ -318,7 +324,14 @@ def draw_sense(layout, width, x_rbl_wanted=None):
             parts.append(("strip", strip, slot, (body, gate_nets)))
             slot += round((body.centres[-1] - body.centres[0]) / SLOT) + 2
         used_slots = max(used_slots, slot - 1)
-        bands.append((kind, parts))
+        bands.append((kind, parts, slot - 1))
+
+    # east-aligned bands
+    for index in EAST_BANDS:
+        kind, parts, end = bands[index]
+        shift = used_slots - end
+        bands[index] = (kind, [(part, strip, slot + shift, extra) for part, strip, slot, extra in parts], used_slots)
+    bands = [(kind, parts) for kind, parts, _ in bands]
 
     # spines for nets shared by bands, on slots east of every band
     band_nets = []
@@ -340,22 +353,56 @@ def draw_sense(layout, width, x_rbl_wanted=None):
             spans[net] = (min(low, index), max(high, index))
     if "RBL" in spans:
         spans["RBL"] = (spans["RBL"][0], len(bands))
+    pin_slots = []
+    for kind, parts in bands:
+        slots = set()
+        for part, strip, slot, extra in parts:
+            if part == "tap":
+                slots.add(slot)
+            else:
+                body = extra[0]
+                span = round((body.centres[-1] - body.centres[0]) / SLOT)
+                slots.update(range(slot, slot + span + 1))
+        pin_slots.append(slots)
+    net_slots = {}
+    for index, (kind, parts) in enumerate(bands):
+        for part, strip, slot, extra in parts:
+            if part == "strip":
+                for k, net in enumerate(strip):
+                    if k % 2:
+                        net = extra[1][k // 2]
+                    net_slots.setdefault(net, []).append(slot + k)
     spine_slot = {}
     taken = []
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][1] - item[1][0]):
         if low == high:
             continue
-        slot = used_slots + 2
-        while any(s == slot and not (high < lo or low > hi) for s, lo, hi in taken):
-            slot += 1
-        spine_slot[net] = slot
-        taken.append((slot, low, high))
+        centre = sorted(net_slots[net])[len(net_slots[net]) // 2]
+        blocked = set()
+        for index in range(low, min(high, len(bands) - 1) + 1):
+            blocked |= pin_slots[index]
+        for slot, lo, hi in taken:
+            if not (high < lo - 1 or low > hi + 1):
+                blocked.add(slot)
+        # the east end is kept for RBL, which must meet the bitcell's own track
+        if net == "RBL":
+            candidates = [slot for slot in range(used_slots + 2, used_slots + 40) if slot not in blocked]
+        else:
+            candidates = sorted((slot for slot in range(0, used_slots + 40) if slot not in blocked),
+                                key=lambda slot: (abs(slot - centre), slot))
+        spine_slot[net] = candidates[0]
+        taken.append((candidates[0], low, high))
     slots_total = max([used_slots] + list(spine_slot.values())) + 1
+    if min(spine_slot.values(), default=0) < 0:
+        raise ValueError("a spine fell west of the first slot")
 
     def slot_x(slot):
         return snap(FIRST_SLOT + slot * SLOT)
 
     needed = slot_x(slots_total) + FIRST_SLOT - SLOT
+    if "RBL" in spine_slot:
+        # room east of RBL for the bitcell's read word line via and its supply track
+        needed = max(needed, snap(slot_x(spine_slot["RBL"]) + 2 * VIA_CLEAR + EDGE_TRACK_X + 0.05))
     width = max(width, needed)
 
     # draw the bands from the bottom up
@@ -401,6 +448,11 @@ def draw_sense(layout, width, x_rbl_wanted=None):
         for x, net in sorted(pins):
             if net not in order:
                 order.append(net)
+        for first, second in APART:
+            if first in order and second in order and abs(order.index(first) - order.index(second)) == 1:
+                moved = order.pop(order.index(second))
+                spot = order.index(first)
+                order.insert(spot + 2 if spot + 2 <= len(order) else max(0, spot - 1), moved)
         y_track = {net: snap(y_pin + 0.60 + k * TRACK) for k, net in enumerate(order)}
         for x, net in pins:
             via(sense, x, y_pin, "met1", "met2", vertical=("met1", "met2"))
