@@ -6,11 +6,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-.PHONY: all build ctrl generated pattern test pytest signoff leak-clocked crossings clean
+.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings clean
 
 all: build pattern
 
-build: ctrl generated
+build: ctrl generated gds
 
 # Synthesise the control latches and type them into SPICE
 ctrl: build/erdcell_ctrl.sp
@@ -24,6 +24,17 @@ build/erdcell_ctrl.sp: rtl/erdcell_ctrl.sv rtl/synth.tcl rtl/sg13g2_latch_map.v 
 generated:
 	$(PYTHON) cells/make_core.py
 	$(PYTHON) benches/make_benches.py
+
+# Draw the column
+gds: build/gds/erdcell_column.gds
+
+build/gds/erdcell_column.gds: layout/column.py layout/cells.py layout/sg13g2.py layout/netlist.py \
+		cells/erdcell_halfcell.sp cells/erdcell_bitcell.sp cells/erdcell_sense.sp cells/erdcell_column.sp
+	$(PYTHON) layout/column.py
+
+# Picture of the column for the datasheet
+picture: gds
+	$(PYTHON) layout/column_png.py build/gds/erdcell_column.gds doc/column.png
 
 # Main job: the pattern bench at the typical corner
 pattern: build

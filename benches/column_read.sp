@@ -19,15 +19,15 @@ VwblbSRC wblb_src 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)
 XwblbBUF wblb wblb_src vbuf 0 sg13g2_buf_4
 
 * read word 0 (stored 0), word 1 (stored 1), then word 0 again
-VpchSRC pch_src 0 pwl(0 0 2.5n 0 2.55n {vdd} 5.0n {vdd} 5.05n 0 5.5n 0 5.55n {vdd} 8.0n {vdd} 8.05n 0
-+ 8.5n 0 8.55n {vdd} 11.0n {vdd} 11.05n 0)
+VpchSRC pch_src 0 pwl(0 0 2.5n 0 2.55n {vdd} 5.0n {vdd} 5.05n 0 6.0n 0 6.05n {vdd} 8.5n {vdd} 8.55n 0
++ 9.5n 0 9.55n {vdd} 12.0n {vdd} 12.05n 0)
 XpchBUF pch_n pch_src vbuf 0 sg13g2_buf_4
-Vrwl0SRC rwl0_src 0 pwl(0 0 2.6n 0 2.65n {vdd} 4.9n {vdd} 4.95n 0 8.6n 0 8.65n {vdd} 10.9n {vdd} 10.95n 0)
+Vrwl0SRC rwl0_src 0 pwl(0 0 2.6n 0 2.65n {vdd} 4.9n {vdd} 4.95n 0 9.6n 0 9.65n {vdd} 11.9n {vdd} 11.95n 0)
 Xrwl0BUF rwl0 rwl0_src vbuf 0 sg13g2_buf_4
-Vrwl1SRC rwl1_src 0 pwl(0 0 5.6n 0 5.65n {vdd} 7.9n {vdd} 7.95n 0)
+Vrwl1SRC rwl1_src 0 pwl(0 0 6.1n 0 6.15n {vdd} 8.4n {vdd} 8.45n 0)
 Xrwl1BUF rwl1 rwl1_src vbuf 0 sg13g2_buf_4
-VsaeSRC sae_src 0 pwl(0 0 3.3n 0 3.35n {vdd} 4.8n {vdd} 4.85n 0 6.3n 0 6.35n {vdd} 7.8n {vdd} 7.85n 0
-+ 9.3n 0 9.35n {vdd} 10.8n {vdd} 10.85n 0)
+VsaeSRC sae_src 0 pwl(0 0 3.3n 0 3.35n {vdd} 4.8n {vdd} 4.85n 0 6.8n 0 6.85n {vdd} 8.3n {vdd} 8.35n 0
++ 10.3n 0 10.35n {vdd} 11.8n {vdd} 11.85n 0)
 XsaeBUF sae sae_src vbuf 0 sg13g2_buf_4
 
 * device under test, its idle row lines held low
@@ -42,7 +42,7 @@ CQ q 0 10f
 
 .control
 save v(vdd) v(sae) v(q) v(xdut.rbl) v(xdut.xsa.ref)
-tran 10p 11.2n
+tran 10p 12.2n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran t_sae1 when v(sae)=$&half rise=2
@@ -50,11 +50,14 @@ meas tran t_sae0 when v(sae)=$&half rise=3
 let diff = v(xdut.rbl) - v(xdut.xsa.ref)
 meas tran s1 find diff at=t_sae1
 meas tran s0 find diff at=t_sae0
-meas tran qa find v(q) at=4.7n
-meas tran qb find v(q) at=7.7n
-meas tran qc find v(q) at=10.7n
-meas tran t_q1 when v(q)=$&half rise=1 td=5.5n
-meas tran t_q0 when v(q)=$&half fall=1 td=8.5n
+meas tran qa find v(q) at=5.9n
+meas tran qb find v(q) at=9.4n
+meas tran qc find v(q) at=12.1n
+* a Q edge that never comes leaves its time at -1 and prints no delay
+let t_q1 = -1
+let t_q0 = -1
+meas tran t_q1 when v(q)=$&half rise=1 td=6.0n
+meas tran t_q0 when v(q)=$&half fall=1 td=9.5n
 let bits = (qa lt half) + (qb gt half) + (qc lt half)
 let signal1 = 1000 * s1
 let signal0 = -1000 * s0
@@ -62,18 +65,17 @@ let signal = signal1
 if signal0 < signal1
   let signal = signal0
 end
-let delay1 = (t_q1 - t_sae1) * 1e9
-let delay0 = (t_q0 - t_sae0) * 1e9
-let delay = delay1
-if delay0 > delay1
-  let delay = delay0
-end
 echo "bits_correct = $&bits"
 echo "signal_mv = $&signal"
 echo "signal_one_mv = $&signal1"
 echo "signal_zero_mv = $&signal0"
-echo "delay_ns = $&delay"
-echo "delay_one_ns = $&delay1"
-echo "delay_zero_ns = $&delay0"
+if t_q1 > 0
+  let delay1 = (t_q1 - t_sae1) * 1e9
+  echo "delay_one_ns = $&delay1"
+end
+if t_q0 > 0
+  let delay0 = (t_q0 - t_sae0) * 1e9
+  echo "delay_zero_ns = $&delay0"
+end
 .endc
 .end

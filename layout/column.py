@@ -241,6 +241,16 @@ BANDS = [
 EAST_BANDS = (6,)
 EDGE_NETS = ("PCH_N", "SAE", "VREF", "VSS", "VDD")
 APART = (("OUT1", "OUT2"), ("X1", "X2"), ("SET", "RESET"), ("RBL", "REF"))
+
+# Channel tracks from the bottom up, where the order matters: each side of the
+# amplifier sees the same kind of neighbour, and a ground shield keeps X1 off RBL.
+# A name with * is a shield track of the supply before the *, with no pins.
+TRACK_ORDER = {
+    2: ["X1", "OUT1", "VSS", "SET", "VSS*1", "RESET", "VSS*2", "OUT2", "X2"],
+    3: ["SAE", "VDD*1", "X1", "OUT1", "VDD", "SET", "VDD*2", "RESET", "VDD*3", "OUT2", "X2"],
+    4: ["SAE", "VSS*1", "X1", "VSS*2", "RBL", "TAIL", "REF", "VSS", "X2"],
+    6: ["VREF", "REF", "PCH_N", "RBL", "VDD"],
+}
 SUPPLY_EDGE = {"VSS": "W", "VDD": "E"}
 
 
@@ -448,12 +458,25 @@ def draw_sense(layout, width, x_rbl_wanted=None):
         for x, net in sorted(pins):
             if net not in order:
                 order.append(net)
+        if index in TRACK_ORDER:
+            given = TRACK_ORDER[index]
+            if sorted(n for n in given if "*" not in n) != sorted(order):
+                raise ValueError(f"band {index} track order {given} does not match its nets {sorted(order)}")
+            order = list(given)
         for first, second in APART:
             if first in order and second in order and abs(order.index(first) - order.index(second)) == 1:
                 moved = order.pop(order.index(second))
                 spot = order.index(first)
                 order.insert(spot + 2 if spot + 2 <= len(order) else max(0, spot - 1), moved)
         y_track = {net: snap(y_pin + 0.60 + k * TRACK) for k, net in enumerate(order)}
+        for net in order:
+            if "*" in net:
+                # shield track, tied to its supply track at the column edge
+                supply = net.split("*")[0]
+                hline(sense, "met3", 0.0, width, y_track[net], 0.20)
+                x_edge = EDGE_TRACK_X if SUPPLY_EDGE[supply] == "W" else width - EDGE_TRACK_X
+                via(sense, x_edge, y_track[net], "met2", "met3")
+        order = [net for net in order if "*" not in net]
         for x, net in pins:
             via(sense, x, y_pin, "met1", "met2", vertical=("met1", "met2"))
             vline(sense, "met2", x, y_pin, y_track[net], 0.20)

@@ -10,7 +10,7 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg1
                                 "klayout", "tech", "sg13g2.lyp")
 
 
-def render(gds, png, width=600, height=1200, box=None):
+def render(gds, png, width=480, height=None, box=None):
     if not os.path.exists(gds):
         sys.exit(f"column_png: no layout at {gds}")
     view = klay.LayoutView()
@@ -18,11 +18,16 @@ def render(gds, png, width=600, height=1200, box=None):
     if os.path.exists(LAYER_PROPERTIES):
         view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     if box:
         import klayout.db as kdb
         view.zoom_box(kdb.DBox(*box))
     else:
         view.zoom_fit()
+    if height is None:
+        bbox = view.active_cellview().layout().top_cell().dbbox()
+        height = int(round(width * bbox.height() / bbox.width()))
     view.save_image(png, width, height)
     print(f"column_png: wrote {png}")
 
