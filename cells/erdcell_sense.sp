@@ -3,6 +3,7 @@
 * reference sample, the twin of the RBL precharge so both see the same feedthrough
 XREFSW REF PCH_N VREF VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XREFD REF VSS VSS VSS sg13_lv_nmos w=6.4u l=0.13u ad=1.856p as=1.856p pd=22.08u ps=22.08u $ the 16 read-port drains of RBL, so the kickback and the leakage fall alike on both inputs
+XREFW REF VSS cparasitic c=4f $ dummy line beside RBL
 
 * input pair, sized for about 6 mV sigma
 XIN1 X1 RBL TAIL VSS sg13_lv_nmos w=2u l=0.45u ad=0.58p as=0.29p pd=4.58u ps=2.29u
