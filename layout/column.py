@@ -191,67 +191,69 @@ FIRST_SLOT = 0.86         # first pin, clear of the ground track at the left edg
 
 # Each band is one row of strips under its own channel. A strip alternates nets and
 # devices from west to east; a device named twice is drawn as that many fingers.
+# NMOS strips come first in a band and PMOS strips after them, so the ground rail
+# runs in from the west edge and the supply rail from the east edge.
 # The input pair is ABBA with a dummy gate at each end. The dummies have every
 # terminal on TAIL, which both sides share, so LVS drops them and neither X1 nor X2
 # carries their capacitance alone.
 DUMMY = ("dummy", "TAIL")
 BANDS = [
-    ("pmos", [
-        ["VDD", "XLP2", "LP1", "XLP1", "LQB"],
-        ["VDD", "XMP2", "MP1", "XMP1", "LQ"],
-        ["VDD", "XQP", "Q"],
-        "ntap",
-    ]),
-    ("nmos", [
+    [   # SR latch and output buffer
         ["VSS", "XLN1", "LQB", "XLN2", "VSS"],
         ["VSS", "XMN1", "LQ", "XMN2", "VSS"],
         ["VSS", "XQN", "Q"],
         "ptap",
-    ]),
-    ("nmos", [
+        "ntap",
+        ["VDD", "XLP2", "LP1", "XLP1", "LQB"],
+        ["VDD", "XMP2", "MP1", "XMP1", "LQ"],
+        ["VDD", "XQP", "Q"],
+    ],
+    [   # output inverters
         ["SET", "XSIN", "VSS", "XRIN", "RESET"],
-        ["X1", "XN1", "OUT1"],
-        ["OUT2", "XN2", "X2"],
         "ptap",
-    ]),
-    ("pmos", [
+        "ntap",
         ["SET", "XSIP", "VDD", "XRIP", "RESET"],
+    ],
+    [   # regenerative latch and its reset
+        ["X1", "XN1", "OUT1", "XN1", "X1"],
+        ["X2", "XN2", "OUT2", "XN2", "X2"],
+        "ptap",
+        "ntap",
         ["VDD", "XR1", "OUT1", "XP1", "VDD", "XP2", "OUT2", "XR2", "VDD"],
         ["X1", "XR3", "VDD", "XR4", "X2"],
-        "ntap",
-    ]),
-    ("nmos", [
+    ],
+    [   # input pair and tail
         ["TAIL", DUMMY, "TAIL", "XIN1", "X1"],
         ["X2", "XIN2", "TAIL", "XIN2", "X2"],
         ["X1", "XIN1", "TAIL", DUMMY, "TAIL"],
-        ["VSS", "XTAIL", "TAIL", "XTAIL", "VSS"],
+        ["TAIL", "XTAIL1", "T1", "XTAIL2", "VSS"],
         "ptap",
-    ]),
-    ("nmos", [
-        ["VSS", "XREFD", "REF", "XREFD", "VSS", "XREFD", "REF", "XREFD", "VSS"],
+    ],
+    [   # reference node and RBL precharge
+        ["REF", "XREFD", "REF", "XREFD", "REF"],
         "ptap",
-    ]),
-    ("pmos", [
         "ntap",
         ["VREF", "XREFSW", "REF"],
         ["VDD", "XPCH", "RBL"],
-    ]),
+    ],
 ]
 # Bands that end at the east side, next to the RBL spine, to keep RBL short
-EAST_BANDS = (6,)
+EAST_BANDS = (4,)
 EDGE_NETS = ("PCH_N", "SAE", "VREF", "VSS", "VDD")
+SUPPLY_EDGE = {"VSS": "W", "VDD": "E"}
 APART = (("OUT1", "OUT2"), ("X1", "X2"), ("SET", "RESET"), ("RBL", "REF"))
 
 # Channel tracks from the bottom up, where the order matters: each side of the
-# amplifier sees the same kind of neighbour, and a ground shield keeps X1 off RBL.
-# A name with * is a shield track of the supply before the *, with no pins.
+# amplifier sees the same kind of neighbour, and ground shields keep the nodes that
+# move against each other apart. A name with * is a shield of the supply before the *.
 TRACK_ORDER = {
-    2: ["X1", "OUT1", "VSS", "SET", "VSS*1", "RESET", "VSS*2", "OUT2", "X2"],
-    3: ["SAE", "VDD*1", "X1", "OUT1", "VDD", "SET", "VDD*2", "RESET", "VDD*3", "OUT2", "X2"],
-    4: ["SAE", "VSS*1", "X1", "VSS*2", "RBL", "TAIL", "REF", "VSS", "X2"],
-    6: ["VREF", "REF", "PCH_N", "RBL", "VDD"],
+    1: ["SET", "VSS*1", "OUT1", "VSS*2", "OUT2", "VSS*3", "RESET"],
+    2: ["SAE", "VSS*1", "X1", "OUT1", "VSS*2", "OUT2", "X2", "VSS*3"],
+    3: ["SAE", "VSS*1", "X1", "VSS*2", "RBL", "TAIL", "REF", "VSS*3", "X2"],
+    4: ["VSS", "VREF", "REF", "PCH_N", "RBL", "VDD*1"],
 }
-SUPPLY_EDGE = {"VSS": "W", "VDD": "E"}
+TRANSITION_SLOTS = 2      # extra empty slots between NMOS and PMOS: NW.d, NW.c
+RAIL_BELOW = 0.40         # supply rail centre below the lowest Activ of a band
 
 
 def sense_devices():
@@ -260,61 +262,71 @@ def sense_devices():
     return devices
 
 
-def check_strip(items, devices, fingers):
+def check_strip(items, devices):
     """Every device sits between its own drain and source"""
+    for index in range(0, len(items), 2):
+        if not isinstance(items[index], str):
+            raise ValueError(f"strip {items} must alternate nets and devices")
     for index in range(1, len(items), 2):
         name = items[index]
         left, right = items[index - 1], items[index + 1]
         if isinstance(name, tuple):
-            if left != right:
-                raise ValueError(f"dummy between {left} and {right}: its ends must be one net")
+            if left != right or left != name[1]:
+                raise ValueError(f"dummy between {left} and {right}: every terminal must be {name[1]}")
             continue
         model, drain, gate, source, width, length = devices[name]
         if {left, right} != {drain, source}:
             raise ValueError(f"{name} drawn between {left} and {right}, netlist has {drain} and {source}")
-    for index in range(0, len(items), 2):
-        if not isinstance(items[index], str):
-            raise ValueError(f"strip {items} must alternate nets and devices")
 
 
 def plan_sense():
     devices = sense_devices()
     fingers = {}
-    for kind, items in BANDS:
+    for items in BANDS:
         for strip in items:
             if isinstance(strip, list):
+                check_strip(strip, devices)
                 for name in strip[1::2]:
                     if isinstance(name, str):
                         fingers[name] = fingers.get(name, 0) + 1
     missing = set(devices) - set(fingers)
     if missing:
         raise ValueError(f"devices not placed: {sorted(missing)}")
-    for kind, items in BANDS:
-        for strip in items:
-            if isinstance(strip, list):
-                check_strip(strip, devices, fingers)
     return devices, fingers
 
 
-def draw_sense(layout, width, x_rbl_wanted=None):
+def strip_kind(strip, devices):
+    kinds = {devices[name][0].split("_")[-1] for name in strip[1::2] if isinstance(name, str)}
+    if len(kinds) != 1:
+        raise ValueError(f"strip {strip} mixes device types")
+    return kinds.pop()
+
+
+def draw_sense(layout, width):
     """Bands of strips, each pin on its own slot, each net on one Metal3 track in the channel"""
     sense = Component(layout, "erdcell_sense")
     sense.track_x = {}
     devices, fingers = plan_sense()
-    bands = []
-    used_slots = 0
 
     # place the strips of each band on slots
-    for band_index, (kind, items) in enumerate(BANDS):
+    bands = []
+    used_slots = 0
+    for band_index, items in enumerate(BANDS):
         slot = 0
         parts = []
+        previous = None
         for item_index, strip in enumerate(items):
+            kind = {"ptap": "nmos", "ntap": "pmos"}[strip] if isinstance(strip, str) else strip_kind(strip, devices)
+            if previous == "nmos" and kind == "pmos":
+                slot += TRANSITION_SLOTS
+            elif previous == "pmos" and kind == "nmos":
+                raise ValueError(f"band {band_index}: NMOS after PMOS")
+            previous = kind
             if isinstance(strip, str):
-                parts.append(("tap", strip, slot, None))
+                parts.append(("tap", strip, slot, kind, None))
                 slot += 2
                 continue
-            gates = []
-            gate_nets = []
+            gates, gate_nets = [], []
             for name in strip[1::2]:
                 if isinstance(name, tuple):
                     neighbour = [n for n in strip[1::2] if isinstance(n, str)][0]
@@ -323,137 +335,134 @@ def draw_sense(layout, width, x_rbl_wanted=None):
                     gate_nets.append(name[1])
                 else:
                     model, drain, gate, source, w, length = devices[name]
-                    if model != f"sg13_lv_{kind}":
-                        raise ValueError(f"{name} is {model}, drawn in a {kind} band")
                     gates.append((snap(w / fingers[name]), length))
                     gate_nets.append(gate)
             body = Strip(layout, f"sense_{band_index}_{item_index}", kind, gates, pitch=SLOT)
             steps = [round((b - a) / SLOT) for a, b in zip(body.centres, body.gate_centres)]
-            if any(abs(b - a - s * SLOT) > 1e-6 for a, b, s in zip(body.centres, body.gate_centres, steps)):
+            if any(s != 1 for s in steps):
                 raise ValueError(f"strip {strip} is off the slot grid")
-            parts.append(("strip", strip, slot, (body, gate_nets)))
-            slot += round((body.centres[-1] - body.centres[0]) / SLOT) + 2
+            parts.append(("strip", strip, slot, kind, (body, gate_nets)))
+            slot += len(strip) + 1
         used_slots = max(used_slots, slot - 1)
-        bands.append((kind, parts, slot - 1))
-
-    # east-aligned bands
+        bands.append([parts, slot - 1])
     for index in EAST_BANDS:
-        kind, parts, end = bands[index]
-        shift = used_slots - end
-        bands[index] = (kind, [(part, strip, slot + shift, extra) for part, strip, slot, extra in parts], used_slots)
-    bands = [(kind, parts) for kind, parts, _ in bands]
+        parts, end = bands[index]
+        bands[index] = [[(p, s, slot + used_slots - end, k, e) for p, s, slot, k, e in parts], used_slots]
+    bands = [parts for parts, _ in bands]
 
-    # spines for nets shared by bands, on slots east of every band
-    band_nets = []
-    for kind, parts in bands:
-        nets = set()
-        for part, strip, slot, extra in parts:
+    # pins: every column and gate on a signal net; supply columns and taps go to the rails
+    band_pins = []
+    for parts in bands:
+        pins = []
+        for part, strip, slot, kind, extra in parts:
             if part == "tap":
-                nets.add("VDD" if strip == "ntap" else "VSS")
-            else:
-                nets.update(strip[0::2])
-                nets.update(extra[1])
-        band_nets.append(nets)
-    spans = {}
-    for index, nets in enumerate(band_nets):
-        for net in nets:
+                continue
+            for k, net in enumerate(strip):
+                if k % 2:
+                    pins.append((slot + k, extra[1][k // 2], "gate"))
+                elif net not in SUPPLY_EDGE:
+                    pins.append((slot + k, net, "column"))
+        band_pins.append(pins)
+    count = {}
+    for pins in band_pins:
+        for slot, net, what in pins:
+            count[net] = count.get(net, 0) + 1
+    # a net with one pin is an inner node of a series stack and needs no wire
+    band_pins = [[pin for pin in pins if count[pin[1]] > 1 or pin[1] in EDGE_NETS] for pins in band_pins]
+
+    # spines for nets shared by bands, on the free slot nearest their pins
+    spans, net_slots = {}, {}
+    for index, pins in enumerate(band_pins):
+        for slot, net, what in pins:
             if net in SUPPLY_EDGE:
                 continue
             low, high = spans.get(net, (index, index))
             spans[net] = (min(low, index), max(high, index))
+            net_slots.setdefault(net, []).append(slot)
     if "RBL" in spans:
         spans["RBL"] = (spans["RBL"][0], len(bands))
-    pin_slots = []
-    for kind, parts in bands:
+    occupied = []
+    for parts in bands:
         slots = set()
-        for part, strip, slot, extra in parts:
-            if part == "tap":
-                slots.add(slot)
-            else:
-                body = extra[0]
-                span = round((body.centres[-1] - body.centres[0]) / SLOT)
-                slots.update(range(slot, slot + span + 1))
-        pin_slots.append(slots)
-    net_slots = {}
-    for index, (kind, parts) in enumerate(bands):
-        for part, strip, slot, extra in parts:
-            if part == "strip":
-                for k, net in enumerate(strip):
-                    if k % 2:
-                        net = extra[1][k // 2]
-                    net_slots.setdefault(net, []).append(slot + k)
-    spine_slot = {}
-    taken = []
+        for part, strip, slot, kind, extra in parts:
+            slots.update(range(slot, slot + (1 if part == "tap" else len(strip))))
+        occupied.append(slots)
+    spine_slot, taken = {}, []
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][1] - item[1][0]):
         if low == high:
             continue
-        centre = sorted(net_slots[net])[len(net_slots[net]) // 2]
         blocked = set()
         for index in range(low, min(high, len(bands) - 1) + 1):
-            blocked |= pin_slots[index]
-        for slot, lo, hi in taken:
-            if not (high < lo - 1 or low > hi + 1):
-                blocked.add(slot)
-        # the east end is kept for RBL, which must meet the bitcell's own track
+            blocked |= occupied[index]
+        blocked |= {slot for slot, lo, hi in taken if not (high < lo - 1 or low > hi + 1)}
         if net == "RBL":
+            # RBL keeps the east end, where the bitcell's own track lands
             candidates = [slot for slot in range(used_slots + 2, used_slots + 40) if slot not in blocked]
         else:
+            centre = sorted(net_slots[net])[len(net_slots[net]) // 2]
             candidates = sorted((slot for slot in range(0, used_slots + 40) if slot not in blocked),
                                 key=lambda slot: (abs(slot - centre), slot))
         spine_slot[net] = candidates[0]
         taken.append((candidates[0], low, high))
     slots_total = max([used_slots] + list(spine_slot.values())) + 1
-    if min(spine_slot.values(), default=0) < 0:
-        raise ValueError("a spine fell west of the first slot")
 
     def slot_x(slot):
         return snap(FIRST_SLOT + slot * SLOT)
 
-    needed = slot_x(slots_total) + FIRST_SLOT - SLOT
+    width = max(width, slot_x(slots_total) + FIRST_SLOT - SLOT)
     if "RBL" in spine_slot:
         # room east of RBL for the bitcell's read word line via and its supply track
-        needed = max(needed, snap(slot_x(spine_slot["RBL"]) + 2 * VIA_CLEAR + EDGE_TRACK_X + 0.05))
-    width = max(width, needed)
+        width = max(width, snap(slot_x(spine_slot["RBL"]) + 2 * VIA_CLEAR + EDGE_TRACK_X + 0.05))
 
     # draw the bands from the bottom up
     y = 0.0
     tracks = {}
-    track_list = []
-    for index, (kind, parts) in enumerate(bands):
-        half = max([0.15] + [extra[0].half_height for part, strip, slot, extra in parts if part == "strip"])
-        y_row = snap(y + 0.18 + 0.31 + half)
+    for index, parts in enumerate(bands):
+        half = max([0.15] + [e[0].half_height for p, s, slot, k, e in parts if p == "strip"])
+        y_rail = snap(y + 0.35)
+        y_row = snap(y_rail + RAIL_BELOW + half)
         y_pin = snap(y_row + half + 0.22)
-        pins = []
-        left_edge, right_edge = None, None
-        for part, strip, slot, extra in parts:
+        extent = {"nmos": [None, None], "pmos": [None, None]}
+
+        def grow(kind, left, right):
+            low, high = extent[kind]
+            extent[kind] = [left if low is None else min(low, left), right if high is None else max(high, right)]
+
+        for part, strip, slot, kind, extra in parts:
             x0 = slot_x(slot)
             if part == "tap":
-                body = tap(layout, f"sense_{strip}", strip, 0.6)
-                sense.place(body, x0, y_row)
-                vline(sense, "met1", x0, y_row, y_pin, LINE)
-                pins.append((x0, "VDD" if strip == "ntap" else "VSS"))
-                left_edge = x0 - 0.3 if left_edge is None else min(left_edge, x0 - 0.3)
-                right_edge = x0 + 0.3 if right_edge is None else max(right_edge, x0 + 0.3)
+                sense.place(tap(layout, f"sense_{strip}", strip, 0.6), x0, y_row)
+                vline(sense, "met1", x0, y_row, y_rail, LINE)
+                grow(kind, x0 - 0.3, x0 + 0.3)
                 continue
             body, gate_nets = extra
             x_strip = x0 - body.centres[0]
             ports = sense.place(body, x_strip, y_row)
             for column, net in enumerate(strip[0::2]):
                 xc = x_strip + body.centres[column]
-                vline(sense, "met1", xc, ports[f"sd{column}_N"].y - 0.01, y_pin, LINE)
-                pins.append((xc, net))
+                if net in SUPPLY_EDGE:
+                    vline(sense, "met1", xc, ports[f"sd{column}_S"].y + 0.01, y_rail, LINE)
+                elif (slot + 2 * column, net, "column") in band_pins[index]:
+                    vline(sense, "met1", xc, ports[f"sd{column}_N"].y - 0.01, y_pin, LINE)
             for gate, net in enumerate(gate_nets):
                 xg = x_strip + body.gate_centres[gate]
                 length = body.spans[gate][1] - body.spans[gate][0]
                 vline(sense, "poly", xg, ports[f"g{gate}_N"].y - 0.01, y_pin, length)
                 poly_contact(sense, xg, y_pin)
-                pins.append((xg, net))
-            left_edge = x_strip if left_edge is None else min(left_edge, x_strip)
-            right_edge = max(right_edge or 0.0, x_strip + body.length)
-        if kind == "pmos":
-            sense.box("nwell", left_edge - 0.31, y_row - half - 0.31, right_edge + 0.31, y_row + half + 0.31)
+            grow(kind, x_strip, x_strip + body.length)
 
-        # one track for each net, in order of first pin
+        # wells and rails
+        if extent["pmos"][0] is not None:
+            sense.box("nwell", extent["pmos"][0] - 0.31, y_row - half - 0.31,
+                      extent["pmos"][1] + 0.31, y_row + half + 0.31)
+            hline(sense, "met1", extent["pmos"][0] - 0.1, width - EDGE_TRACK_X + SUPPLY_TRACK / 2, y_rail, RAIL)
+            via(sense, width - EDGE_TRACK_X, y_rail, "met1", "met2")
+        if extent["nmos"][0] is not None:
+            hline(sense, "met1", EDGE_TRACK_X - SUPPLY_TRACK / 2, extent["nmos"][1] + 0.1, y_rail, RAIL)
+            via(sense, EDGE_TRACK_X, y_rail, "met1", "met2")
+
+        # one track for each net
+        pins = [(slot_x(slot), net) for slot, net, what in band_pins[index]]
         order = []
         for x, net in sorted(pins):
             if net not in order:
@@ -465,9 +474,7 @@ def draw_sense(layout, width, x_rbl_wanted=None):
             order = list(given)
         for first, second in APART:
             if first in order and second in order and abs(order.index(first) - order.index(second)) == 1:
-                moved = order.pop(order.index(second))
-                spot = order.index(first)
-                order.insert(spot + 2 if spot + 2 <= len(order) else max(0, spot - 1), moved)
+                raise ValueError(f"band {index}: {first} and {second} on neighbouring tracks")
         y_track = {net: snap(y_pin + 0.60 + k * TRACK) for k, net in enumerate(order)}
         for net in order:
             if "*" in net:
@@ -490,21 +497,18 @@ def draw_sense(layout, width, x_rbl_wanted=None):
                 hline(sense, "met3", 0.0, width, y_track[net], 0.20)
             else:
                 hline(sense, "met3", min(xs) - 0.36, max(xs) + 0.36, y_track[net], 0.20)
-            if net == "VSS":
-                via(sense, EDGE_TRACK_X, y_track[net], "met2", "met3")
-            if net == "VDD":
-                via(sense, width - EDGE_TRACK_X, y_track[net], "met2", "met3")
+            if net in SUPPLY_EDGE:
+                x_edge = EDGE_TRACK_X if SUPPLY_EDGE[net] == "W" else width - EDGE_TRACK_X
+                via(sense, x_edge, y_track[net], "met2", "met3")
             tracks.setdefault(net, []).append(y_track[net])
             sense.track_x.setdefault(net, min(xs))
-            track_list.append((net, y_track[net]))
-        y = max(y_track.values()) + 0.36
+        y = max(y_track.values()) + 0.36 if y_track else y_pin + 0.36
     top = snap(y + 0.30)
 
     # spines
     for net, slot in spine_slot.items():
         ys = tracks[net]
-        high = top if net == "RBL" else max(ys)
-        vline(sense, "met2", slot_x(slot), min(ys), high, 0.20)
+        vline(sense, "met2", slot_x(slot), min(ys), top if net == "RBL" else max(ys), 0.20)
     sense.width = width
     sense.height = top
     sense.tracks = tracks
