@@ -198,29 +198,31 @@ FIRST_SLOT = 0.86         # first pin, clear of the ground track at the left edg
 # carries their capacitance alone.
 DUMMY = ("dummy", "TAIL")
 BANDS = [
-    [   # SR latch and output buffer
-        ["VSS", "XLN1", "LQB", "XLN2", "VSS"],
-        ["VSS", "XMN1", "LQ", "XMN2", "VSS"],
-        ["VSS", "XQN", "Q"],
+    [   # SR latch and output buffer, each NMOS facing its PMOS twin across the well edge
         "ptap",
-        "ntap",
-        ["VDD", "XLP2", "LP1", "XLP1", "LQB"],
-        ["VDD", "XMP2", "MP1", "XMP1", "LQ"],
+        ["Q", "XQN", "VSS"],
+        ["VSS", "XMN2", "LQ", "XMN1", "VSS"],
+        ["VSS", "XLN2", "LQB", "XLN1", "VSS"],
+        ["LQB", "XLP1", "LP1", "XLP2", "VDD"],
+        ["LQ", "XMP1", "MP1", "XMP2", "VDD"],
         ["VDD", "XQP", "Q"],
+        "ntap",
     ],
     [   # output inverters
-        ["SET", "XSIN", "VSS", "XRIN", "RESET"],
         "ptap",
+        ["VSS", "XRIN", "RESET"],
+        ["VSS", "XSIN", "SET"],
+        ["SET", "XSIP", "VDD"],
+        ["RESET", "XRIP", "VDD"],
         "ntap",
-        ["SET", "XSIP", "VDD", "XRIP", "RESET"],
     ],
     [   # regenerative latch and its reset
+        "ptap",
         ["X1", "XN1", "OUT1", "XN1", "X1"],
         ["X2", "XN2", "OUT2", "XN2", "X2"],
-        "ptap",
-        "ntap",
-        ["VDD", "XR1", "OUT1", "XP1", "VDD", "XP2", "OUT2", "XR2", "VDD"],
         ["X1", "XR3", "VDD", "XR4", "X2"],
+        ["VDD", "XR1", "OUT1", "XP1", "VDD", "XP2", "OUT2", "XR2", "VDD"],
+        "ntap",
     ],
     [   # input pair and tail
         ["TAIL", DUMMY, "TAIL", "XIN1", "X1"],
@@ -246,12 +248,16 @@ APART = (("OUT1", "OUT2"), ("X1", "X2"), ("SET", "RESET"), ("RBL", "REF"))
 # Channel tracks from the bottom up, where the order matters: each side of the
 # amplifier sees the same kind of neighbour, and ground shields keep the nodes that
 # move against each other apart. A name with * is a shield of the supply before the *.
+# REF+ tracks are the reference node's dummy line, which matches the drawn RBL's
+# wire capacitance, lumped at the amplifier between ground shields.
 TRACK_ORDER = {
-    1: ["SET", "VSS*1", "OUT1", "VSS*2", "OUT2", "VSS*3", "RESET"],
-    2: ["SAE", "VSS*1", "X1", "OUT1", "VSS*2", "OUT2", "X2", "VSS*3"],
+    0: ["SET", "LQB", "Q", "LQ", "RESET"],
+    1: ["RESET", "VSS*1", "OUT2", "VSS*2", "OUT1", "VSS*3", "SET"],
+    2: ["X1", "OUT1", "VSS*1", "OUT2", "X2", "VSS*2", "SAE"],
     3: ["SAE", "VSS*1", "X1", "VSS*2", "RBL", "TAIL", "REF", "VSS*3", "X2"],
-    4: ["VSS", "VREF", "REF", "PCH_N", "RBL", "VDD*1"],
+    4: ["VSS", "VREF", "REF", "PCH_N", "RBL", "VDD*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
 }
+DUMMY_LINE = 22.0         # um of REF dummy line: 0.43 fF/um between shields, extracted at tt
 TRANSITION_SLOTS = 2      # extra empty slots between NMOS and PMOS: NW.d, NW.c
 RAIL_BELOW = 0.40         # supply rail centre below the lowest Activ of a band
 
@@ -469,7 +475,7 @@ def draw_sense(layout, width):
                 order.append(net)
         if index in TRACK_ORDER:
             given = TRACK_ORDER[index]
-            if sorted(n for n in given if "*" not in n) != sorted(order):
+            if sorted(n for n in given if "*" not in n and "+" not in n) != sorted(order):
                 raise ValueError(f"band {index} track order {given} does not match its nets {sorted(order)}")
             order = list(given)
         for first, second in APART:
@@ -477,13 +483,27 @@ def draw_sense(layout, width):
                 raise ValueError(f"band {index}: {first} and {second} on neighbouring tracks")
         y_track = {net: snap(y_pin + 0.60 + k * TRACK) for k, net in enumerate(order)}
         for net in order:
+            if "+" in net:
+                # dummy line finger: a lumped stretch of its net between ground shields, kept
+                # off the column edges so that it never meets the next column's own
+                owner = net.split("+")[0]
+                finger = int(net.split("+")[1])
+                full = width - 1.0
+                length = min(full, DUMMY_LINE - (finger - 1) * full)
+                if length < 1.0:
+                    raise ValueError(f"{net} is not needed for a {DUMMY_LINE} um dummy line")
+                x_spine = slot_x(spine_slot[owner])
+                left = min(max(0.5, x_spine - length / 2), width - 0.5 - length)
+                hline(sense, "met3", left, left + length, y_track[net], 0.20)
+                via(sense, slot_x(spine_slot[owner]), y_track[net], "met2", "met3")
+                tracks.setdefault(owner, []).append(y_track[net])
             if "*" in net:
                 # shield track, tied to its supply track at the column edge
                 supply = net.split("*")[0]
                 hline(sense, "met3", 0.0, width, y_track[net], 0.20)
                 x_edge = EDGE_TRACK_X if SUPPLY_EDGE[supply] == "W" else width - EDGE_TRACK_X
                 via(sense, x_edge, y_track[net], "met2", "met3")
-        order = [net for net in order if "*" not in net]
+        order = [net for net in order if "*" not in net and "+" not in net]
         for x, net in pins:
             via(sense, x, y_pin, "met1", "met2", vertical=("met1", "met2"))
             vline(sense, "met2", x, y_pin, y_track[net], 0.20)
