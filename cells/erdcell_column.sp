@@ -22,46 +22,8 @@ XB14 RBL WBL WBLB RWL14 WWL14 VDDA VSS erdcell_bitcell
 XB15 RBL WBL WBLB RWL15 WWL15 VDDA VSS erdcell_bitcell
 
 * bitline wires, 16 cells of about 2.4 um on Metal2
-XCRBL RBL VSS cparasitic c=4f
-XCWBL WBL VSS cparasitic c=4f
-XCWBLB WBLB VSS cparasitic c=4f
 
 * own segment of the row lines, a 2.5 um pitch on Metal3
-XCRWL0 RWL0 VSS cparasitic c=0.5f
-XCWWL0 WWL0 VSS cparasitic c=0.5f
-XCRWL1 RWL1 VSS cparasitic c=0.5f
-XCWWL1 WWL1 VSS cparasitic c=0.5f
-XCRWL2 RWL2 VSS cparasitic c=0.5f
-XCWWL2 WWL2 VSS cparasitic c=0.5f
-XCRWL3 RWL3 VSS cparasitic c=0.5f
-XCWWL3 WWL3 VSS cparasitic c=0.5f
-XCRWL4 RWL4 VSS cparasitic c=0.5f
-XCWWL4 WWL4 VSS cparasitic c=0.5f
-XCRWL5 RWL5 VSS cparasitic c=0.5f
-XCWWL5 WWL5 VSS cparasitic c=0.5f
-XCRWL6 RWL6 VSS cparasitic c=0.5f
-XCWWL6 WWL6 VSS cparasitic c=0.5f
-XCRWL7 RWL7 VSS cparasitic c=0.5f
-XCWWL7 WWL7 VSS cparasitic c=0.5f
-XCRWL8 RWL8 VSS cparasitic c=0.5f
-XCWWL8 WWL8 VSS cparasitic c=0.5f
-XCRWL9 RWL9 VSS cparasitic c=0.5f
-XCWWL9 WWL9 VSS cparasitic c=0.5f
-XCRWL10 RWL10 VSS cparasitic c=0.5f
-XCWWL10 WWL10 VSS cparasitic c=0.5f
-XCRWL11 RWL11 VSS cparasitic c=0.5f
-XCWWL11 WWL11 VSS cparasitic c=0.5f
-XCRWL12 RWL12 VSS cparasitic c=0.5f
-XCWWL12 WWL12 VSS cparasitic c=0.5f
-XCRWL13 RWL13 VSS cparasitic c=0.5f
-XCWWL13 WWL13 VSS cparasitic c=0.5f
-XCRWL14 RWL14 VSS cparasitic c=0.5f
-XCWWL14 WWL14 VSS cparasitic c=0.5f
-XCRWL15 RWL15 VSS cparasitic c=0.5f
-XCWWL15 WWL15 VSS cparasitic c=0.5f
-XCPCH PCH_N VSS cparasitic c=0.5f
-XCSAE SAE VSS cparasitic c=0.5f
-XCVREF VREF VSS cparasitic c=0.5f
 
 * read bitline precharge
 XPCH RBL PCH_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ twin of the reference switch, so both inputs get the same feedthrough

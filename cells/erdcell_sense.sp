@@ -3,7 +3,6 @@
 * reference sample, the twin of the RBL precharge so both see the same feedthrough
 XREFSW REF PCH_N VREF VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XREFD REF VSS REF VSS sg13_lv_nmos w=3.2u l=0.13u ad=0.928p as=0.928p pd=11.04u ps=11.04u $ source and drain on REF give the junction and overlap of the 16 read-port drains with no channel to VSS, so VREF supplies no leakage
-XREFW REF VSS cparasitic c=4f $ dummy line, lumped here so it can't follow a falling RBL
 
 * input pair, sized for about 6 mV sigma
 XIN1 X1 RBL TAIL VSS sg13_lv_nmos w=2u l=0.45u ad=0.58p as=0.29p pd=4.58u ps=2.29u
