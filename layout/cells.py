@@ -85,10 +85,11 @@ def cut_column(comp, layer, x, y, height, enclosure):
     return span
 
 
-def via(comp, x, y, bottom, top, vertical=("met2",)):
+def via(comp, x, y, bottom, top, vertical=("met2",), lines=()):
     """Via stack between two metals, with pads that meet the enclosure and area rules
 
-    Pads run east-west except on the metals named in vertical.
+    Pads run east-west except on the metals named in vertical. On the metals named in
+    lines, a wire continues from the via and the pad is kept short.
     """
     levels = ["met1", "met2", "met3"]
     cuts = {"met2": "via1", "met3": "via2"}
@@ -100,6 +101,9 @@ def via(comp, x, y, bottom, top, vertical=("met2",)):
         metal = levels[level]
         narrow = 0.21 if metal == "met1" else 0.20
         long = max(0.29, snap(pdk.get_grule(metal)["min_area"] / narrow + 0.01))
+        if metal in lines:
+            # a wire on this metal meets the area rule, so the pad only keeps the endcaps
+            long = 0.29
         if metal in vertical:
             comp.centred_box(metal, x, y, narrow, long)
         else:

@@ -469,6 +469,7 @@ def draw_sense(layout, width):
 
         # one track for each net
         pins = [(slot_x(slot), net) for slot, net, what in band_pins[index]]
+        gate_pins = {slot_x(slot) for slot, net, what in band_pins[index] if what == "gate"}
         order = []
         for x, net in sorted(pins):
             if net not in order:
@@ -505,9 +506,11 @@ def draw_sense(layout, width):
                 via(sense, x_edge, y_track[net], "met2", "met3")
         order = [net for net in order if "*" not in net and "+" not in net]
         for x, net in pins:
-            via(sense, x, y_pin, "met1", "met2", vertical=("met1", "met2"))
+            # a gate pin's Metal1 is its pad alone, so that pad keeps its full area
+            lines = ("met2",) if x in gate_pins else ("met1", "met2")
+            via(sense, x, y_pin, "met1", "met2", vertical=("met1", "met2"), lines=lines)
             vline(sense, "met2", x, y_pin, y_track[net], 0.20)
-            via(sense, x, y_track[net], "met2", "met3")
+            via(sense, x, y_track[net], "met2", "met3", lines=("met2", "met3"))
         for net in order:
             xs = [x for x, n in pins if n == net]
             if net in spine_slot:
