@@ -186,7 +186,7 @@ def draw_bitcell(layout, width, x_rbl_wanted=None):
 # Sense amplifier
 
 SLOT = 0.43               # pin grid: a Metal2 line and its M2.b space, with room for a gate between columns
-TRACK = 0.42              # Metal3 track pitch in a channel
+TRACK = 0.60              # Metal3 track pitch in a channel, above the minimum to cut coupling
 FIRST_SLOT = 0.86         # first pin, clear of the ground track at the left edge
 
 # Each band is one row of strips under its own channel. A strip alternates nets and
@@ -255,9 +255,9 @@ TRACK_ORDER = {
     1: ["RESET", "VSS*1", "OUT2", "VSS*2", "OUT1", "VSS*3", "SET"],
     2: ["X1", "OUT1", "VSS*1", "OUT2", "X2", "VSS*2", "SAE"],
     3: ["SAE", "VSS*1", "X1", "VSS*2", "RBL", "TAIL", "REF", "VSS*3", "X2"],
-    4: ["VSS", "VREF", "REF", "PCH_N", "RBL", "VDD*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
+    4: ["VSS", "VREF", "REF", "PCH_N", "RBL", "VDD*1", "REF+1", "VSS*2", "REF+2", "VSS*3", "REF+3", "VSS*4"],
 }
-DUMMY_LINE = 22.0         # um of REF dummy line: 0.43 fF/um between shields, extracted at tt
+DUMMY_LINE = 42.0         # um of REF dummy line, which brings REF to the extracted RBL wire load at tt
 TRANSITION_SLOTS = 2      # extra empty slots between NMOS and PMOS: NW.d, NW.c
 RAIL_BELOW = 0.40         # supply rail centre below the lowest Activ of a band
 
