@@ -19,15 +19,16 @@ VwblbSRC wblb_src 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)
 XwblbBUF wblb wblb_src vbuf 0 sg13g2_buf_4
 
 * read word 0 (stored 0), word 1 (stored 1), then word 0 again
-VpchSRC pch_src 0 pwl(0 0 2.5n 0 2.55n {vdd} 5.0n {vdd} 5.05n 0 6.0n 0 6.05n {vdd} 8.5n {vdd} 8.55n 0
-+ 9.5n 0 9.55n {vdd} 12.0n {vdd} 12.05n 0)
+VpchSRC pch_src 0 pwl(0 0 2.5n 0 2.55n {vdd} 6.0n {vdd} 6.05n 0 7.0n 0 7.05n {vdd} 10.5n {vdd} 10.55n 0
++ 11.5n 0 11.55n {vdd} 15.0n {vdd} 15.05n 0)
 XpchBUF pch_n pch_src vbuf 0 sg13g2_buf_4
-Vrwl0SRC rwl0_src 0 pwl(0 0 2.6n 0 2.65n {vdd} 4.9n {vdd} 4.95n 0 9.6n 0 9.65n {vdd} 11.9n {vdd} 11.95n 0)
+Vrwl0SRC rwl0_src 0 pwl(0 0 2.6n 0 2.65n {vdd} 5.9n {vdd} 5.95n 0 11.6n 0 11.65n {vdd} 14.9n {vdd} 14.95n 0)
 Xrwl0BUF rwl0 rwl0_src vbuf 0 sg13g2_buf_4
-Vrwl1SRC rwl1_src 0 pwl(0 0 6.1n 0 6.15n {vdd} 8.4n {vdd} 8.45n 0)
+Vrwl1SRC rwl1_src 0 pwl(0 0 7.1n 0 7.15n {vdd} 10.4n {vdd} 10.45n 0)
 Xrwl1BUF rwl1 rwl1_src vbuf 0 sg13g2_buf_4
-VsaeSRC sae_src 0 pwl(0 0 3.3n 0 3.35n {vdd} 4.8n {vdd} 4.85n 0 6.8n 0 6.85n {vdd} 8.3n {vdd} 8.35n 0
-+ 10.3n 0 10.35n {vdd} 11.8n {vdd} 11.85n 0)
+* SAE stays high for 2.5 ns, a little less than the macro gives it at a 10 ns period
+VsaeSRC sae_src 0 pwl(0 0 3.3n 0 3.35n {vdd} 5.8n {vdd} 5.85n 0 7.8n 0 7.85n {vdd} 10.3n {vdd} 10.35n 0
++ 12.3n 0 12.35n {vdd} 14.8n {vdd} 14.85n 0)
 XsaeBUF sae sae_src vbuf 0 sg13g2_buf_4
 
 * device under test, its idle row lines held low
@@ -42,7 +43,7 @@ CQ q 0 10f
 
 .control
 save v(vdd) v(sae) v(q) v(xdut.rbl) v(xdut.xsa.ref)
-tran 10p 12.2n
+tran 10p 15.5n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran t_sae1 when v(sae)=$&half rise=2
@@ -50,14 +51,14 @@ meas tran t_sae0 when v(sae)=$&half rise=3
 let diff = v(xdut.rbl) - v(xdut.xsa.ref)
 meas tran s1 find diff at=t_sae1
 meas tran s0 find diff at=t_sae0
-meas tran qa find v(q) at=5.9n
-meas tran qb find v(q) at=9.4n
-meas tran qc find v(q) at=12.1n
+meas tran qa find v(q) at=6.9n
+meas tran qb find v(q) at=11.4n
+meas tran qc find v(q) at=15.4n
 * a Q edge that never comes leaves its time at -1 and prints no delay
 let t_q1 = -1
 let t_q0 = -1
-meas tran t_q1 when v(q)=$&half rise=1 td=6.0n
-meas tran t_q0 when v(q)=$&half fall=1 td=9.5n
+meas tran t_q1 when v(q)=$&half rise=1 td=7.0n
+meas tran t_q0 when v(q)=$&half fall=1 td=11.5n
 let bits = (qa lt half) + (qb gt half) + (qc lt half)
 let signal1 = 1000 * s1
 let signal0 = -1000 * s0
