@@ -92,7 +92,7 @@ def draw_bitcell(layout, width, x_rbl_wanted=None):
 
     # y plan
     y_rail = 0.24
-    y_wwl = 0.70
+    y_wwl = 0.72
     half_n = max(nstrip.half_height, rstrip.half_height)
     y_n = snap(y_wwl + 0.15 + 0.18 + 0.18 + half_n)
     top_n = y_n + half_n
@@ -177,6 +177,8 @@ def draw_bitcell(layout, width, x_rbl_wanted=None):
     cell.box("nwell", well_left, y_p - pstrip.half_height - 0.31, well_right, nwell_top)
 
     cell.pitch = pitch
+    cell.y_rail = y_rail
+    cell.y_tap = y_tap
     cell.tracks = {"VSS": x_vss, "WBL": x_wbl, "WBLB": x_wblb, "RBL": x_rbl, "VDDA": x_vdda}
     cell.rows = {"WWL": y_wwl, "RWL": y_rwl}
     cell.needed_width = x_rwl + VIA_CLEAR + EDGE_TRACK_X
@@ -255,9 +257,9 @@ TRACK_ORDER = {
     1: ["RESET", "VSS*1", "OUT2", "VSS*2", "OUT1", "VSS*3", "SET"],
     2: ["X1", "OUT1", "VSS*1", "OUT2", "X2", "VSS*2", "SAE"],
     3: ["SAE", "VSS*1", "X1", "VSS*2", "RBL", "TAIL", "REF", "VSS*3", "X2"],
-    4: ["VSS", "VREF", "REF", "PCH_N", "RBL", "VDD*1", "REF+1", "VSS*2", "REF+2", "VSS*3", "REF+3", "VSS*4"],
+    4: ["VSS", "VREF", "REF", "PCH_N", "RBL", "VDD*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
 }
-DUMMY_LINE = 42.0         # um of REF dummy line, which brings REF to the extracted RBL wire load at tt
+DUMMY_LINE = 35.0         # um of REF dummy line, which brings REF to the extracted RBL wire load at tt
 TRANSITION_SLOTS = 2      # extra empty slots between NMOS and PMOS: NW.d, NW.c
 RAIL_BELOW = 0.40         # supply rail centre below the lowest Activ of a band
 
@@ -555,10 +557,20 @@ def main():
     if bit.needed_width > width:
         raise ValueError(f"bitcell needs {bit.needed_width:.2f} um, amplifier gives {width:.2f} um")
     top.place(sense, 0.0, 0.0)
+    # word pairs: the odd word is mirrored so that it shares the even word's well, tie
+    # and supply rail, and the next pair's ground rail and substrate tie
     y_array = snap(sense.height + 0.50)
+    pair = snap(2 * (bit.y_tap - bit.y_rail))
+    origins = []
     for word in range(WORDS):
-        top.place(bit, 0.0, y_array + word * bit.pitch)
-    y_top = snap(y_array + WORDS * bit.pitch)
+        base = y_array + (word // 2) * pair
+        if word % 2:
+            origins.append((snap(base + 2 * bit.y_tap), -1))
+            top.place(bit, 0.0, origins[-1][0], flip="y")
+        else:
+            origins.append((base, 1))
+            top.place(bit, 0.0, base)
+    y_top = snap(max(origin for origin, _ in origins) if WORDS % 2 == 0 else origins[-1][0] + bit.pitch)
 
     # bitline and supply tracks
     for net, x in bit.tracks.items():
@@ -570,7 +582,8 @@ def main():
     # row lines
     for word in range(WORDS):
         for net, y in bit.rows.items():
-            y_line = y_array + word * bit.pitch + y
+            origin, sign = origins[word]
+            y_line = origin + sign * y
             hline(top, "met3", 0.0, width, y_line, 0.20)
             label(top, "met3_label", 0.2, y_line, f"{net}{word}")
 
@@ -585,7 +598,7 @@ def main():
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
-    print(f"column: {width:.2f} x {y_top:.2f} um, bitcell pitch {bit.pitch:.2f} um, "
+    print(f"column: {width:.2f} x {y_top:.2f} um, bitcell pitch {pair / 2:.2f} um, "
           f"amplifier {sense.height:.2f} um, written {os.path.relpath(OUTPUT, ROOT)}")
 
 
