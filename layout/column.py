@@ -464,10 +464,10 @@ def draw_sense(layout, width):
             sense.box("nwell", extent["pmos"][0] - 0.31, y_row - half - 0.31,
                       extent["pmos"][1] + 0.31, y_row + half + 0.31)
             hline(sense, "met1", extent["pmos"][0] - 0.1, width - EDGE_TRACK_X + SUPPLY_TRACK / 2, y_rail, RAIL)
-            via(sense, width - EDGE_TRACK_X, y_rail, "met1", "met2")
+            via(sense, width - EDGE_TRACK_X, y_rail, "met1", "met2", vertical=("met1", "met2"))
         if extent["nmos"][0] is not None:
             hline(sense, "met1", EDGE_TRACK_X - SUPPLY_TRACK / 2, extent["nmos"][1] + 0.1, y_rail, RAIL)
-            via(sense, EDGE_TRACK_X, y_rail, "met1", "met2")
+            via(sense, EDGE_TRACK_X, y_rail, "met1", "met2", vertical=("met1", "met2"))
 
         # one track for each net
         pins = [(slot_x(slot), net) for slot, net, what in band_pins[index]]
@@ -505,7 +505,7 @@ def draw_sense(layout, width):
                 supply = net.split("*")[0]
                 hline(sense, "met3", 0.0, width, y_track[net], 0.20)
                 x_edge = EDGE_TRACK_X if SUPPLY_EDGE[supply] == "W" else width - EDGE_TRACK_X
-                via(sense, x_edge, y_track[net], "met2", "met3")
+                via(sense, x_edge, y_track[net], "met2", "met3", lines=("met2", "met3"))
         order = [net for net in order if "*" not in net and "+" not in net]
         for x, net in pins:
             # a gate pin's Metal1 is its pad alone, so that pad keeps its full area
@@ -524,7 +524,7 @@ def draw_sense(layout, width):
                 hline(sense, "met3", min(xs) - 0.36, max(xs) + 0.36, y_track[net], 0.20)
             if net in SUPPLY_EDGE:
                 x_edge = EDGE_TRACK_X if SUPPLY_EDGE[net] == "W" else width - EDGE_TRACK_X
-                via(sense, x_edge, y_track[net], "met2", "met3")
+                via(sense, x_edge, y_track[net], "met2", "met3", lines=("met2", "met3"))
             tracks.setdefault(net, []).append(y_track[net])
             sense.track_x.setdefault(net, min(xs))
         y = max(y_track.values()) + 0.36 if y_track else y_pin + 0.36
