@@ -68,7 +68,7 @@ class Component:
         return self.cell.dbbox()
 
 
-# Contact and via arrays
+# Contacts and vias
 
 def cut_count(length, cut, space, enclosure):
     return max(1, int(math.floor((length - 2 * enclosure + space) / (cut + space) + 1e-9)))
@@ -140,7 +140,7 @@ class Strip(Component):
         min_sd = cut + 2 * enclosure
         self.kind = kind
 
-        # centres along the strip
+        # place the centres along the strip
         centres = [enclosure + cut / 2]
         gate_centres = []
         widths = [width for width, _ in gates]
@@ -159,7 +159,7 @@ class Strip(Component):
         spans = [(snap(xg - length / 2), snap(xg + length / 2), width)
                  for xg, (width, length) in zip(gate_centres, gates)]
 
-        # gate regions
+        # draw the gate regions
         top = 0.0
         for index, (x0, x1, width) in enumerate(spans):
             self.box("active", x0 - NARROW_EXT, -width / 2, x1 + NARROW_EXT, width / 2)
@@ -168,7 +168,7 @@ class Strip(Component):
             self.add_port(f"g{index}_S", (x0 + x1) / 2, -width / 2 - gate_south, "poly", x1 - x0, "S")
             top = max(top, width / 2)
 
-        # source and drain columns with their contacts
+        # draw the source and drain columns with their contacts
         for index, xc in enumerate(centres):
             neighbours = [spans[i][2] for i in (index - 1, index) if 0 <= i < len(spans)]
             height = max([min_sd] + neighbours)
@@ -184,7 +184,7 @@ class Strip(Component):
         self.half_height = top
         self.length = right
 
-        # p-type implant over the whole strip (pSD.c, pSD.i)
+        # cover the strip with p-type implant (pSD.c, pSD.i)
         if kind == "pmos":
             grow_x = pdk.get_grule("psd", "pgate")["min_enclosure"]
             grow_y = max(top + pdk.get_grule("psd", "pactive_nwell")["min_enclosure"],

@@ -63,7 +63,7 @@ def draw_bitcell(layout, width, x_rbl_wanted=None):
     pstrip = Strip(layout, "bitcell_pmos", "pmos", [pull_up, pull_up], halves=[inverter_half, inverter_half])
     rstrip = Strip(layout, "bitcell_read", "nmos", [read_down, read_gate])
 
-    # x plan
+    # plan the x positions
     x_vss = EDGE_TRACK_X
     x_wwl = snap(x_vss + SUPPLY_TRACK / 2 + 0.21 + 0.25)
     if x_rbl_wanted is not None:
@@ -90,7 +90,7 @@ def draw_bitcell(layout, width, x_rbl_wanted=None):
     if x_vdda - x_rwl < VIA_CLEAR:
         raise ValueError(f"bitcell needs {x_rwl + VIA_CLEAR + EDGE_TRACK_X:.2f} um, column is {width:.2f} um")
 
-    # y plan
+    # plan the y positions
     y_rail = 0.24
     y_wwl = 0.72
     half_n = max(nstrip.half_height, rstrip.half_height)
@@ -109,17 +109,17 @@ def draw_bitcell(layout, width, x_rbl_wanted=None):
     pitch = snap(nwell_top + 0.24 - 0.09 + 0.005)
     y_rwl = y_p
 
-    # devices
+    # place the devices
     n = cell.place(nstrip, x_nstrip, y_n)
     p = cell.place(pstrip, x_pstrip, y_p)
     r = cell.place(rstrip, x_rstrip, y_n)
 
-    # shared gate lines of the two inverters
+    # join each inverter's gates
     for gate in (1, 2):
         width_poly = max(pull_down[1], pull_up[1])
         vline(cell, "poly", gate_n[gate], n[f"g{gate}_N"].y, p[f"g{gate - 1}_S"].y + 0.01, width_poly)
 
-    # Q: left drains, then across to the right gate line
+    # wire Q from the left drains to the right gate line
     x_q = col_n[1]
     cell.box("met1", min(col_n[1], col_p[0]) - LINE / 2, n["sd1_N"].y - 0.01,
              max(col_n[1], col_p[0]) + LINE / 2, p["sd0_S"].y + 0.01)
@@ -127,7 +127,7 @@ def draw_bitcell(layout, width, x_rbl_wanted=None):
     poly_contact(cell, x_q_contact, y_q)
     hline(cell, "met1", x_q - LINE / 2, x_q_contact, y_q, LINE)
 
-    # QB: right drains, then to the left gate line and the read pull-down
+    # wire QB from the right drains to the left gate line and the read pull-down
     cell.box("met1", min(col_n[3], col_p[2]) - LINE / 2, n["sd3_N"].y - 0.01,
              max(col_n[3], col_p[2]) + LINE / 2, p["sd2_S"].y + 0.01)
     x_qb_contact = gate_n[1] + 0.15
@@ -136,28 +136,28 @@ def draw_bitcell(layout, width, x_rbl_wanted=None):
     vline(cell, "poly", gate_r[0], r["g0_N"].y - 0.01, y_qb, read_down[1])
     hline(cell, "met1", x_qb_contact, gate_r[0], y_qb, LINE)
 
-    # internal node of the read port, widened for M1.d
+    # widen the read port's inner node for M1.d
     vline(cell, "met1", col_r[1], r["sd1_N"].y, r["sd1_S"].y - 0.25, LINE)
 
-    # write word line: a poly bar under the strip, up to Metal3
+    # bring the write word line up to Metal3
     for gate in (0, 3):
         vline(cell, "poly", gate_n[gate], n[f"g{gate}_S"].y + 0.01, y_wwl, pass_gate[1])
     hline(cell, "poly", x_wwl, gate_n[3] + pass_gate[1] / 2, y_wwl, 0.30)
     poly_contact(cell, x_wwl, y_wwl)
     via(cell, x_wwl, y_wwl, "met1", "met3")
 
-    # read word line: the read gate runs up to a contact beside RBL
+    # bring the read word line up beside RBL
     vline(cell, "poly", gate_r[1], r["g1_N"].y - 0.01, y_rwl + 0.15, read_gate[1])
     hline(cell, "poly", gate_r[1] - read_gate[1] / 2, x_rwl, y_rwl, 0.30)
     poly_contact(cell, x_rwl, y_rwl)
     via(cell, x_rwl, y_rwl, "met1", "met3")
 
-    # bitlines on Metal2
+    # drop the bitlines to Metal2
     via(cell, x_wbl, y_n, "met1", "met2")
     via(cell, x_wblb, y_n, "met1", "met2")
     via(cell, x_rbl, y_n, "met1", "met2")
 
-    # ground rail, its tie and the ground columns
+    # draw the ground rail and its tie
     hline(cell, "met1", x_vss - SUPPLY_TRACK / 2, col_r[0] + LINE / 2, y_rail, RAIL)
     via(cell, x_vss, y_rail, "met1", "met2")
     ptap = tap(layout, "bitcell_ptap", "ptap", 0.8)
@@ -165,7 +165,7 @@ def draw_bitcell(layout, width, x_rbl_wanted=None):
     vline(cell, "met1", col_n[2], y_rail, n["sd2_S"].y + 0.01, LINE)
     vline(cell, "met1", col_r[0], y_rail, r["sd0_S"].y + 0.01, LINE)
 
-    # array supply rail, its well tie and the well
+    # draw the array supply rail, well tie and well
     hline(cell, "met1", col_p[1] - LINE / 2, x_vdda + SUPPLY_TRACK / 2, y_tap, RAIL)
     via(cell, x_vdda, y_tap, "met1", "met2")
     vline(cell, "met1", col_p[1], p["sd1_N"].y - 0.01, y_tap, LINE)
@@ -358,7 +358,7 @@ def draw_sense(layout, width):
         bands[index] = [[(p, s, slot + used_slots - end, k, e) for p, s, slot, k, e in parts], used_slots]
     bands = [parts for parts, _ in bands]
 
-    # pins: every column and gate on a signal net; supply columns and taps go to the rails
+    # list the pins; supply columns and taps go to the rails instead
     band_pins = []
     for parts in bands:
         pins = []
@@ -378,7 +378,7 @@ def draw_sense(layout, width):
     # a net with one pin is an inner node of a series stack and needs no wire
     band_pins = [[pin for pin in pins if count[pin[1]] > 1 or pin[1] in EDGE_NETS] for pins in band_pins]
 
-    # spines for nets shared by bands, on the free slot nearest their pins
+    # put a spine for each net shared by bands on the free slot nearest its pins
     spans, net_slots = {}, {}
     for index, pins in enumerate(band_pins):
         for slot, net, what in pins:
@@ -459,7 +459,7 @@ def draw_sense(layout, width):
                 poly_contact(sense, xg, y_pin)
             grow(kind, x_strip, x_strip + body.length)
 
-        # wells and rails
+        # draw the well and the rails
         if extent["pmos"][0] is not None:
             sense.box("nwell", extent["pmos"][0] - 0.31, y_row - half - 0.31,
                       extent["pmos"][1] + 0.31, y_row + half + 0.31)
@@ -469,7 +469,7 @@ def draw_sense(layout, width):
             hline(sense, "met1", EDGE_TRACK_X - SUPPLY_TRACK / 2, extent["nmos"][1] + 0.1, y_rail, RAIL)
             via(sense, EDGE_TRACK_X, y_rail, "met1", "met2", vertical=("met1", "met2"))
 
-        # one track for each net
+        # give each net one track
         pins = [(slot_x(slot), net) for slot, net, what in band_pins[index]]
         gate_pins = {slot_x(slot) for slot, net, what in band_pins[index] if what == "gate"}
         order = []
@@ -530,7 +530,7 @@ def draw_sense(layout, width):
         y = max(y_track.values()) + 0.36 if y_track else y_pin + 0.36
     top = snap(y + 0.30)
 
-    # spines
+    # draw the spines
     for net, slot in spine_slot.items():
         ys = tracks[net]
         vline(sense, "met2", slot_x(slot), min(ys), top if net == "RBL" else max(ys), 0.20)
@@ -550,7 +550,7 @@ def main():
     layout.dbu = 0.001
     top = Component(layout, "erdcell_column")
 
-    # amplifier first: its slots set the width and the RBL spine
+    # draw the amplifier first, its slots set the width and the RBL spine
     sense = draw_sense(layout, 0.0)
     width = sense.width
     bit = draw_bitcell(layout, width, sense.rbl_x)
@@ -572,14 +572,14 @@ def main():
             top.place(bit, 0.0, base)
     y_top = snap(max(origin for origin, _ in origins) if WORDS % 2 == 0 else origins[-1][0] + bit.pitch)
 
-    # bitline and supply tracks
+    # run the bitline and supply tracks
     for net, x in bit.tracks.items():
         wide = net in ("VSS", "VDDA")
         low = 0.0 if net == "VSS" else (sense.height - 0.30 if net == "RBL" else y_array)
         vline(top, "met2", x, low, y_top, SUPPLY_TRACK if wide else 0.20)
     vline(top, "met2", width - EDGE_TRACK_X, 0.0, sense.height, SUPPLY_TRACK)
 
-    # row lines
+    # run the row lines
     for word in range(WORDS):
         for net, y in bit.rows.items():
             origin, sign = origins[word]
@@ -587,7 +587,7 @@ def main():
             hline(top, "met3", 0.0, width, y_line, 0.20)
             label(top, "met3_label", 0.2, y_line, f"{net}{word}")
 
-    # port labels
+    # label the ports
     label(top, "met2_label", bit.tracks["WBL"], y_top - 0.2, "WBL")
     label(top, "met2_label", bit.tracks["WBLB"], y_top - 0.2, "WBLB")
     label(top, "met2_label", bit.tracks["VDDA"], y_top - 0.2, "VDDA")
