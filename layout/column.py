@@ -218,10 +218,11 @@ BANDS = [
         ["RESET", "XRIP", "VDD"],
         "ntap",
     ],
-    [   # regenerative latch and its reset
-        "ptap",
+    [   # regenerative latch and its reset; the gaps between strips line up with the
+        # input pair's, so that X1 and X2 drop straight down on spines of their own
         ["X1", "XN1", "OUT1", "XN1", "X1"],
         ["X2", "XN2", "OUT2", "XN2", "X2"],
+        "ptap",
         ["X1", "XR3", "VDD", "XR4", "X2"],
         ["VDD", "XR1", "OUT1", "XP1", "VDD", "XP2", "OUT2", "XR2", "VDD"],
         "ntap",
@@ -243,6 +244,8 @@ BANDS = [
 ]
 # Bands that end at the east side, next to the RBL spine, to keep RBL short
 EAST_BANDS = (4,)
+# Nets whose spines take their slots first, the input pair's drains before all
+SPINES_FIRST = ("X1", "X2")
 EDGE_NETS = ("PCH_N", "SAE", "VREF", "VSS", "VDD")
 SUPPLY_EDGE = {"VSS": "W", "VDD": "E"}
 APART = (("OUT1", "OUT2"), ("X1", "X2"), ("SET", "RESET"), ("RBL", "REF"))
@@ -396,7 +399,8 @@ def draw_sense(layout, width):
             slots.update(range(slot, slot + (1 if part == "tap" else len(strip))))
         occupied.append(slots)
     spine_slot, taken = {}, []
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][1] - item[1][0]):
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in SPINES_FIRST,
+                                                                   item[1][1] - item[1][0])):
         if low == high:
             continue
         blocked = set()
