@@ -256,8 +256,8 @@ APART = (("OUT1", "OUT2"), ("X1", "X2"), ("SET", "RESET"), ("RBL", "REF"))
 # REF+ tracks are the reference node's dummy line, which matches the drawn RBL's
 # wire capacitance, lumped at the amplifier between ground shields.
 TRACK_ORDER = {
-    0: ["SET", "LQB", "Q", "LQ", "RESET"],
-    1: ["RESET", "VSS*1", "OUT2", "VSS*2", "OUT1", "VSS*3", "SET"],
+    0: ["SET", "LQ", "Q", "VSS*1", "LQB", "RESET"],
+    1: ["RESET", "OUT1", "VSS*1", "OUT2", "SET"],
     2: ["X1", "OUT1", "VSS*1", "OUT2", "X2", "VSS*2", "SAE"],
     3: ["SAE", "VSS*1", "X1", "VSS*2", "RBL", "TAIL", "REF", "VSS*3", "X2"],
     4: ["VSS", "VREF", "REF", "PCH_N", "RBL", "VDD*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
