@@ -45,11 +45,12 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration, then fail if any of them failed
 signoff: build
-	@set -e; for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # Outside CI: the macro's current with the clock running
 leak-clocked: build

@@ -21,10 +21,6 @@ XB13 RBL WBL WBLB RWL13 WWL13 VDDA VSS erdcell_bitcell
 XB14 RBL WBL WBLB RWL14 WWL14 VDDA VSS erdcell_bitcell
 XB15 RBL WBL WBLB RWL15 WWL15 VDDA VSS erdcell_bitcell
 
-* bitline wires, 16 cells of about 2.4 um on Metal2
-
-* own segment of the row lines, a 2.5 um pitch on Metal3
-
 * read bitline precharge
 XPCH RBL PCH_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ twin of the reference switch, so both inputs get the same feedthrough
 
