@@ -1,5 +1,6 @@
 """Erdcell column layout"""
 
+import math
 import os
 import sys
 
@@ -195,9 +196,12 @@ FIRST_SLOT = 0.86         # first pin, clear of the ground track at the left edg
 # devices from west to east; a device named twice is drawn as that many fingers.
 # NMOS strips come first in a band and PMOS strips after them, so the ground rail
 # runs in from the west edge and the supply rail from the east edge.
-# The input pair is ABBA with a dummy gate at each end. The dummies have every
-# terminal on TAIL, which both sides share, so LVS drops them and neither X1 nor X2
-# carries their capacitance alone.
+# Every band but the first is centred on the column's centre line, and "|" marks
+# that line where it falls between two strips. The amplifier bands read the same
+# from the east as from the west with each net swapped for its twin, so that both
+# sides of the StrongArm see the same wire. The input pair is ABBA with a dummy
+# gate at each end, and its dummies have every terminal on TAIL, which both sides
+# share, so LVS drops them and neither X1 nor X2 carries their capacitance alone.
 DUMMY = ("dummy", "TAIL")
 BANDS = [
     [   # SR latch and output buffer, each NMOS facing its PMOS twin across the well edge
@@ -210,61 +214,72 @@ BANDS = [
         ["VDD", "XQP", "Q"],
         "ntap",
     ],
-    [   # output inverters
-        "ptap",
-        ["VSS", "XRIN", "RESET"],
-        ["VSS", "XSIN", "SET"],
-        ["SET", "XSIP", "VDD"],
-        ["RESET", "XRIP", "VDD"],
+    [   # latch PMOS, reset and output inverter PMOS
+        "ntap",
+        ["X1", "XR3", "VDD"],
+        ["VDD", "XR1", "OUT1", "XP1", "VDD"],
+        ["SET", "XSIP", "VDD", "XRIP", "RESET"],
+        ["VDD", "XP2", "OUT2", "XR2", "VDD"],
+        ["VDD", "XR4", "X2"],
         "ntap",
     ],
-    [   # regenerative latch and its reset; the gaps between strips line up with the
-        # input pair's, so that X1 and X2 drop straight down on spines of their own
+    [   # latch NMOS and output inverter NMOS
+        "ptap",
         ["X1", "XN1", "OUT1", "XN1", "X1"],
+        ["SET", "XSIN", "VSS", "XRIN", "RESET"],
         ["X2", "XN2", "OUT2", "XN2", "X2"],
         "ptap",
-        ["X1", "XR3", "VDD", "XR4", "X2"],
-        ["VDD", "XR1", "OUT1", "XP1", "VDD", "XP2", "OUT2", "XR2", "VDD"],
-        "ntap",
     ],
-    [   # input pair and tail
+    [   # input pair between the two halves of the tail
+        "ptap",
+        ["VSS", "XTAIL2", "T1", "XTAIL1", "TAIL"],
         ["TAIL", DUMMY, "TAIL", "XIN1", "X1"],
         ["X2", "XIN2", "TAIL", "XIN2", "X2"],
         ["X1", "XIN1", "TAIL", DUMMY, "TAIL"],
         ["TAIL", "XTAIL1", "T1", "XTAIL2", "VSS"],
         "ptap",
     ],
-    [   # reference node and RBL precharge
-        ["REF", "XREFD", "REF", "XREFD", "REF"],
+    [   # reference dummy drains, reference switch and RBL precharge
+        ["REF", "XREFD", "REF", "XREFD", "REF", "XREFD", "REF", "XREFD", "REF"],
         "ptap",
         "ntap",
-        ["VREF", "XREFSW", "REF"],
+        ["REF", "XREFSW", "VREF"],
+        "|",
         ["VDD", "XPCH", "RBL"],
+        "ntap",
     ],
 ]
-# Bands that end at the east side, next to the RBL spine, to keep RBL short
-EAST_BANDS = (4,)
-# Nets whose spines take their slots first, the input pair's drains before all
-SPINES_FIRST = ("X1", "X2")
+FREE_BANDS = (0,)         # bands that need not read the same from both sides
+# The reference dummy is one finger off the slot grid, so that its two drains are
+# as narrow as the read ports' and give REF the same junction area as RBL
+OFF_GRID = ("XREFD",)
+TWINS = {"X1": "X2", "OUT1": "OUT2", "SET": "RESET", "REF": "RBL", "LQ": "LQB"}
+TWINS.update({second: first for first, second in list(TWINS.items())})
 EDGE_NETS = ("PCH_N", "SAE", "VREF", "VSS", "VDD")
 SUPPLY_EDGE = {"VSS": "W", "VDD": "E"}
 APART = (("OUT1", "OUT2"), ("X1", "X2"), ("SET", "RESET"), ("RBL", "REF"))
 
-# Channel tracks from the bottom up, where the order matters: each side of the
-# amplifier sees the same kind of neighbour, and ground shields keep the nodes that
-# move against each other apart. A name with * is a shield of the supply before the *.
-# REF+ tracks are the reference node's dummy line, which matches the drawn RBL's
-# wire capacitance, lumped at the amplifier between ground shields.
+# Channel tracks from the bottom up. "A|B" is one track cut at the centre line, A
+# to the west and B to the east. Twins that must cross the centre line take two
+# tracks, each with a ground shield on its far side, and both span the same width.
+# A name with * is a shield of the supply before the *. REF+ tracks are the
+# reference node's dummy line, which matches the drawn RBL's wire capacitance,
+# lumped at the amplifier between ground shields.
 TRACK_ORDER = {
     0: ["SET", "LQ", "Q", "VSS*1", "LQB", "RESET"],
-    1: ["RESET", "OUT1", "VSS*1", "OUT2", "SET"],
-    2: ["X1", "OUT1", "VSS*1", "OUT2", "X2", "VSS*2", "SAE"],
-    3: ["SAE", "VSS*1", "X1", "VSS*2", "RBL", "TAIL", "REF", "VSS*3", "X2"],
-    4: ["VSS", "VREF", "REF", "PCH_N", "RBL", "VDD*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
+    1: ["SET|RESET", "VSS*1", "OUT1", "VSS*2", "OUT2", "VSS*3", "X1|X2", "SAE"],
+    2: ["X1|X2", "VSS*1", "OUT1", "VSS*2", "OUT2", "VSS*3", "SET|RESET"],
+    3: ["T1", "SAE", "VSS*1", "X1", "VSS*2", "X2", "VSS*3", "REF", "TAIL", "RBL", "VSS*4"],
+    4: ["REF|RBL", "PCH_N", "VREF", "VSS*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
 }
 DUMMY_LINE = 35.0         # um of REF dummy line, which brings REF to the extracted RBL wire load at tt
 TRANSITION_SLOTS = 2      # extra empty slots between NMOS and PMOS: NW.d, NW.c
 RAIL_BELOW = 0.40         # supply rail centre below the lowest Activ of a band
+EDGE_SLOTS = 3            # free slots at each end of the widest band, for spines
+
+
+def twin(name):
+    return TWINS.get(name, name)
 
 
 def sense_devices():
@@ -313,53 +328,97 @@ def strip_kind(strip, devices):
     return kinds.pop()
 
 
+def part_slots(part):
+    """Slots that a tap or strip covers"""
+    kind, strip, slot, well, extra = part
+    if kind == "tap":
+        return 1
+    if extra[2]:
+        return int(math.ceil(extra[0].length / SLOT - 1e-6))
+    return len(strip)
+
+
+def place_band(band_index, items, devices, fingers, layout):
+    """Slots of a band's strips from its west end, and the doubled slot of its centre"""
+    slot = 0
+    parts = []
+    previous = None
+    centre = None
+    for item_index, strip in enumerate(items):
+        if strip == "|":
+            centre = len(parts)
+            continue
+        kind = {"ptap": "nmos", "ntap": "pmos"}[strip] if isinstance(strip, str) else strip_kind(strip, devices)
+        if previous == "nmos" and kind == "pmos":
+            slot += TRANSITION_SLOTS
+        elif previous == "pmos" and kind == "nmos":
+            raise ValueError(f"band {band_index}: NMOS after PMOS")
+        previous = kind
+        if isinstance(strip, str):
+            parts.append(["tap", strip, slot, kind, None])
+            slot += 2
+            continue
+        gates, gate_nets = [], []
+        for name in strip[1::2]:
+            if isinstance(name, tuple):
+                neighbour = [n for n in strip[1::2] if isinstance(n, str)][0]
+                model, drain, gate, source, w, length = devices[neighbour]
+                gates.append((snap(w / fingers[neighbour]), length))
+                gate_nets.append(name[1])
+            else:
+                model, drain, gate, source, w, length = devices[name]
+                gates.append((snap(w / fingers[name]), length))
+                gate_nets.append(gate)
+        off_grid = any(name in OFF_GRID for name in strip[1::2])
+        body = Strip(layout, f"sense_{band_index}_{item_index}", kind, gates, pitch=None if off_grid else SLOT)
+        if not off_grid:
+            steps = [round((b - a) / SLOT) for a, b in zip(body.centres, body.gate_centres)]
+            if any(s != 1 for s in steps):
+                raise ValueError(f"strip {strip} is off the slot grid")
+        parts.append(["strip", strip, slot, kind, (body, gate_nets, off_grid)])
+        slot += part_slots(parts[-1]) + 1
+
+    def span(part):
+        return part[2], part[2] + part_slots(part) - 1
+
+    if centre is None:
+        doubled = span(parts[0])[0] + span(parts[-1])[1]
+    else:
+        # the gap at the centre line takes one or two slots, so that the line falls on a slot
+        west, east = span(parts[centre - 1])[1], span(parts[centre])[0]
+        if (west + east) % 2:
+            for part in parts[centre:]:
+                part[2] += 1
+            east += 1
+        doubled = west + east
+    return parts, doubled
+
+
 def draw_sense(layout, width):
     """Bands of strips, each pin on its own slot, each net on one Metal3 track in the channel"""
     sense = Component(layout, "erdcell_sense")
     sense.track_x = {}
     devices, fingers = plan_sense()
 
-    # place the strips of each band on slots
+    # place each band about the centre slot
+    planned = [place_band(index, items, devices, fingers, layout) for index, items in enumerate(BANDS)]
+    for index, (parts, doubled) in enumerate(planned):
+        if doubled % 2 and index not in FREE_BANDS:
+            raise ValueError(f"band {index} has no slot on its centre line")
+    def reach(parts, doubled):
+        first = min(p[2] for p in parts)
+        last = max(p[2] + part_slots(p) - 1 for p in parts)
+        return max(doubled // 2 - first, last - doubled // 2)
+
+    centre = max(reach(parts, doubled) for parts, doubled in planned) + EDGE_SLOTS
     bands = []
-    used_slots = 0
-    for band_index, items in enumerate(BANDS):
-        slot = 0
-        parts = []
-        previous = None
-        for item_index, strip in enumerate(items):
-            kind = {"ptap": "nmos", "ntap": "pmos"}[strip] if isinstance(strip, str) else strip_kind(strip, devices)
-            if previous == "nmos" and kind == "pmos":
-                slot += TRANSITION_SLOTS
-            elif previous == "pmos" and kind == "nmos":
-                raise ValueError(f"band {band_index}: NMOS after PMOS")
-            previous = kind
-            if isinstance(strip, str):
-                parts.append(("tap", strip, slot, kind, None))
-                slot += 2
-                continue
-            gates, gate_nets = [], []
-            for name in strip[1::2]:
-                if isinstance(name, tuple):
-                    neighbour = [n for n in strip[1::2] if isinstance(n, str)][0]
-                    model, drain, gate, source, w, length = devices[neighbour]
-                    gates.append((snap(w / fingers[neighbour]), length))
-                    gate_nets.append(name[1])
-                else:
-                    model, drain, gate, source, w, length = devices[name]
-                    gates.append((snap(w / fingers[name]), length))
-                    gate_nets.append(gate)
-            body = Strip(layout, f"sense_{band_index}_{item_index}", kind, gates, pitch=SLOT)
-            steps = [round((b - a) / SLOT) for a, b in zip(body.centres, body.gate_centres)]
-            if any(s != 1 for s in steps):
-                raise ValueError(f"strip {strip} is off the slot grid")
-            parts.append(("strip", strip, slot, kind, (body, gate_nets)))
-            slot += len(strip) + 1
-        used_slots = max(used_slots, slot - 1)
-        bands.append([parts, slot - 1])
-    for index in EAST_BANDS:
-        parts, end = bands[index]
-        bands[index] = [[(p, s, slot + used_slots - end, k, e) for p, s, slot, k, e in parts], used_slots]
-    bands = [parts for parts, _ in bands]
+    for parts, doubled in planned:
+        shift = centre - doubled // 2
+        bands.append([(p, s, slot + shift, k, e) for p, s, slot, k, e in parts])
+    used_slots = max(part[2] + part_slots(part) - 1 for parts in bands for part in parts)
+
+    def mirror(slot):
+        return 2 * centre - slot
 
     # list the pins; supply columns and taps go to the rails instead
     band_pins = []
@@ -367,6 +426,10 @@ def draw_sense(layout, width):
         pins = []
         for part, strip, slot, kind, extra in parts:
             if part == "tap":
+                continue
+            if extra[2]:
+                # an off-grid strip has its every terminal on one net and one pin at its west column
+                pins.append((slot, strip[0], "column"))
                 continue
             for k, net in enumerate(strip):
                 if k % 2:
@@ -381,7 +444,8 @@ def draw_sense(layout, width):
     # a net with one pin is an inner node of a series stack and needs no wire
     band_pins = [[pin for pin in pins if count[pin[1]] > 1 or pin[1] in EDGE_NETS] for pins in band_pins]
 
-    # put a spine for each net shared by bands on the free slot nearest its pins
+    # put the spines of each pair of twins on mirrored free slots, and a net of
+    # both sides on the centre slot or on a mirrored pair of slots
     spans, net_slots = {}, {}
     for index, pins in enumerate(band_pins):
         for slot, net, what in pins:
@@ -390,41 +454,65 @@ def draw_sense(layout, width):
             low, high = spans.get(net, (index, index))
             spans[net] = (min(low, index), max(high, index))
             net_slots.setdefault(net, []).append(slot)
-    if "RBL" in spans:
-        spans["RBL"] = (spans["RBL"][0], len(bands))
+    for net in ("RBL", "REF"):
+        spans[net] = (spans[net][0], len(bands))
     occupied = []
     for parts in bands:
         slots = set()
-        for part, strip, slot, kind, extra in parts:
-            slots.update(range(slot, slot + (1 if part == "tap" else len(strip))))
+        for part in parts:
+            slots.update(range(part[2], part[2] + part_slots(part)))
         occupied.append(slots)
-    spine_slot, taken = {}, []
-    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in SPINES_FIRST,
-                                                                   item[1][1] - item[1][0])):
-        if low == high:
-            continue
-        blocked = set()
+    spine_slots, taken = {}, []
+
+    def blocked(low, high):
+        found = set()
         for index in range(low, min(high, len(bands) - 1) + 1):
-            blocked |= occupied[index]
-        blocked |= {slot for slot, lo, hi in taken if not (high < lo - 1 or low > hi + 1)}
+            found |= occupied[index]
+        return found | {slot for slot, lo, hi in taken if not (high < lo - 1 or low > hi + 1)}
+
+    order = sorted((net for net in spans if spans[net][0] != spans[net][1]),
+                   key=lambda net: (net not in ("X1", "X2"), net not in TWINS, spans[net][1] - spans[net][0], net))
+    for net in order:
+        if net in spine_slots:
+            continue
+        low, high = spans[net]
+        if twin(net) != net and spans[twin(net)] != spans[net]:
+            raise ValueError(f"{net} and {twin(net)} span different bands")
+        closed = blocked(low, high)
+        median = sorted(net_slots[net])[len(net_slots[net]) // 2]
         if net == "RBL":
-            # RBL keeps the east end, where the bitcell's own track lands
-            candidates = [slot for slot in range(used_slots + 2, used_slots + 40) if slot not in blocked]
+            # RBL keeps room to its east for the bitcell's read word line via and supply track
+            median = used_slots
+            closed |= set(range(2 * centre - 3, 2 * centre + 1))
+        candidates = [slot for slot in range(0, 2 * centre + 1)
+                      if slot not in closed and mirror(slot) not in closed and slot != centre]
+        if twin(net) == net and centre not in closed:
+            candidates = [centre]
+        candidates.sort(key=lambda slot: (abs(slot - median), slot))
+        if not candidates:
+            raise ValueError(f"no free slot for the spine of {net}")
+        slot = candidates[0]
+        if twin(net) == net:
+            spine_slots[net] = [slot] if slot == centre else [slot, mirror(slot)]
         else:
-            centre = sorted(net_slots[net])[len(net_slots[net]) // 2]
-            candidates = sorted((slot for slot in range(0, used_slots + 40) if slot not in blocked),
-                                key=lambda slot: (abs(slot - centre), slot))
-        spine_slot[net] = candidates[0]
-        taken.append((candidates[0], low, high))
-    slots_total = max([used_slots] + list(spine_slot.values())) + 1
+            spine_slots[net] = [slot]
+            spine_slots[twin(net)] = [mirror(slot)]
+        for each in {slot, mirror(slot)}:
+            taken.append((each, low, high))
 
     def slot_x(slot):
         return snap(FIRST_SLOT + slot * SLOT)
 
-    width = max(width, slot_x(slots_total) + FIRST_SLOT - SLOT)
-    if "RBL" in spine_slot:
-        # room east of RBL for the bitcell's read word line via and its supply track
-        width = max(width, snap(slot_x(spine_slot["RBL"]) + 2 * VIA_CLEAR + EDGE_TRACK_X + 0.05))
+    x_centre = slot_x(centre)
+    width = max(width, 2 * x_centre)
+    if abs(width - 2 * x_centre) > 1e-6:
+        raise ValueError(f"amplifier centre {x_centre:.3f} um is off the column centre")
+    x_rbl = slot_x(spine_slots["RBL"][0])
+    if width - x_rbl < 2 * VIA_CLEAR + EDGE_TRACK_X + 0.05:
+        raise ValueError("no room east of the RBL spine for the read word line via and the supply track")
+
+    def mirror_x(x):
+        return snap(2 * x_centre - x)
 
     # draw the bands from the bottom up
     y = 0.0
@@ -447,9 +535,26 @@ def draw_sense(layout, width):
                 vline(sense, "met1", x0, y_row, y_rail, LINE)
                 grow(kind, x0 - 0.3, x0 + 0.3)
                 continue
-            body, gate_nets = extra
+            body, gate_nets, off_grid = extra
             x_strip = x0 - body.centres[0]
             ports = sense.place(body, x_strip, y_row)
+            if off_grid:
+                # join both columns above the strip and tie the gate down to the ground rail
+                for column in range(len(body.centres)):
+                    vline(sense, "met1", x_strip + body.centres[column], ports[f"sd{column}_N"].y - 0.01, y_pin, LINE)
+                for gate, net in enumerate(gate_nets):
+                    if net != "VSS":
+                        raise ValueError(f"off-grid strip {strip} must have its gate on VSS")
+                    xg = x_strip + body.gate_centres[gate]
+                    length = body.spans[gate][1] - body.spans[gate][0]
+                    y_tie = snap(y_row - half - 0.22)
+                    vline(sense, "poly", xg, ports[f"g{gate}_S"].y + 0.01, y_tie, length)
+                    poly_contact(sense, xg, y_tie)
+                    vline(sense, "met1", xg, y_tie, y_rail, LINE)
+                sense.box("met1", x_strip + body.centres[0] - LINE / 2, y_pin - PAD / 2,
+                          x_strip + body.centres[-1] + LINE / 2, y_pin + PAD / 2)
+                grow(kind, x_strip, x_strip + body.length)
+                continue
             for column, net in enumerate(strip[0::2]):
                 xc = x_strip + body.centres[column]
                 if net in SUPPLY_EDGE:
@@ -473,23 +578,29 @@ def draw_sense(layout, width):
             hline(sense, "met1", EDGE_TRACK_X - SUPPLY_TRACK / 2, extent["nmos"][1] + 0.1, y_rail, RAIL)
             via(sense, EDGE_TRACK_X, y_rail, "met1", "met2", vertical=("met1", "met2"))
 
-        # give each net one track
+        # give each net its track
         pins = [(slot_x(slot), net) for slot, net, what in band_pins[index]]
         gate_pins = {slot_x(slot) for slot, net, what in band_pins[index] if what == "gate"}
-        order = []
-        for x, net in sorted(pins):
-            if net not in order:
-                order.append(net)
-        if index in TRACK_ORDER:
-            given = TRACK_ORDER[index]
-            if sorted(n for n in given if "*" not in n and "+" not in n) != sorted(order):
-                raise ValueError(f"band {index} track order {given} does not match its nets {sorted(order)}")
-            order = list(given)
+        nets = sorted({net for x, net in pins})
+        given = TRACK_ORDER[index]
+        listed = [part for row in given if "*" not in row and "+" not in row for part in row.split("|")]
+        if sorted(listed) != nets:
+            raise ValueError(f"band {index} track order {given} does not match its nets {nets}")
         for first, second in APART:
-            if first in order and second in order and abs(order.index(first) - order.index(second)) == 1:
+            if first in given and second in given and abs(given.index(first) - given.index(second)) == 1:
                 raise ValueError(f"band {index}: {first} and {second} on neighbouring tracks")
-        y_track = {net: snap(y_pin + 0.60 + k * TRACK) for k, net in enumerate(order)}
-        for net in order:
+        y_track = {}
+        for k, row in enumerate(given):
+            for net in row.split("|"):
+                y_track[net] = snap(y_pin + 0.60 + k * TRACK)
+
+        # twins on tracks of their own reach up to the higher of the two
+        reach = dict(y_track)
+        for net in listed:
+            if twin(net) != net and twin(net) in y_track and y_track[twin(net)] != y_track[net]:
+                reach[net] = max(y_track[net], y_track[twin(net)])
+
+        for net in y_track:
             if "+" in net:
                 # dummy line finger: a lumped stretch of its net between ground shields, kept
                 # off the column edges so that it never meets the next column's own
@@ -499,10 +610,10 @@ def draw_sense(layout, width):
                 length = min(full, DUMMY_LINE - (finger - 1) * full)
                 if length < 1.0:
                     raise ValueError(f"{net} is not needed for a {DUMMY_LINE} um dummy line")
-                x_spine = slot_x(spine_slot[owner])
+                x_spine = slot_x(spine_slots[owner][0])
                 left = min(max(0.5, x_spine - length / 2), width - 0.5 - length)
                 hline(sense, "met3", left, left + length, y_track[net], 0.20)
-                via(sense, slot_x(spine_slot[owner]), y_track[net], "met2", "met3")
+                via(sense, x_spine, y_track[net], "met2", "met3")
                 tracks.setdefault(owner, []).append(y_track[net])
             if "*" in net:
                 # shield track, tied to its supply track at the column edge
@@ -510,38 +621,50 @@ def draw_sense(layout, width):
                 hline(sense, "met3", 0.0, width, y_track[net], 0.20)
                 x_edge = EDGE_TRACK_X if SUPPLY_EDGE[supply] == "W" else width - EDGE_TRACK_X
                 via(sense, x_edge, y_track[net], "met2", "met3", lines=("met2", "met3"))
-        order = [net for net in order if "*" not in net and "+" not in net]
         for x, net in pins:
             # a gate pin's Metal1 is its pad alone, so that pad keeps its full area
             lines = ("met2",) if x in gate_pins else ("met1", "met2")
             via(sense, x, y_pin, "met1", "met2", vertical=("met1", "met2"), lines=lines)
-            vline(sense, "met2", x, y_pin, y_track[net], 0.20)
+            vline(sense, "met2", x, y_pin, reach[net], 0.20)
             via(sense, x, y_track[net], "met2", "met3", lines=("met2", "met3"))
-        for net in order:
-            xs = [x for x, n in pins if n == net]
-            if net in spine_slot:
-                xs.append(slot_x(spine_slot[net]))
-                via(sense, slot_x(spine_slot[net]), y_track[net], "met2", "met3")
+
+        # span each twin over the mirror image of the other, so that both are as long
+        reaches = {}
+        for net in listed:
+            xs = [x for x, n in pins if n == net] + [slot_x(s) for s in spine_slots.get(net, [])]
+            reaches[net] = (min(xs), max(xs))
+        for net in listed:
+            low, high = reaches[net]
+            if twin(net) in reaches:
+                other = reaches[twin(net)]
+                low, high = min(low, mirror_x(other[1])), max(high, mirror_x(other[0]))
             if net in EDGE_NETS:
-                hline(sense, "met3", 0.0, width, y_track[net], 0.20)
-            else:
-                hline(sense, "met3", min(xs) - 0.36, max(xs) + 0.36, y_track[net], 0.20)
+                low, high = 0.36, width - 0.36
+            hline(sense, "met3", low - 0.36, high + 0.36, y_track[net], 0.20)
+            for x in [slot_x(s) for s in spine_slots.get(net, [])]:
+                via(sense, x, y_track[net], "met2", "met3")
             if net in SUPPLY_EDGE:
                 x_edge = EDGE_TRACK_X if SUPPLY_EDGE[net] == "W" else width - EDGE_TRACK_X
                 via(sense, x_edge, y_track[net], "met2", "met3", lines=("met2", "met3"))
             tracks.setdefault(net, []).append(y_track[net])
-            sense.track_x.setdefault(net, min(xs))
-        y = max(y_track.values()) + 0.36 if y_track else y_pin + 0.36
+            sense.track_x.setdefault(net, low)
+        for row in given:
+            if "|" in row:
+                west, east = row.split("|")
+                if reaches[west][1] + 0.36 > x_centre - 0.15 or reaches[east][0] - 0.36 < x_centre + 0.15:
+                    raise ValueError(f"band {index}: {row} does not split at the centre line")
+        y = max(y_track.values()) + 0.36
     top = snap(y + 0.30)
 
     # draw the spines
-    for net, slot in spine_slot.items():
+    for net, slots in spine_slots.items():
         ys = tracks[net]
-        vline(sense, "met2", slot_x(slot), min(ys), top if net == "RBL" else max(ys), 0.20)
+        for slot in slots:
+            vline(sense, "met2", slot_x(slot), min(ys), top if net == "RBL" else max(ys), 0.20)
     sense.width = width
     sense.height = top
     sense.tracks = tracks
-    sense.rbl_x = slot_x(spine_slot["RBL"]) if "RBL" in spine_slot else None
+    sense.rbl_x = x_rbl
     return sense
 
 
