@@ -656,9 +656,9 @@ def draw_sense(layout, width):
         y = max(y_track.values()) + 0.36
     top = snap(y + 0.30)
 
-    # draw the spines
+    # draw the spines, each twin's as long as the other's
     for net, slots in spine_slots.items():
-        ys = tracks[net]
+        ys = tracks[net] + (tracks.get(twin(net), []) if twin(net) != net else [])
         for slot in slots:
             vline(sense, "met2", slot_x(slot), min(ys), top if net == "RBL" else max(ys), 0.20)
     sense.width = width
