@@ -214,19 +214,25 @@ BANDS = [
         ["VDD", "XQP", "Q"],
         "ntap",
     ],
-    [   # latch PMOS, reset and output inverter PMOS
+    [   # output inverters, each NMOS facing its PMOS twin across the well edge
+        "ptap",
+        ["SET", "XSIN", "VSS", "XRIN", "RESET"],
+        ["SET", "XSIP", "VDD", "XRIP", "RESET"],
+        "ntap",
+    ],
+    [   # latch PMOS and reset
         "ntap",
         ["X1", "XR3", "VDD"],
         ["VDD", "XR1", "OUT1", "XP1", "VDD"],
-        ["SET", "XSIP", "VDD", "XRIP", "RESET"],
+        "|",
         ["VDD", "XP2", "OUT2", "XR2", "VDD"],
         ["VDD", "XR4", "X2"],
         "ntap",
     ],
-    [   # latch NMOS and output inverter NMOS
+    [   # latch NMOS
         "ptap",
         ["X1", "XN1", "OUT1", "XN1", "X1"],
-        ["SET", "XSIN", "VSS", "XRIN", "RESET"],
+        "|",
         ["X2", "XN2", "OUT2", "XN2", "X2"],
         "ptap",
     ],
@@ -249,11 +255,12 @@ BANDS = [
         "ntap",
     ],
 ]
-FREE_BANDS = (0,)         # bands that need not read the same from both sides
+FREE_BANDS = (0, 1)       # bands that need not read the same from both sides
 # The reference dummy is one finger off the slot grid, so that its two drains are
 # as narrow as the read ports' and give REF the same junction area as RBL
 OFF_GRID = ("XREFD",)
-TWINS = {"X1": "X2", "OUT1": "OUT2", "SET": "RESET", "REF": "RBL", "LQ": "LQB"}
+TWINS = {"X1": "X2", "OUT1": "OUT2", "SET": "RESET", "REF": "RBL"}
+WEST = ("X1", "OUT1", "SET", "REF")
 TWINS.update({second: first for first, second in list(TWINS.items())})
 EDGE_NETS = ("PCH_N", "SAE", "VREF", "VSS", "VDD")
 SUPPLY_EDGE = {"VSS": "W", "VDD": "E"}
@@ -267,10 +274,11 @@ APART = (("OUT1", "OUT2"), ("X1", "X2"), ("SET", "RESET"), ("RBL", "REF"))
 # lumped at the amplifier between ground shields.
 TRACK_ORDER = {
     0: ["SET", "LQ", "Q", "VSS*1", "LQB", "RESET"],
-    1: ["SET|RESET", "VSS*1", "OUT1", "VSS*2", "OUT2", "VSS*3", "X1|X2", "SAE"],
-    2: ["X1|X2", "VSS*1", "OUT1", "VSS*2", "OUT2", "VSS*3", "SET|RESET"],
-    3: ["T1", "SAE", "VSS*1", "X1", "VSS*2", "X2", "VSS*3", "REF", "TAIL", "RBL", "VSS*4"],
-    4: ["REF|RBL", "PCH_N", "VREF", "VSS*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
+    1: ["RESET", "OUT1", "VSS*1", "OUT2", "SET"],
+    2: ["OUT1", "VSS*1", "OUT2", "VSS*2", "X1|X2", "SAE"],
+    3: ["OUT2", "VSS*1", "OUT1", "VSS*2", "X1|X2"],
+    4: ["T1", "TAIL", "SAE", "VSS*1", "X1", "VSS*2", "X2", "VSS*3", "REF", "VSS*4", "RBL", "VSS*5"],
+    5: ["REF|RBL", "PCH_N", "VREF", "VSS*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
 }
 DUMMY_LINE = 35.0         # um of REF dummy line, which brings REF to the extracted RBL wire load at tt
 TRANSITION_SLOTS = 2      # extra empty slots between NMOS and PMOS: NW.d, NW.c
@@ -346,7 +354,9 @@ def place_band(band_index, items, devices, fingers, layout):
     centre = None
     for item_index, strip in enumerate(items):
         if strip == "|":
+            # leave the centre slot free with one slot either side, so that a cut track fits
             centre = len(parts)
+            slot += 2
             continue
         kind = {"ptap": "nmos", "ntap": "pmos"}[strip] if isinstance(strip, str) else strip_kind(strip, devices)
         if previous == "nmos" and kind == "pmos":
@@ -486,9 +496,16 @@ def draw_sense(layout, width):
             closed |= set(range(2 * centre - 3, 2 * centre + 1))
         candidates = [slot for slot in range(0, 2 * centre + 1)
                       if slot not in closed and mirror(slot) not in closed and slot != centre]
+        if net in WEST:
+            candidates = [slot for slot in candidates if slot < centre]
+        elif twin(net) in WEST:
+            candidates = [slot for slot in candidates if slot > centre]
         if twin(net) == net and centre not in closed:
             candidates = [centre]
-        candidates.sort(key=lambda slot: (abs(slot - median), slot))
+        # keep away from the spines already placed, which would run beside this one for whole bands
+        beside = {slot for slot, lo, hi in taken if not (high < lo or low > hi)}
+        candidates.sort(key=lambda slot: (bool({slot - 1, slot + 1, mirror(slot) - 1, mirror(slot) + 1} & beside),
+                                          abs(slot - median), slot))
         if not candidates:
             raise ValueError(f"no free slot for the spine of {net}")
         slot = candidates[0]
@@ -652,7 +669,7 @@ def draw_sense(layout, width):
             if "|" in row:
                 west, east = row.split("|")
                 if reaches[west][1] + 0.36 > x_centre - 0.15 or reaches[east][0] - 0.36 < x_centre + 0.15:
-                    raise ValueError(f"band {index}: {row} does not split at the centre line")
+                    raise ValueError(f"band {index}: {row} does not split at the centre line {reaches[west]} {reaches[east]} {x_centre} {spine_slots}")
         y = max(y_track.values()) + 0.36
     top = snap(y + 0.30)
 
