@@ -280,7 +280,7 @@ TRACK_ORDER = {
     4: ["T1", "TAIL", "SAE", "VSS*1", "X1", "VSS*2", "X2", "VSS*3", "REF", "VSS*4", "RBL", "VSS*5"],
     5: ["REF|RBL", "PCH_N", "VREF", "VSS*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
 }
-DUMMY_LINE = 35.0         # um of REF dummy line, which brings REF to the extracted RBL wire load at tt
+DUMMY_LINE = 36.6         # um of REF dummy line, which brings REF to the extracted RBL wire load at tt
 TRANSITION_SLOTS = 2      # extra empty slots between NMOS and PMOS: NW.d, NW.c
 RAIL_BELOW = 0.40         # supply rail centre below the lowest Activ of a band
 EDGE_SLOTS = 3            # free slots at each end of the widest band, for spines
