@@ -274,12 +274,13 @@ APART = (("OUT1", "OUT2"), ("X1", "X2"), ("SET", "RESET"), ("RBL", "REF"))
 # lumped at the amplifier between ground shields.
 TRACK_ORDER = {
     0: ["SET", "LQ", "Q", "VSS*1", "LQB", "RESET"],
-    1: ["RESET", "OUT1", "VSS*1", "OUT2", "SET"],
+    1: ["RESET", "VSS*1", "SET", "VSS*2", "OUT1", "VSS*3", "OUT2", "VSS*4"],
     2: ["OUT1", "VSS*1", "OUT2", "VSS*2", "X1|X2", "SAE"],
     3: ["OUT2", "VSS*1", "OUT1", "VSS*2", "X1|X2"],
     4: ["T1", "TAIL", "SAE", "VSS*1", "X1", "VSS*2", "X2", "VSS*3", "REF", "VSS*4", "RBL", "VSS*5"],
     5: ["REF|RBL", "PCH_N", "VREF", "VSS*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
 }
+LEVEL_BANDS = (1, 2, 3, 4)  # bands where each twin's pins reach the other's track
 DUMMY_LINE = 36.6         # um of REF dummy line, which brings REF to the extracted RBL wire load at tt
 TRANSITION_SLOTS = 2      # extra empty slots between NMOS and PMOS: NW.d, NW.c
 RAIL_BELOW = 0.40         # supply rail centre below the lowest Activ of a band
@@ -611,10 +612,10 @@ def draw_sense(layout, width):
             for net in row.split("|"):
                 y_track[net] = snap(y_pin + 0.60 + k * TRACK)
 
-        # twins on tracks of their own reach up to the higher of the two
+        # above the SR latch, twins on tracks of their own reach up to the higher of the two
         reach = dict(y_track)
         for net in listed:
-            if twin(net) != net and twin(net) in y_track and y_track[twin(net)] != y_track[net]:
+            if index in LEVEL_BANDS and twin(net) != net and twin(net) in y_track and y_track[twin(net)] != y_track[net]:
                 reach[net] = max(y_track[net], y_track[twin(net)])
 
         for net in y_track:
