@@ -196,12 +196,14 @@ FIRST_SLOT = 0.86         # first pin, clear of the ground track at the left edg
 # devices from west to east; a device named twice is drawn as that many fingers.
 # NMOS strips come first in a band and PMOS strips after them, so the ground rail
 # runs in from the west edge and the supply rail from the east edge.
-# Every band but the first is centred on the column's centre line, and "|" marks
-# that line where it falls between two strips. The amplifier bands read the same
-# from the east as from the west with each net swapped for its twin, so that both
-# sides of the StrongArm see the same wire. The input pair is ABBA with a dummy
-# gate at each end, and its dummies have every terminal on TAIL, which both sides
-# share, so LVS drops them and neither X1 nor X2 carries their capacitance alone.
+# Every band is centred on the column's centre line, and "|" marks that line where
+# it falls between two strips. The StrongArm's bands read the same from the east
+# as from the west with each net swapped for its twin, so that both sides see the
+# same wire. The input pair is ABBA with a dummy gate at each end instead, which
+# puts X1 on the outer drains and X2 on the inner ones, and their tracks and
+# spines are drawn to the same length. The dummies have every terminal on TAIL,
+# which both sides share, so LVS drops them and neither X1 nor X2 carries their
+# capacitance alone.
 DUMMY = ("dummy", "TAIL")
 BANDS = [
     [   # SR latch and output buffer, each NMOS facing its PMOS twin across the well edge
@@ -256,8 +258,8 @@ BANDS = [
     ],
 ]
 FREE_BANDS = (0, 1)       # bands that need not read the same from both sides
-# The reference dummy is one finger off the slot grid, so that its two drains are
-# as narrow as the read ports' and give REF the same junction area as RBL
+# The reference dummy is drawn off the slot grid in four fingers with narrow
+# drains, which brings REF's extracted junction area near RBL's
 OFF_GRID = ("XREFD",)
 TWINS = {"X1": "X2", "OUT1": "OUT2", "SET": "RESET", "REF": "RBL"}
 WEST = ("X1", "OUT1", "SET", "REF")
@@ -268,10 +270,10 @@ APART = (("OUT1", "OUT2"), ("X1", "X2"), ("SET", "RESET"), ("RBL", "REF"))
 
 # Channel tracks from the bottom up. "A|B" is one track cut at the centre line, A
 # to the west and B to the east. Twins that must cross the centre line take two
-# tracks, each with a ground shield on its far side, and both span the same width.
-# A name with * is a shield of the supply before the *. REF+ tracks are the
-# reference node's dummy line, which matches the drawn RBL's wire capacitance,
-# lumped at the amplifier between ground shields.
+# tracks with a ground shield between them, and both span the same width. A name
+# with * is a shield of the supply before the *. REF+ tracks are the reference
+# node's dummy line, which stands in for the RBL's wire in the array, lumped at
+# the amplifier between ground shields.
 TRACK_ORDER = {
     0: ["SET", "LQ", "Q", "VSS*1", "LQB", "RESET"],
     1: ["RESET", "VSS*1", "SET", "VSS*2", "OUT1", "VSS*3", "OUT2", "VSS*4"],
@@ -281,7 +283,9 @@ TRACK_ORDER = {
     5: ["REF|RBL", "PCH_N", "VREF", "VSS*1", "REF+1", "VSS*2", "REF+2", "VSS*3"],
 }
 LEVEL_BANDS = (1, 2, 3, 4)  # bands where each twin's pins reach the other's track
-DUMMY_LINE = 36.6         # um of REF dummy line, which brings REF to the extracted RBL wire load at tt
+# Magic gives the reference dummy about 0.37 um2 more junction than the read ports,
+# so the dummy line leaves REF's wire about 0.3 fF under RBL's to make up for it.
+DUMMY_LINE = 36.6         # um of REF dummy line
 TRANSITION_SLOTS = 2      # extra empty slots between NMOS and PMOS: NW.d, NW.c
 RAIL_BELOW = 0.40         # supply rail centre below the lowest Activ of a band
 EDGE_SLOTS = 3            # free slots at each end of the widest band, for spines
@@ -439,7 +443,7 @@ def draw_sense(layout, width):
             if part == "tap":
                 continue
             if extra[2]:
-                # an off-grid strip has its every terminal on one net and one pin at its west column
+                # an off-grid strip has every column on one net, and one pin at its west column
                 pins.append((slot, strip[0], "column"))
                 continue
             for k, net in enumerate(strip):
@@ -670,7 +674,7 @@ def draw_sense(layout, width):
             if "|" in row:
                 west, east = row.split("|")
                 if reaches[west][1] + 0.36 > x_centre - 0.15 or reaches[east][0] - 0.36 < x_centre + 0.15:
-                    raise ValueError(f"band {index}: {row} does not split at the centre line {reaches[west]} {reaches[east]} {x_centre} {spine_slots}")
+                    raise ValueError(f"band {index}: {row} does not split at the centre line")
         y = max(y_track.values()) + 0.36
     top = snap(y + 0.30)
 
