@@ -123,13 +123,9 @@ def test_row_load_follows_the_column():
     for line in ("RWL0", "WWL0", "SAE", "PCH_N"):
         on_line = {key: area for key, area in gates.items() if key[0] == line}
         assert set(on_line) <= set(expected), f"a gate on {line} is missing from the fixture: {on_line}"
-    wire = make_benches.COLUMN_WIRE_FF
-    assert wires["RWL0"] == pytest.approx(wire["row"])
-    assert wires["WWL0"] == pytest.approx(wire["row"])
-    for line in ("SAE", "PCH_N", "VREF"):
-        assert wires[line] == pytest.approx(wire["control"]), line
-    assert wires["RBL"] == pytest.approx(wire["bitline"])
-    assert wires["XSA.REF"] == pytest.approx(wire["dummy_line"])
+    # the drawn column's extraction holds its wires, not the schematic
+    for line in ("RWL0", "WWL0", "SAE", "PCH_N", "VREF", "RBL", "XSA.REF"):
+        assert line not in wires, f"the schematic column holds a wire on {line}"
     assert wires["XSA.REF dummy width"] == pytest.approx(make_benches.COLUMN_LOAD["dummy_drains"][2])
 
 
@@ -145,10 +141,21 @@ def test_row_load_count_is_the_columns_left_out():
 
 
 def test_readsignal_keeps_the_cores_own_loads():
-    print("checking that readsignal carries the WR_EN wire and VREF decoupling of erdcell_core")
-    core = make_core.core()
+    print("checking that readsignal carries every wire and capacitor of erdcell_core outside its blocks")
+    core = [line for line in make_core.core().splitlines()
+            if line.startswith("X") and ("cparasitic" in line or "cap_cmim" in line)]
+    loads = make_benches.core_loads()
+    assert len(loads) == len(core) > 0
     readsignal = make_benches.readsignal()
-    for core_line, bench_line in [("XCWR WR_EN VSS cparasitic c=10f", "Xcwr wr_en 0 cparasitic c=10f"),
-                                  ("XVREFC VREF VSS cap_cmim w=10u l=10u", "Xvrefc vref 0 cap_cmim w=10u l=10u")]:
-        assert core_line in core
-        assert bench_line in readsignal
+    for line in loads:
+        assert line in readsignal
+    assert "Xcrwl0 rwl0 0 cparasitic" in readsignal
+
+
+def test_offset_keeps_the_cores_sense_line_wires():
+    print("checking the offset bench's SAE, PCH_N and VREF wires against erdcell_core")
+    core = {line.split()[1]: line.split()[-1] for line in make_core.core().splitlines()
+            if line.startswith("XC") and "cparasitic" in line}
+    offset = (ROOT / "benches" / "offset.sp").read_text()
+    for net, bench in [("SAE", "sae"), ("PCH_N", "pch_n"), ("VREF", "vref")]:
+        assert f" {bench} vss cparasitic {core[net]}" in offset, net
