@@ -232,10 +232,11 @@ COLUMN_LOAD = {
     "reference_input": ("XIN2", "nmos", 2.0, 0.45, 1),
 }
 
-# One drawn column's wire capacitance (fF) from its capacitance-only
-# extraction. Coupling to a node that the sense-line load keeps (the tail
-# stack, the pair's drains, RBL, REF, VREF) stays a coupling, the rest is
-# lumped to VSS.
+# One drawn column's wire capacitance (fF), summed from the capacitance-only
+# extraction that signoff sim made for the readsignal bench. Read them again
+# after a change to the layout. Coupling to a node that the sense-line load
+# keeps (the tail stack, the pair's drains, RBL, REF, VREF) stays a coupling,
+# the rest is lumped to VSS.
 COLUMN_WIRE_FF = {
     "RWL": 2.06,
     "WWL": 2.23,
