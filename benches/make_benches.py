@@ -155,14 +155,20 @@ def readsignal():
     return "\n".join(lines + control) + "\n"
 
 
-def macro_instance():
+def macro_instance(suffix="", name="Xdut"):
+    """Return the macro on the shared inputs, with its own Q, VREF and supply nets."""
+    return [
+        f"{name} clk rst_n ce we {names('a', 4)}",
+        f"+ {names('d', BITS)}",
+        f"+ {' '.join(f'q{bit}{suffix}' for bit in range(BITS))} vref{suffix} vdd{suffix} vdda{suffix} 0 erdcell_macro",
+    ]
+
+
+def macro_includes():
     return [
         "* device under test",
         ".include $ROOT/cells/erdcell_core.sp",
         ".include $ROOT/cells/erdcell_macro.sp",
-        f"Xdut clk rst_n ce we {names('a', 4)}",
-        f"+ {names('d', BITS)}",
-        f"+ {names('q', BITS)} vref vdd vdda 0 erdcell_macro",
     ]
 
 
@@ -201,7 +207,7 @@ def pattern(count=None):
     for bit in range(BITS):
         lines += pwl_driver(f"d{bit}", input_points(
             sequence, lambda cycle, bit=bit: cycle.write and cycle.data >> bit & 1))
-    lines += [""] + macro_instance() + [""] + q_loads() + [""]
+    lines += [""] + macro_includes() + macro_instance() + [""] + q_loads() + [""]
 
     saves = [name if name.startswith("i(") else f"v({name})" for name in vector_names()]
     control = [
@@ -216,15 +222,73 @@ def pattern(count=None):
     return "\n".join(lines + control) + "\n"
 
 
+LEAK_CASES = (("zeros", "all zeros"), ("board", "the checkerboard"))
+LEAK_STOP_NS = 100.0
+LEAK_FROM_NS = 80.0
+
+
+def leak_supplies(suffix):
+    return [
+        f"VVDD{suffix} vdd{suffix} 0 {{vdd}}",
+        f"VVDDA{suffix} vdda{suffix} 0 {{vdd}}",
+        f"VVREF{suffix} vrefsrc{suffix} 0 {{{VREF_FRACTION}*vdd}}",
+        f"RVREF{suffix} vrefsrc{suffix} vref{suffix} 1k",
+    ]
+
+
+def leak_states():
+    """Return {case: {(bit, word): value}} for the two stored patterns."""
+    zeros = {(bit, word): 0 for bit in range(BITS) for word in range(WORDS)}
+    board = {(bit, word): seq.checkerboard(word) >> bit & 1
+             for bit in range(BITS) for word in range(WORDS)}
+    return {"zeros": zeros, "board": board}
+
+
+def leak_measure(bits, start_ns, stop_ns):
+    """Return the .control lines that average each case's currents and pick the worse case.
+
+    Each case has its own sources VVDD, VVDDA and VVREF with the case name
+    as suffix.
+    """
+    lines = []
+    for suffix, _ in LEAK_CASES:
+        for source in ("vdd", "vdda", "vref"):
+            lines.append(f"meas tran {source}_{suffix} avg i(v{source}{suffix}) from={start_ns:g}n to={stop_ns:g}n")
+        lines += [
+            f"let periphery_{suffix}_na = -vdd_{suffix} / {bits} * 1e9",
+            f"let cell_{suffix}_na = -vdda_{suffix} / {bits} * 1e9",
+            f"let vref_{suffix}_na = -vref_{suffix} / {bits} * 1e9",
+            f"let total_{suffix}_na = periphery_{suffix}_na + cell_{suffix}_na + vref_{suffix}_na",
+        ]
+
+    # Report the worse pattern's split
+    first, second = (suffix for suffix, _ in LEAK_CASES)
+    lines.append(f"let second_worse = total_{second}_na gt total_{first}_na")
+    for figure in ("total", "cell", "periphery", "vref"):
+        lines.append(f"let {figure}_worse = second_worse * {figure}_{second}_na"
+                     f" + (1 - second_worse) * {figure}_{first}_na")
+    lines += [
+        'echo "per_bit_na = $&total_worse"',
+        'echo "cell_na = $&cell_worse"',
+        'echo "periphery_na = $&periphery_worse"',
+        'echo "vref_na = $&vref_worse"',
+    ]
+    for suffix, _ in LEAK_CASES:
+        for figure in ("total", "cell", "periphery", "vref"):
+            lines.append(f'echo "{figure}_{suffix}_na = $&{figure}_{suffix}_na"')
+    return lines
+
+
 def leak(clocked=False):
-    stop = 60.0
-    title = "leak: idle supply current with every cell holding 0"
+    title = "leak: idle supply current of the macro holding all zeros, and of a twin holding the checkerboard"
     if clocked:
-        title = "leak_clocked: supply current with the clock running and the inputs still"
-    lines = [title] + supplies() + [""]
+        title = "leak_clocked: supply current with the clock running and no access, both stored patterns"
+    lines = [title, "* bench drivers on their own source", "VBUF vbuf 0 {vdd}", ""]
+    for suffix, about in LEAK_CASES:
+        lines += [f"* supplies and reference of the macro holding {about}"] + leak_supplies(suffix) + [""]
     if clocked:
         lines += ["* clock running, no access enabled"]
-        count = int(stop / seq.PERIOD_NS)
+        count = int(LEAK_STOP_NS / seq.PERIOD_NS)
         lines += pwl_driver("clk", clock_points(count), "sg13g2_buf_4")
     else:
         lines += ["* clock parked low"] + static_driver("clk", 0)
@@ -233,27 +297,24 @@ def leak(clocked=False):
         lines += static_driver(f"a{bit}", 0)
     for bit in range(BITS):
         lines += static_driver(f"d{bit}", 0)
-    lines += [""] + macro_instance() + [""] + q_loads() + [""]
-    states = {(bit, word): 0 for bit in range(BITS) for word in range(WORDS)}
-    lines += ["* every cell holds 0"]
-    lines += cell_states(states, core="xdut.xcore") + [""]
+    lines += [""] + macro_includes()
+    states = leak_states()
+    for suffix, _ in LEAK_CASES:
+        lines += macro_instance(suffix, f"Xdut{suffix}")
+    for suffix, _ in LEAK_CASES:
+        lines += ["", f"* output loads of {suffix}"] + [f"CQ{bit}{suffix} q{bit}{suffix} 0 10f" for bit in range(BITS)]
+    for suffix, about in LEAK_CASES:
+        lines += ["", f"* stored {about}"] + cell_states(states[suffix], core=f"xdut{suffix}.xcore")
+    lines.append("")
 
-    bits = WORDS * BITS
+    saves = [f"i(v{source}{suffix})" for suffix, _ in LEAK_CASES for source in ("vdd", "vdda", "vref")]
     control = [
         ".control",
-        "save i(vvdd) i(vvdda)",
-        f"tran 50p {stop:g}n uic",
-        f"meas tran vdd_avg avg i(vvdd) from=40n to={stop:g}n",
-        f"meas tran vdda_avg avg i(vvdda) from=40n to={stop:g}n",
-        f"let periphery_na = -vdd_avg / {bits} * 1e9",
-        f"let cell_na = -vdda_avg / {bits} * 1e9",
-        "let per_bit_na = periphery_na + cell_na",
-        'echo "per_bit_na = $&per_bit_na"',
-        'echo "cell_na = $&cell_na"',
-        'echo "periphery_na = $&periphery_na"',
-        ".endc",
-        ".end",
+        "save " + " ".join(saves),
+        f"tran 50p {LEAK_STOP_NS:g}n uic",
     ]
+    control += leak_measure(WORDS * BITS, LEAK_FROM_NS, LEAK_STOP_NS)
+    control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
