@@ -6,9 +6,7 @@ module erdcell_ctrl (
   input  logic        ce,
   input  logic        we,
   input  logic [3:0]  a,
-  input  logic [15:0] d,
   output logic [3:0]  addr,
-  output logic [15:0] data,
   output logic        read,
   output logic        write
 );
@@ -18,12 +16,10 @@ module erdcell_ctrl (
   always_latch begin
     if (!rst_n) begin
       addr  = '0;
-      data  = '0;
       read  = 1'b0;
       write = 1'b0;
     end else if (!hold) begin
       addr  = a;
-      data  = d;
       read  = ce & ~we;
       write = ce & we;
     end

@@ -17,9 +17,7 @@ INTERFACE = [
     ("ce", "CE", "input", 1),
     ("we", "WE", "input", 1),
     ("a", "A", "input", 4),
-    ("d", "D", "input", 16),
     ("addr", "ADDR", "output", 4),
-    ("data", "DATA", "output", 16),
     ("read", "READ", "output", 1),
     ("write", "WRITE", "output", 1),
 ]

@@ -23,7 +23,7 @@ yosys opt_clean -purge
 yosys dfflegalize -cell {$_DLATCH_NN0_} x
 yosys techmap -map rtl/sg13g2_latch_map.v
 yosys select -assert-none {t:$_DLATCH*} {t:$_DFF*} {t:$_SR*}
-yosys select -assert-count 22 t:sg13g2_dllrq_1
+yosys select -assert-count 6 t:sg13g2_dllrq_1
 
 # Map the combinational logic
 yosys abc -liberty $liberty -dont_use sg13g2_lgcp_1 -dont_use sg13g2_slgcp_1 -dont_use sg13g2_sighold

@@ -15,10 +15,7 @@ KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 PORT_ORDER = (
     "HOLD RST_N CE WE A0 A1 A2 A3 "
-    "D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 "
     "ADDR0 ADDR1 ADDR2 ADDR3 "
-    "DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 "
-    "DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15 "
     "READ WRITE VDD VSS"
 ).split()
 
@@ -80,15 +77,13 @@ def test_pin_order_per_cell(tmp_path):
     assert found["sg13g2_dllrq_1:WRITE"] == ["WRITE", "n49", "HOLD", "RST_N", "VDD", "VSS"]
     assert found["sg13g2_dllrq_1:ADDR2"] == ["ADDR2", "A2", "HOLD", "n50", "VDD", "VSS"]
     assert found["sg13g2_tiehi:n50"] == ["n50", "VDD", "VSS"]
-    assert found["sg13g2_buf_1:DATA15"] == ["DATA15", "D15", "VDD", "VSS"]
 
 
 def test_one_instance_per_cell(tmp_path):
     found = instances(convert(CASES / "ctrl_small.json", tmp_path))
     kinds = sorted(key.split(":")[0] for key in found)
-    assert len(kinds) == 25
+    assert len(kinds) == 9
     assert kinds.count("sg13g2_dllrq_1") == 6
-    assert kinds.count("sg13g2_buf_1") == 16
 
 
 def test_continued_subckt_lines(tmp_path):
@@ -135,7 +130,7 @@ def wide_port(design):
 
 
 def narrow_port(design):
-    design["ports"]["d"]["bits"].pop()
+    design["ports"]["a"]["bits"].pop()
 
 
 def shifted_port(design):
@@ -143,11 +138,11 @@ def shifted_port(design):
 
 
 def undriven_output(design):
-    del design["cells"]["data3"]
+    del design["cells"]["addr3"]
 
 
 def undriven_load(design):
-    design["cells"]["data7"]["connections"]["A"] = [99]
+    design["cells"]["read_latch"]["connections"]["D"] = [99]
 
 
 def constant_pin(design):
@@ -160,7 +155,7 @@ def shared_ports(design):
 
 
 def two_drivers(design):
-    design["cells"]["data5"]["connections"]["X"] = [34]
+    design["cells"]["addr1"]["connections"]["Q"] = [26]
 
 
 def extra_port(design):
@@ -168,19 +163,19 @@ def extra_port(design):
 
 
 def foreign_pin(design):
-    design["cells"]["data9"]["connections"]["B"] = [12]
+    design["cells"]["addr3"]["connections"]["B"] = [12]
 
 
 @pytest.mark.parametrize("damage, message", [
     (unconnected_pin, "pin RESET_B of cell addr2 (sg13g2_dllrq_1) is unconnected"),
     (wide_port, "port a has 5 bits, expected 4"),
-    (narrow_port, "port d has 15 bits, expected 16"),
+    (narrow_port, "port a has 3 bits, expected 4"),
     (shifted_port, "port a is not declared as [3:0]"),
-    (undriven_output, "output port DATA3 is not driven"),
-    (undriven_load, "pin A of cell data7 (sg13g2_buf_1) is on a net that nothing drives"),
+    (undriven_output, "output port ADDR3 is not driven"),
+    (undriven_load, "pin D of cell read_latch (sg13g2_dllrq_1) is on a net that nothing drives"),
     (constant_pin, "tie cell is missing"),
     (shared_ports, "ports READ and WRITE share one net"),
-    (two_drivers, "also driven by data4.X"),
+    (two_drivers, "also driven by addr0.Q"),
     (extra_port, "unexpected ports in erdcell_ctrl: clk"),
     (foreign_pin, "has pins the kit lacks: B"),
 ])
