@@ -27,16 +27,13 @@ XDD13 D13 DD13 VDD VSS erdcell_indelay
 XDD14 D14 DD14 VDD VSS erdcell_indelay
 XDD15 D15 DD15 VDD VSS erdcell_indelay
 
-* control latches
+* control latches, the data latches are in the write drivers
 XCTRL HOLD RST_N CED WED AD0 AD1 AD2 AD3
-+ DD0 DD1 DD2 DD3 DD4 DD5 DD6 DD7 DD8 DD9 DD10 DD11 DD12 DD13 DD14 DD15
-+ ADDR0 ADDR1 ADDR2 ADDR3
-+ DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15
-+ READ WRITE VDD VSS erdcell_ctrl
++ ADDR0 ADDR1 ADDR2 ADDR3 READ WRITE VDD VSS erdcell_ctrl
 
-* array, timing and sensing
+* array, timing, data latches and sensing
 XCORE CLK ADDR0 ADDR1 ADDR2 ADDR3
-+ DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15
++ DD0 DD1 DD2 DD3 DD4 DD5 DD6 DD7 DD8 DD9 DD10 DD11 DD12 DD13 DD14 DD15
 + READ WRITE HOLD
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + VREF VDD VDDA VSS erdcell_core
