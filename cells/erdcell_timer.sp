@@ -4,27 +4,28 @@
 XC1N CK1 CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XC1P CK1 CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XC2N CLKB CK1 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XC2P CLKB CK1 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XC2P CLKB CK1 VDD VDD sg13_lv_pmos w=3u l=0.2u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ off while CLK is parked low, L 0.2 halves the leakage at equal drive
 
 * wordline enable, after the precharge is off
 XE1N E1 CLKB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XE1P E1 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XE2N WL_EN E1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
-XE2P WL_EN E1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XE2P WL_EN E1 VDD VDD sg13_lv_pmos w=1.8u l=0.2u ad=0.522p as=0.522p pd=3.78u ps=3.78u
 
 * replica of the decoder delay, WLD falls once every wordline is low
+* Only the falling edges are timed, so the PMOS that are off while idle are long.
 XD1N D1 WL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XD1P D1 WL_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XD2N D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XD2P D2 D1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XD2P D2 D1 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XD3N D3 D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XD3P D3 D2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XD4N D4 D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XD4P D4 D3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XD4P D4 D3 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XD5N D5 D4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XD5P D5 D4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XD6N WLD D5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XD6P WLD D5 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XD6P WLD D5 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * active window, from WL_EN rising to WLD falling
 XA1N ACTN WL_EN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
@@ -32,7 +33,7 @@ XA2N ACTN WLD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u p
 XA1P ACTN WL_EN AP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
 XA2P AP WLD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.145p as=0.29p pd=1.29u ps=2.58u
 XA3N ACT ACTN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
-XA3P ACT ACTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XA3P ACT ACTN VDD VDD sg13_lv_pmos w=0.8u l=0.2u ad=0.232p as=0.232p pd=2.18u ps=2.18u
 
 * write enable for 16 drivers
 XW1N WRN WRITE WN1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
@@ -40,7 +41,7 @@ XW2N WN1 ACT VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.145p as=0.29p pd=1.29u ps=2.
 XW1P WRN WRITE VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
 XW2P WRN ACT VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
 XW3N WR_EN WRN VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XW3P WR_EN WRN VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XW3P WR_EN WRN VDD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.58u ps=10.58u $ long L, it is off while idle
 
 * precharge off from CLK rising until WLD falls
 XP1N PCHX CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
@@ -48,47 +49,59 @@ XP2N PCHX WLD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u p
 XP1P PCHX CLKB PP VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.218p pd=3.58u ps=1.79u
 XP2P PP WLD VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.218p as=0.435p pd=1.79u ps=3.58u
 XP3N PCH_N PCHX VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XP3P PCH_N PCHX VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XP3P PCH_N PCHX VDD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.58u ps=10.58u
 
 * sense delay, set at the slowest crossing
-XS1N S1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* Stages that idle high pull down through two short NMOS in series, because a long NMOS
+* leaks more in this kit.
+XS1N S1 CLKB S1M VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.058p pd=1.38u ps=0.69u
+XS1M S1M CLKB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.058p as=0.116p pd=0.69u ps=1.38u
 XS1P S1 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XS2N S2 S1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XS2P S2 S1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XS3N S3 S2 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XS3N S3 S2 S3M VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.058p pd=1.38u ps=0.69u
+XS3M S3M S2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.058p as=0.116p pd=0.69u ps=1.38u
 XS3P S3 S2 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XS4N S4 S3 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XS4P S4 S3 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XS5N S5 S4 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XS5N S5 S4 S5M VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.058p pd=1.38u ps=0.69u
+XS5M S5M S4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.058p as=0.116p pd=0.69u ps=1.38u
 XS5P S5 S4 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XS6N S6 S5 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XS6P S6 S5 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XS7N S7 S6 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XS7N S7 S6 S7M VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.058p pd=1.38u ps=0.69u
+XS7M S7M S6 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.058p as=0.116p pd=0.69u ps=1.38u
 XS7P S7 S6 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XS8N SAED S7 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XS8P SAED S7 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * sense enable, falls with CLK so a late READ can't fire it
-XF1N SAEN CLKB F1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
-XF2N F1 SAED F2 VSS sg13_lv_nmos w=1u l=0.13u ad=0.145p as=0.145p pd=1.29u ps=1.29u
-XF3N F2 READ VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.145p as=0.29p pd=1.29u ps=2.58u
+XF1N SAEN CLKB F1 VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.218p pd=3.58u ps=1.79u
+XF2N F1 SAED F2 VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.218p as=0.218p pd=1.79u ps=1.79u
+XF3N F2 READ VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.218p as=0.435p pd=1.79u ps=3.58u
 XF1P SAEN CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XF2P SAEN SAED VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XF3P SAEN READ VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XF4N SAE SAEN VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 16 tails and 64 reset gates
-XF4P SAE SAEN VDD VDD sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+XF4P SAE SAEN VDD VDD sg13_lv_pmos w=8u l=0.3u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long L, the largest device that is off while idle
 
 * latch hold, released after WWL, WR_EN and SAE are low
 XH1N AD1 ACT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XH1P AD1 ACT VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XH2N ACTD AD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XH2P ACTD AD1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XH2P ACTD AD1 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XH3N IDLE SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XH4N IDLE ACTD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XH3P IDLE SAE HP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
 XH4P HP ACTD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.145p as=0.29p pd=1.29u ps=2.58u
 XH5N HOLD CK1 H5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.29p pd=4.58u ps=2.29u $ CK1 at the top, HOLD rises two gates after CLK
 XH6N H5 IDLE VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.29p as=0.58p pd=2.29u ps=4.58u
-XH5P HOLD CK1 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 22 latch gates
-XH6P HOLD IDLE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XH5P HOLD CK1 VDD VDD sg13_lv_pmos w=5.5u l=0.2u ad=1.595p as=1.595p pd=11.58u ps=11.58u $ 6 latches and 16 write drivers, the hold time
+XH6P HOLD IDLE VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ only keeps HOLD high after CLK falls
+
+* wires to the latches and the first column
+XCSAE SAE VSS cparasitic c=1f
+XCPCH PCH_N VSS cparasitic c=1f
+XCWR WR_EN VSS cparasitic c=1f
+XCHOLD HOLD VSS cparasitic c=1f
 .ends erdcell_timer
