@@ -628,17 +628,17 @@ CQ15board q15board 0 10f
 
 .control
 save i(vvddzeros) i(vvddazeros) i(vvrefzeros) i(vvddboard) i(vvddaboard) i(vvrefboard)
-tran 50p 100n uic
-meas tran vdd_zeros avg i(vvddzeros) from=80n to=100n
-meas tran vdda_zeros avg i(vvddazeros) from=80n to=100n
-meas tran vref_zeros avg i(vvrefzeros) from=80n to=100n
+tran 1n 2000n uic
+meas tran vdd_zeros avg i(vvddzeros) from=1800n to=2000n
+meas tran vdda_zeros avg i(vvddazeros) from=1800n to=2000n
+meas tran vref_zeros avg i(vvrefzeros) from=1800n to=2000n
 let periphery_zeros_na = -vdd_zeros / 256 * 1e9
 let cell_zeros_na = -vdda_zeros / 256 * 1e9
 let vref_zeros_na = -vref_zeros / 256 * 1e9
 let total_zeros_na = periphery_zeros_na + cell_zeros_na + vref_zeros_na
-meas tran vdd_board avg i(vvddboard) from=80n to=100n
-meas tran vdda_board avg i(vvddaboard) from=80n to=100n
-meas tran vref_board avg i(vvrefboard) from=80n to=100n
+meas tran vdd_board avg i(vvddboard) from=1800n to=2000n
+meas tran vdda_board avg i(vvddaboard) from=1800n to=2000n
+meas tran vref_board avg i(vvrefboard) from=1800n to=2000n
 let periphery_board_na = -vdd_board / 256 * 1e9
 let cell_board_na = -vdda_board / 256 * 1e9
 let vref_board_na = -vref_board / 256 * 1e9

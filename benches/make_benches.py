@@ -223,8 +223,12 @@ def pattern(count=None):
 
 
 LEAK_CASES = (("zeros", "all zeros"), ("board", "the checkerboard"))
-LEAK_STOP_NS = 100.0
-LEAK_FROM_NS = 80.0
+# Released write bitlines and stack nodes settle on nanoamperes, so the idle
+# deck runs 2 us. The clocked deck only needs a few periods.
+LEAK_STOP_NS = 2000.0
+LEAK_FROM_NS = 1800.0
+CLOCKED_STOP_NS = 100.0
+CLOCKED_FROM_NS = 80.0
 
 
 def leak_supplies(suffix):
@@ -283,12 +287,13 @@ def leak(clocked=False):
     title = "leak: idle supply current of the macro holding all zeros, and of a twin holding the checkerboard"
     if clocked:
         title = "leak_clocked: supply current with the clock running and no access, both stored patterns"
+    stop, start = (CLOCKED_STOP_NS, CLOCKED_FROM_NS) if clocked else (LEAK_STOP_NS, LEAK_FROM_NS)
     lines = [title, "* bench drivers on their own source", "VBUF vbuf 0 {vdd}", ""]
     for suffix, about in LEAK_CASES:
         lines += [f"* supplies and reference of the macro holding {about}"] + leak_supplies(suffix) + [""]
     if clocked:
         lines += ["* clock running, no access enabled"]
-        count = int(LEAK_STOP_NS / seq.PERIOD_NS)
+        count = int(CLOCKED_STOP_NS / seq.PERIOD_NS)
         lines += pwl_driver("clk", clock_points(count), "sg13g2_buf_4")
     else:
         lines += ["* clock parked low"] + static_driver("clk", 0)
@@ -311,9 +316,9 @@ def leak(clocked=False):
     control = [
         ".control",
         "save " + " ".join(saves),
-        f"tran 50p {LEAK_STOP_NS:g}n uic",
+        f"tran {'50p' if clocked else '1n'} {stop:g}n uic",
     ]
-    control += leak_measure(WORDS * BITS, LEAK_FROM_NS, LEAK_STOP_NS)
+    control += leak_measure(WORDS * BITS, start, stop)
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 

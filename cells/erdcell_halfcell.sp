@@ -1,7 +1,7 @@
 * erdcell half-cell
 .subckt erdcell_halfcell IN OUT BL WWL VDDA VSS
 * storage inverter
-XPU OUT IN VDDA VDDA sg13_lv_pmos w=0.15u l=0.3u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weakest device, long L cuts its 125 C leakage and helps the write
+XPU OUT IN VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weakest device, long L cuts its 125 C leakage and helps the write
 XPD OUT IN VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u $ minimum L, the kit's NMOS leaks more at longer L (2.1 nA at 0.13 um, 7.0 nA at 0.2 um, ff_hot)
 
 * write pass gate
