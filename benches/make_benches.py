@@ -69,14 +69,18 @@ def q_loads():
     return ["* output loads"] + [f"CQ{bit} q{bit} 0 10f" for bit in range(BITS)]
 
 
-def cell_states(states, core="xdut"):
-    """Return .ic lines from {(bit, word): value} for the columns inside core ("" for the top)."""
+def cell_states(states, core="xdut", flat=False):
+    """Return .ic lines from {(bit, word): value} for the columns inside core ("" for the top).
+
+    flat names the nets of the extracted column (xb0_q) instead of the schematic's (xb0.q).
+    """
     lines = []
     prefix = f"{core}." if core else ""
+    joint = "_" if flat else "."
     for (bit, word), value in sorted(states.items()):
         high, low = ("q", "qb") if value else ("qb", "q")
         path = f"{prefix}xcol{bit}.xb{word}"
-        lines.append(f".ic v({path}.{high})={{vdd}} v({path}.{low})=0")
+        lines.append(f".ic v({path}{joint}{high})={{vdd}} v({path}{joint}{low})=0")
     return lines
 
 
@@ -129,7 +133,7 @@ def readsignal():
     ]
     for bit in range(READ_COLUMNS):
         lines += [
-            f"Xwd{bit} data{bit} wr_en wbl{bit} wblb{bit} vdd 0 erdcell_writedriver",
+            f"Xwd{bit} data{bit} hold wr_en wbl{bit} wblb{bit} vdd 0 erdcell_writedriver",
             f"Xcol{bit} q{bit} wbl{bit} wblb{bit}",
             f"+ {rwl}",
             f"+ {wwl} pch_n sae vref vdd vdda 0 erdcell_column",
@@ -219,8 +223,8 @@ def readsignal():
 # device each stands for, its type, total width and length (um), and how many
 # devices share that width, which sets the junction perimeter.
 COLUMN_LOAD = {
-    "read_port": ("XRPG", "nmos", 0.4, 0.13, 1),
-    "write_pass": ("XPG", "nmos", 0.6, 0.13, 2),
+    "read_port": ("XRPG", "nmos", 0.3, 0.13, 1),
+    "write_pass": ("XPG", "nmos", 0.4, 0.13, 2),
     "tail_upper": ("XTAIL1", "nmos", 1.0, 0.13, 1),
     "tail_lower": ("XTAIL2", "nmos", 1.0, 0.13, 1),
     "reset_outputs": ("XR1, XR2", "pmos", 1.0, 0.13, 2),
@@ -228,7 +232,7 @@ COLUMN_LOAD = {
     "bitline_input": ("XIN1", "nmos", 2.0, 0.45, 1),
     "precharge": ("XPCH", "pmos", 0.5, 0.13, 1),
     "reference_switch": ("XREFSW", "pmos", 0.5, 0.13, 1),
-    "dummy_drains": ("XREFD", "nmos", 3.2, 0.13, 1),
+    "dummy_drains": ("XREFD", "nmos", 2.4, 0.13, 1),
     "reference_input": ("XIN2", "nmos", 2.0, 0.45, 1),
 }
 
@@ -484,8 +488,10 @@ def leak(clocked=False):
         lines += macro_instance(suffix, f"Xdut{suffix}")
     for suffix, _ in LEAK_CASES:
         lines += ["", f"* output loads of {suffix}"] + [f"CQ{bit}{suffix} q{bit}{suffix} 0 10f" for bit in range(BITS)]
+    # Name the extracted column's nets, because signoff renames .ic paths into a
+    # drawn cell only at the deck's top level, not through erdcell_core.
     for suffix, about in LEAK_CASES:
-        lines += ["", f"* stored {about}"] + cell_states(states[suffix], core=f"xdut{suffix}.xcore")
+        lines += ["", f"* stored {about}"] + cell_states(states[suffix], core=f"xdut{suffix}.xcore", flat=True)
     lines.append("")
 
     saves = [f"i(v{source}{suffix})" for suffix, _ in LEAK_CASES for source in ("vdd", "vdda", "vref")]

@@ -11,11 +11,6 @@ XQLOAD q vss cap_cmim w=2.55u l=2.55u
 .include $ROOT/benches/erdcell_rowload.sp
 XLOAD pch_n sae vref vdd vss erdcell_senseload columns=15
 
-* the core's own wires on the sense lines, as in erdcell_core
-XCSAE sae vss cparasitic c=10f
-XCPCH pch_n vss cparasitic c=10f
-XCWIRE vref vss cparasitic c=10f
-
 * Guess the idle state of the load's tail stack and precharged nodes, because
 * at ss_cold the operating point fails without it.
 .nodeset v(xload.t1)=0 v(xload.tail)=0 v(xload.x)={vdd} v(xload.rbl)={vdd} v(xload.ref)={vdd}

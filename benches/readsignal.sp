@@ -35,11 +35,11 @@ Xdec addr0 addr1 addr2 addr3 wl_en read write
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 erdcell_decoder
 
 * column 0 reads a stored 1, column 1 a stored 0
-Xwd0 data0 wr_en wbl0 wblb0 vdd 0 erdcell_writedriver
+Xwd0 data0 hold wr_en wbl0 wblb0 vdd 0 erdcell_writedriver
 Xcol0 q0 wbl0 wblb0
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n sae vref vdd vdda 0 erdcell_column
-Xwd1 data1 wr_en wbl1 wblb1 vdd 0 erdcell_writedriver
+Xwd1 data1 hold wr_en wbl1 wblb1 vdd 0 erdcell_writedriver
 Xcol1 q1 wbl1 wblb1
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n sae vref vdd vdda 0 erdcell_column
@@ -53,42 +53,6 @@ Xwordload
 Xsenseload pch_n sae vref vdd 0 erdcell_senseload columns=14
 
 * the core's own wires and reference decoupling, as in erdcell_core
-Xcrwl0 rwl0 0 cparasitic c=8f
-Xcwwl0 wwl0 0 cparasitic c=8f
-Xcrwl1 rwl1 0 cparasitic c=8f
-Xcwwl1 wwl1 0 cparasitic c=8f
-Xcrwl2 rwl2 0 cparasitic c=8f
-Xcwwl2 wwl2 0 cparasitic c=8f
-Xcrwl3 rwl3 0 cparasitic c=8f
-Xcwwl3 wwl3 0 cparasitic c=8f
-Xcrwl4 rwl4 0 cparasitic c=8f
-Xcwwl4 wwl4 0 cparasitic c=8f
-Xcrwl5 rwl5 0 cparasitic c=8f
-Xcwwl5 wwl5 0 cparasitic c=8f
-Xcrwl6 rwl6 0 cparasitic c=8f
-Xcwwl6 wwl6 0 cparasitic c=8f
-Xcrwl7 rwl7 0 cparasitic c=8f
-Xcwwl7 wwl7 0 cparasitic c=8f
-Xcrwl8 rwl8 0 cparasitic c=8f
-Xcwwl8 wwl8 0 cparasitic c=8f
-Xcrwl9 rwl9 0 cparasitic c=8f
-Xcwwl9 wwl9 0 cparasitic c=8f
-Xcrwl10 rwl10 0 cparasitic c=8f
-Xcwwl10 wwl10 0 cparasitic c=8f
-Xcrwl11 rwl11 0 cparasitic c=8f
-Xcwwl11 wwl11 0 cparasitic c=8f
-Xcrwl12 rwl12 0 cparasitic c=8f
-Xcwwl12 wwl12 0 cparasitic c=8f
-Xcrwl13 rwl13 0 cparasitic c=8f
-Xcwwl13 wwl13 0 cparasitic c=8f
-Xcrwl14 rwl14 0 cparasitic c=8f
-Xcwwl14 wwl14 0 cparasitic c=8f
-Xcrwl15 rwl15 0 cparasitic c=8f
-Xcwwl15 wwl15 0 cparasitic c=8f
-Xcsae sae 0 cparasitic c=10f
-Xcpch pch_n 0 cparasitic c=10f
-Xcwr wr_en 0 cparasitic c=10f
-Xcvref vref 0 cparasitic c=10f
 Xvrefc vref 0 cap_cmim w=10u l=10u
 
 * output loads

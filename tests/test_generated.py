@@ -149,7 +149,7 @@ def test_readsignal_keeps_the_cores_own_loads():
     readsignal = make_benches.readsignal()
     for line in loads:
         assert line in readsignal
-    assert "Xcrwl0 rwl0 0 cparasitic" in readsignal
+    assert "Xvrefc vref 0 cap_cmim" in readsignal
 
 
 def test_offset_keeps_the_cores_sense_line_wires():
@@ -158,4 +158,7 @@ def test_offset_keeps_the_cores_sense_line_wires():
             if line.startswith("XC") and "cparasitic" in line}
     offset = (ROOT / "benches" / "offset.sp").read_text()
     for net, bench in [("SAE", "sae"), ("PCH_N", "pch_n"), ("VREF", "vref")]:
-        assert f" {bench} vss cparasitic {core[net]}" in offset, net
+        if net in core:
+            assert f" {bench} vss cparasitic {core[net]}" in offset, net
+        else:
+            assert f" {bench} vss cparasitic" not in offset, net
