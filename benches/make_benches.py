@@ -225,8 +225,8 @@ def readsignal():
 COLUMN_LOAD = {
     "read_port": ("XRPG", "nmos", 0.3, 0.13, 1),
     "write_pass": ("XPG", "nmos", 0.4, 0.13, 2),
-    "tail_upper": ("XTAIL1", "nmos", 1.0, 0.13, 1),
-    "tail_lower": ("XTAIL2", "nmos", 1.0, 0.13, 1),
+    "tail_upper": ("XTAIL1", "nmos", 2.0, 0.13, 1),
+    "tail_lower": ("XTAIL2", "nmos", 2.0, 0.13, 1),
     "reset_outputs": ("XR1, XR2", "pmos", 1.0, 0.13, 2),
     "reset_pair": ("XR3, XR4", "pmos", 0.6, 0.13, 2),
     "bitline_input": ("XIN1", "nmos", 2.0, 0.45, 1),

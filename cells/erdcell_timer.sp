@@ -62,13 +62,8 @@ XS2P S2 S1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.
 XS3N S3 S2 S3M VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.058p pd=1.38u ps=0.69u
 XS3M S3M S2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.058p as=0.116p pd=0.69u ps=1.38u
 XS3P S3 S2 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XS4N S4 S3 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XS4P S4 S3 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XS5N S5 S4 S5M VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.058p pd=1.38u ps=0.69u
-XS5M S5M S4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.058p as=0.116p pd=0.69u ps=1.38u
-XS5P S5 S4 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XS6N SAED S5 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XS6P SAED S5 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XS4N SAED S3 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XS4P SAED S3 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * sense enable, falls with CLK so a late READ can't fire it
 XF1N SAEN CLKB F1 VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.218p pd=3.58u ps=1.79u

@@ -118,7 +118,8 @@ decision at the slowest crossing, which the access budget holds. Still larger
 devices (3b) gain only 3 mV of spread for another 0.45 ns. Attempt 3 is
 adopted, because it also halves the tail's idle leakage. Its worst sample is
 still over the stretch limit of 25 mV, so the offset rows stay pending with
-the figures of the whole run.
+the figures of the whole run. Its tail was later widened back to 2 um for
+access time on the drawn column (see below), and the latch devices were kept.
 
 Idle current over the budget
 ----------------------------
@@ -159,3 +160,42 @@ The first cut keeps them, and the row stays pending. Its fix needs latches of
 the project's own with stacked off paths, write-driver stacks that are off on
 both sides between writes, and a sense amplifier tail that is stacked while
 SAE is low.
+
+Access time on the drawn column
+-------------------------------
+
+With the drawn column extracted into every column of the macro, the pattern
+at ss, 1.0 V, 125 C read every bit but took 5.76 ns against the limit of 5
+(``signoff sim`` of the pattern bench, extracted). RWL crossed at 1.07 ns and
+SAE at 2.34 ns, so 3.4 ns went from SAE to Q. The drawn amplifier carries 11
+to 13 fF of wire on X1, X2, OUT1 and OUT2 and 5 to 7 fF on SET, RESET, LQ
+and LQB, and the RBL carries 16 fF of wire against the 4 fF estimated for the
+schematic. The column's own read bench at ss_cold gave 2.62 ns from SAE to a
+falling Q on the extracted column, against 1.38 ns on the schematic.
+
+Four variants of the amplifier were drawn and extracted, and the column's
+read bench was run on each at ss_cold (SAE to a falling Q):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - SAE to Q
+   * - As drawn, 1 um tail stack, output PMOS at L 0.2 um
+     - 2.62 ns
+   * - 2 um tail stack
+     - 2.29 ns
+   * - 2 um tail stack, output PMOS at L 0.13 um
+     - 2.03 ns
+   * - As above, 0.6 um output inverter PMOS, 1.6 um SR latch PMOS, 1 um Q NMOS
+     - 1.65 ns
+   * - As above with every output PMOS at L 0.2 um
+     - 1.87 ns
+
+The fastest variant read at 4.64 ns in the pattern at ss, 125 C, but its
+minimum-length PMOS leak about 3 nA a bit more at ff_hot, past the leakage
+limit. The last variant read at 4.94 ns there, too close to the limit. The
+fix keeps that variant and takes two stages out of the SAE delay chain, which
+the larger stored-0 signal allows: at ss, 1.0 V, 125 C the stored 0 still
+has 0.44 V at SAE and the stored 1 0.20 V (readsignal, extracted, no
+mismatch). The access time and idle current of this design are in the README.

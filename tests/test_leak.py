@@ -70,7 +70,7 @@ def test_deck_counts_every_pin_of_both_macros():
         assert f"Xdut{suffix} " in deck
         for source in ("vdd", "vdda", "vref"):
             assert f"i(v{source}{suffix})" in deck
-    assert "v(xdutzeros.xcore.xcol3.xb2.qb)={vdd}" in deck
+    assert "v(xdutzeros.xcore.xcol3.xb2_qb)={vdd}" in deck
     assert "v(xdutboard.xcore.xcol0.xb0_q)={vdd}" in deck
     assert "v(xdutboard.xcore.xcol0.xb1_qb)={vdd}" in deck
     assert "VclkSRC clk_src 0 0" in deck
