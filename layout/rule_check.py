@@ -10,15 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from sg13g2 import pdk  # noqa: E402
 
-# GDS layers of the metals that carry wide-line spacing rules
-WIDE_METALS = {
-    "met1": (8, 0),
-    "met2": (10, 0),
-    "met3": (30, 0),
-    "met4": (50, 0),
-    "met5": (67, 0),
-    "topmet2": (134, 0),
-}
+# Metals that carry wide-line spacing rules
+WIDE_METALS = {name: pdk.get_glayer(name) for name in ("met1", "met2", "met3", "met4", "met5", "topmet2")}
 
 
 class InputError(Exception):

@@ -24,6 +24,9 @@ LAYERS = {
     "met3_label": (30, 25),
     "met3_pin": (30, 2),
     "nwell": (31, 0),
+    "met4": (50, 0),
+    "met5": (67, 0),
+    "topmet2": (134, 0),
     "substrate_label": (40, 25),
     "boundary": (189, 4),
 }
