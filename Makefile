@@ -62,7 +62,7 @@ CROSSING_BENCHES := hold write offset readsignal leak pattern
 
 crossings: build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	  --samples 0 -j 4 --out build/crossings
+	  --samples 0 -j 3 --out build/crossings
 
 clean:
 	rm -rf build

@@ -134,6 +134,119 @@ Cases from the second review
        worst signals were 201.1 mV at sf_hot and 204.0 mV at ss, 125 C, and
        the margins after the worst offset 143.8 and 143.9 mV.
 
+Findings of the plan's second version
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 9
+     - The first cut's whole run needs about 325 CPU minutes, past CI's
+       120 minutes on a 2-core machine.
+     - high
+     - A 67-cycle pattern (the descending pass only reads), KLU in the
+       pattern and offset decks, readsignal on two columns with the other
+       fourteen columns' row-line load, and an offset search of 12
+       transients to 1 mV.
+     - The ``.ci/run`` named in the README took 227 minutes of user CPU in
+       all, 176 of them in the seven pattern runs (23 to 28 minutes each),
+       measured with ``make crossings`` running beside it. That is over
+       the 190-minute budget, so the item stays in ``signoff/pending``. A
+       pattern run at ss, 125 C on a quieter machine took 845 s.
+   * - 10
+     - Released write bitlines couple a neighbour's falling RBL into a
+       stored-1 RBL.
+     - medium
+     - A supply track on Metal2 at each column edge (VSS on one side, VDDA
+       on the other), so no floating line lies between two RBLs.
+     - Three abutted columns of the first drawn version were extracted
+       together once, outside CI. The middle RBL coupled 0.003 fF to each
+       neighbour's RBL, which is under 0.2 mV for a 1 V fall on about 20 fF.
+       The three-column read itself was not simulated, and the extraction
+       was not repeated after the amplifier was redrawn (the edge tracks
+       and bitlines did not move).
+   * - 11
+     - One-column benches drive a sixteenth of each row line's load.
+     - medium
+     - readsignal and offset hang a fixture (``benches/erdcell_rowload.sp``,
+       typed out by ``make_benches.py``) with the other columns' gates and
+       the drawn column's extracted wire on every row line.
+     - At ss, 1.0 V, 125 C the fixture put RWL0 and SAE 5.5 and 6.5 ps
+       after the whole core on the schematic column. On the extracted
+       column it put them 40 and 27 ps late, over the 20 ps aim, so the item
+       stays in ``signoff/pending``. Both runs are ``signoff sim`` runs of
+       the whole-core and the new readsignal decks, without mismatch.
+   * - 12
+     - A reference line beside the RBL follows a stored 0's fall.
+     - high
+     - The reference dummy drains and a 36.6 um dummy line are drawn at the
+       amplifier between VSS shields. The extracted REF couples 0.09 fF to
+       RBL.
+     - readsignal at ss, 1.0 V, 125 C on the extracted column, without
+       mismatch, after the SAE chain was shortened by two stages: the
+       stored 0 was 0.44 V below its reference at SAE and the stored 1
+       0.20 V above it.
+
+Idle current by block
+---------------------
+
+One run of a copy of the leak deck at ff_hot, outside CI, with a source of
+its own in each block's supply, split the idle current of the schematic
+design before the drawn column and the last change to the amplifier. Figures
+are nA a bit, with all zeros stored (the worse case), averaged from 1.9 to
+2.0 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - First cut
+     - Budget
+     - This split
+   * - Cells (VDDA)
+     - 3.8
+     - 2.5
+     - 2.31
+   * - Read ports on the precharged RBLs
+     - 3.9
+     - 2.5
+     - 2.06
+   * - Reference nodes (VREF)
+     - 3.9
+     - 0.1
+     - 0.002
+   * - Rest of the columns (sense amplifiers)
+     - 1.7
+     - 0.5
+     - 1.25
+   * - Control latches
+     - 5.1
+     - 1.6
+     - 1.56
+   * - Data latches and write drivers
+     - 3.2
+     - 0.8
+     - 0.71
+   * - Timer, decoder and input delays
+     - 3.9
+     - 1.0
+     - 1.18
+   * - Total
+     - 25.5
+     - 9.0
+     - 9.07
+
+The sense amplifiers and the timer, decoder and input delays are over their
+budgets. The faster output stage that the drawn column needed adds about
+0.6 nA a bit to the amplifiers, which the leak bench on the extracted column
+shows (see the README).
+
 Leakage measurements
 --------------------
 

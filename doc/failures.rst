@@ -199,3 +199,15 @@ fix keeps that variant and takes two stages out of the SAE delay chain, which
 the larger stored-0 signal allows: at ss, 1.0 V, 125 C the stored 0 still
 has 0.44 V at SAE and the stored 1 0.20 V (readsignal, extracted, no
 mismatch). The access time and idle current of this design are in the README.
+
+Run time over the CPU budget
+----------------------------
+
+The 67-cycle pattern, KLU and the shorter readsignal and offset benches were
+planned to bring the whole run to 190 CPU minutes. With the drawn column
+extracted into all sixteen columns, each pattern run took 23 to 28 minutes of
+ngspice analysis time in the ``.ci/run`` named in the README, against 13 to
+16 minutes on the schematic, and the whole ``.ci/run`` summed 227 CPU
+minutes. ``make crossings`` ran beside it, so part of that is contention. The
+next lever is one drawn column among fifteen schematic ones in the pattern
+bench, which the plan allows once the pattern run grows by more than 15%.

@@ -8,100 +8,137 @@ bitline (RBL) and its own StrongArm sense amplifier, which compares the RBL with
 reference node sampled from VREF. Nothing is trimmed.
 
 ```
-   A[3:0] D[15:0] WE CE RST_N                   CLK
-          |                                      |
- +--------v----------+       HOLD       +--------v---------+
- | erdcell_ctrl      |<-----------------| erdcell_timer    |  WL_EN, WR_EN, PCH_N, SAE
- | 22 latches, open  |  READ, WRITE     | delay chains     |-------------------------+
- | while HOLD is low |----------------->+------------------+                         |
- +--+-----------+----+                                                               |
-ADDR|           | DATA                                                               |
- +--v--------+ +v--------------------+                                               |
- | erdcell_  | | erdcell_writedriver |  x16   WBL, WBLB                              |
- | decoder   | +----------+----------+                                               |
- | 4 to 16,  |            |                                                          |
- | RWL, WWL  | +----------v-------------------------------------------------+        |
- | drivers   |>| erdcell_column x16                                         |<-------+
- +-----------+ |   erdcell_bitcell x16 on RBL, WBL, WBLB (array supply VDDA)|
-  RWL[15:0]    |   RBL precharge PMOS                                       |<-- VREF (0.8 x VDD)
-  WWL[15:0]    |   erdcell_sense: reference node, StrongArm, SR latch,      |--> Q (10 fF)
-               |   Q buffer                                                 |
-               +------------------------------------------------------------+
+   A[3:0] WE CE RST_N          D[15:0]             CLK
+      |                          |                  |
+ +----v--------------+           |         +--------v---------+
+ | erdcell_ctrl      |<----------+---------| erdcell_timer    |  WL_EN, WR_EN, PCH_N, SAE
+ | 6 kit latches,    |   HOLD    |         | delay chains,    |-------------------------+
+ | open while HOLD   |---------->|-------->| HOLD             |                         |
+ | is low            | READ,WRITE|         +------------------+                         |
+ +--+----------------+           |                                                      |
+ADDR|            +---------------v--------------+                                       |
+ +--v--------+   | erdcell_writedriver x16      |  data latch open while HOLD is low,   |
+ | erdcell_  |   | WBL, WBLB released between   |  differential drive on WR_EN          |
+ | decoder   |   | writes                       |                                       |
+ | 4 to 16,  |   +---------------+--------------+                                       |
+ | RWL, WWL  |   +---------------v--------------------------------------------+         |
+ | drivers   |-->| erdcell_column x16 (drawn, simulated extracted)            |<--------+
+ +-----------+   |   erdcell_bitcell x16 on RBL, WBL, WBLB (array supply VDDA)|
+  RWL[15:0]      |   RBL precharge PMOS                                       |<-- VREF (0.8 x VDD)
+  WWL[15:0]      |   erdcell_sense: reference node, StrongArm, SR latch, Q    |--> Q (10 fF)
+                 +------------------------------------------------------------+
 ```
 
 ## Results
 
-The table below is the result of one whole `signoff run signoff/erdcell.toml`
-of the design in this repository, on 2026-12-25. Every figure comes from the
-schematic (no layout has been drawn yet, so rows that name the drawn column
-were simulated on the schematic netlist). Worst is the least favourable value
+The tables below come from one `.ci/run` on a clean clone of this repository
+with an empty HOME, on 2026-12-25, which ended `SIGNOFF OPEN` with exit code 0
+(`signoff run signoff/column.toml` ended `SIGNOFF PASS`). In every macro-level
+bench the sixteen columns are the drawn column's capacitance-only extraction,
+and every other block is simulated from its schematic. The hold and write
+benches simulate the bitcell's schematic. Worst is the least favourable value
 over the row's corners and samples, and Where is the corner, supply,
-temperature or mismatch sample that gave it. The verdict of that run was
-`SIGNOFF FAIL`, because the pending list had not yet been written. The
-`.ci/run` on a clean clone that followed gave the same figures to the last
-digit and ended `SIGNOFF OPEN`, with every failed item in `signoff/pending`.
+temperature or mismatch sample that gave it.
 
 | Row | What | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| function_typical | checkerboard and inverse, bits read back correctly, typical corner | at least 512 bits | 512 bits | tt | met on the schematic |
-| function | checkerboard and inverse, bits read back correctly, every corner | at least 512 bits | 512 bits | tt | met on the schematic |
-| bit_errors | checkerboard and inverse written and read, drawn column extracted | at most 0 bits | 0 bits | tt | met on the schematic |
-| access_time | clock edge to valid output driving 10 fF, drawn column extracted | at most 5 ns | 2.9026 ns | ss_cold | met on the schematic |
-| bit_errors_slow_hot | checkerboard and inverse at the slow process, 1.0 V and 125 C, drawn column extracted | at most 0 bits | 0 bits | ss_cold temp=125 | met on the schematic |
-| access_time_slow_hot | access time at the slow process, 1.0 V and 125 C, drawn column extracted | at most 5 ns | 3.111 ns | ss_cold temp=125 | met on the schematic |
-| read_energy | supply energy of one word read | at most 5 pJ | 2.2682 pJ | tt | met on the schematic |
-| low_supply | checkerboard and inverse at 0.9 V | at least 512 bits | 512 bits | tt vdd=0.9 | met on the schematic (stretch) |
-| leakage | idle supply current of the macro for each bit | at most 10 nA | 21.565 nA | ff_hot | missed on the schematic |
-| model_agreement | real-number model against the transistors, access time | at most 15 % | none | none | not built, not measured |
-| read_signal | read bitline against reference at the sense instant, worse data value, 15 cells leaking | at least 50 mV | 181.41 mV | ff_hot vdd=1.0 sample 29 | met on the schematic |
-| sa_offset | worst sense amplifier offset; the goal read_margin_mv judges it against the read signal | at most 25 mV | 65.741 mV | ff_hot vdd=1.32 sample 2 | missed on the schematic (stretch) |
-| hold_snm | hold static noise margin at 1.0 V | at least 80 mV | 334.28 mV | ff_hot vdd=1.0 sample 24 | met on the schematic |
-| write_margin | write margin at 1.0 V | at least 100 mV | 247.91 mV | ss_cold vdd=1.0 sample 18 | met on the schematic |
-| logic_bench | self-checking bench of the control logic around the model | at most 0 | none | none | not built, not measured |
-| reset_known | control logic outputs after reset, Icarus | at most 0 | none | none | not built, not measured |
-| flow_setup | worst setup slack of the routed control logic, slow and fast corners, 5% derate | at least 0 ns | none | none | not built, not measured |
-| flow_hold | worst hold slack of the routed control logic, slow and fast corners, 5% derate | at least 0 ns | none | none | not built, not measured |
-| flow_violations | routing violations of the control logic | at most 0 | none | none | not built, not measured |
-| read_signal_sf_hot | read bitline against reference at the sense instant, slow NMOS at 125 C | at least 50 mV | 201.09 mV | sf_hot sample 26 | met on the schematic |
-| read_signal_slow | read bitline against reference at the sense instant, slow process at both temperatures | at least 50 mV | 203.97 mV | ss_cold temp=125 sample 26 | met on the schematic |
-| sa_offset_sf_hot | worst sense amplifier offset, slow NMOS at 125 C | at most 25 mV | 57.331 mV | sf_hot sample 2 | missed on the schematic (stretch) |
-| sa_offset_slow | worst sense amplifier offset, slow process at both temperatures | at most 25 mV | 60.089 mV | ss_cold temp=-40 sample 4 | missed on the schematic (stretch) |
+| function_typical | checkerboard and inverse, bits read back correctly, typical corner | at least 512 bits | 512 bits | tt | met, column extracted |
+| function | checkerboard and inverse, bits read back correctly, every corner | at least 512 bits | 512 bits | every corner | met, column extracted |
+| bit_errors | checkerboard and inverse written and read, drawn column extracted | at most 0 bits | 0 bits | every corner | met, column extracted |
+| access_time | clock edge to valid output driving 10 fF, drawn column extracted | at most 5 ns | 4.3728 ns | ss_cold | met, column extracted |
+| bit_errors_slow_hot | checkerboard and inverse at the slow process, 1.0 V and 125 C | at most 0 bits | 0 bits | ss_cold temp=125 | met, column extracted |
+| access_time_slow_hot | access time at the slow process, 1.0 V and 125 C | at most 5 ns | 4.5327 ns | ss_cold temp=125 | met, column extracted |
+| read_energy | supply energy of one word read | at most 5 pJ | 4.1907 pJ | tt | met, column extracted |
+| low_supply | checkerboard and inverse at 0.9 V | at least 512 bits | 512 bits | tt vdd=0.9 | met, column extracted (stretch) |
+| leakage | idle supply current of the macro for each bit | at most 10 nA | 9.7161 nA | ff_hot | met, column extracted |
+| model_agreement | real-number model against the transistors, access time | at most 15 % | none | none | not built |
+| read_signal | read bitline against reference at the sense instant, worse data value, 15 cells leaking | at least 50 mV | 179.31 mV | ff_hot vdd=1.0 sample 25 | met, column extracted |
+| sa_offset | worst sense amplifier offset | at most 25 mV | 33.778 mV | ff_hot vdd=1.0 sample 23 | missed, column extracted (stretch) |
+| hold_snm | hold static noise margin at 1.0 V | at least 80 mV | 306.23 mV | ff_hot sample 6 | met, schematic |
+| write_margin | write margin at 1.0 V | at least 100 mV | 260.37 mV | ss_cold sample 10 | met, schematic |
+| logic_bench, reset_known, flow_setup, flow_hold, flow_violations | control logic checks | | none | none | not built |
+| read_signal_sf_hot | read signal, slow NMOS at 125 C | at least 50 mV | 184.71 mV | sf_hot sample 9 | met, column extracted |
+| read_signal_slow | read signal, slow process at both temperatures | at least 50 mV | 94.139 mV | ss_cold (-40 C) sample 5 | met, column extracted |
+| sa_offset_sf_hot | worst offset, slow NMOS at 125 C | at most 25 mV | 34.938 mV | sf_hot sample 23 | missed, column extracted (stretch) |
+| sa_offset_slow | worst offset, slow process at both temperatures | at most 25 mV | 34.492 mV | ss_cold temp=125 sample 23 | missed, column extracted (stretch) |
 
 The goals of the same run, read signal less worst offset:
 
 | Goal | Limit | Value |
 |---|---|---|
-| read_margin_mv (ff_hot, 1.0 and 1.32 V) | at least 50 mV | 115.67 mV |
-| read_margin_sf_hot_mv | at least 50 mV | 143.76 mV |
-| read_margin_slow_mv (ss, -40 and 125 C) | at least 50 mV | 143.89 mV |
+| read_margin_mv (ff_hot, 1.0 and 1.32 V) | at least 50 mV | 145.53 mV |
+| read_margin_sf_hot_mv | at least 50 mV | 149.77 mV |
+| read_margin_slow_mv (ss, -40 and 125 C) | at least 50 mV | 59.65 mV |
 
-The pattern bench at each corner of that run (schematic, slowest of the 32
-counted reads):
+The slow goal is met with little room. Its read signal is the stored 0 at
+ss, -40 C, which the SAE chain now samples two stages earlier to meet the
+access time on the drawn column (see the design failures, "Access time on the
+drawn column").
+
+The pattern bench at each corner of that run (column extracted, slowest of the
+32 counted reads), each with 512 q_edges and no bit error:
 
 | Corner | Bits correct | Access | RWL from CLK | SAE from CLK | Read energy |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 512 | 1.66 ns | 0.55 ns | 1.19 ns | 2.27 pJ |
-| tt, 0.9 V, 27 C | 512 | 3.10 ns | 1.10 ns | 2.06 ns | 1.21 pJ |
-| ss, 1.0 V, -40 C | 512 | 2.90 ns | 1.05 ns | 1.83 ns | 1.47 pJ |
-| ss, 1.0 V, 125 C | 512 | 3.11 ns | 1.03 ns | 2.16 ns | 1.51 pJ |
-| sf, 1.0 V, 125 C | 512 | 2.58 ns | 0.81 ns | 1.84 ns | 1.59 pJ |
-| fs, 1.0 V, -40 C | 512 | 2.30 ns | 0.85 ns | 1.53 ns | 1.51 pJ |
-| ff, 1.32 V, 125 C | 512 | 1.44 ns | 0.41 ns | 1.10 ns | 3.13 pJ |
+| tt, 1.2 V, 27 C | 512 | 2.38 ns | 0.58 ns | 1.09 ns | 4.19 pJ |
+| tt, 0.9 V, 27 C | 512 | 4.76 ns | 1.16 ns | 2.02 ns | 2.29 pJ |
+| ss, 1.0 V, -40 C | 512 | 4.37 ns | 1.09 ns | 1.77 ns | 2.78 pJ |
+| ss, 1.0 V, 125 C | 512 | 4.53 ns | 1.07 ns | 1.95 ns | 2.85 pJ |
+| sf, 1.0 V, 125 C | 512 | 3.74 ns | 0.86 ns | 1.65 ns | 2.93 pJ |
+| fs, 1.0 V, -40 C | 512 | 3.45 ns | 0.88 ns | 1.49 ns | 2.83 pJ |
+| ff, 1.32 V, 125 C | 512 | 1.94 ns | 0.45 ns | 0.98 ns | 5.55 pJ |
 
-Each pattern run had q_edges 512 and bit_errors 0.
+The leak bench of the same run gave 9.72 nA a bit at ff_hot with all zeros
+stored (cells 2.27, periphery 7.45, VREF 0.001 nA a bit). The read energy has
+grown from 2.27 pJ on the first cut's schematic, because the drawn row lines
+and SAE carry their extracted wire across sixteen 19.8 um columns.
 
 ### Run time
 
-An 8-cycle cut of the pattern deck took 136 s of CPU at ss_cold, which scales
-to about 23 minutes for the 83 cycles, so the pattern bench has `minutes = 60`.
-In the whole run above, each pattern run took 18 to 22 minutes of ngspice
-analysis time (1304 s at tt, 1191 s at ss_cold), and the whole `signoff run`
-took 41 minutes 51 s of wall time and 325 minutes of CPU on 8 cores. The whole
-`.ci/run` of the same design on a clean clone, with an empty HOME, took
-49 minutes (2937 s) on the same 8-core machine and ended `SIGNOFF OPEN`. That
-is over the specification's aim of 30 minutes and the plan's budget of 45, and
-stands in `signoff/pending`. Seven pattern runs take seven cores for about
-20 minutes while the 600 short runs of the mismatch rows queue behind them.
+The whole `.ci/run` above took 40 minutes 12 s of wall time on the 8-core
+machine and 13,641 s (227 minutes) of user CPU time in all, against the plan's
+budget of 190 minutes for the whole `signoff run`. `make crossings` ran beside
+it on three more cores, so both figures are inflated by contention. The seven
+pattern runs summed 10,581 s of ngspice analysis time (176 minutes, 1,360 to
+1,652 s each), against 15 minutes a run in the plan. A pattern run at ss,
+1.0 V, 125 C with less load on the machine took 845 s. The other benches'
+share is the rest, about 50 CPU minutes: 150 offset searches of 12
+transients, 150 readsignal runs on two columns with the row-line load, 300
+hold and write runs, one leak run of 2 us and the bitcell fault's rerun of the
+write row (67 s of wall time). The CPU budget and the pattern run's 15 minutes
+stand in `signoff/pending`.
+
+## Layout
+
+The column (`erdcell_column`) is drawn by `layout/column.py` with KLayout's
+Python module, on a rule and layer map written in the style of a mapped-PDK
+API (layers and rules looked up by generic name, after "Human Language to
+Analog Layout Using GLayout Layout Automation Framework", section 2.1). Every
+value in the map names the kit rule it comes from, and a test compares each
+value with the kit's own DRC deck. The script reads the device sizes from the
+cell files, so a size change in `cells/` redraws the column.
+
+![Drawn column](doc/column.png)
+
+| Item | Value |
+|---|---|
+| Size | 19.78 um by 99.20 um (1964.9 um2 in `signoff run signoff/column.toml`) |
+| Bitcell pitch | 3.54 um, every other word mirrored so that pairs share wells, ties and rails |
+| Amplifier | 41.58 um tall, drawn as a mirror image about the column's centre line |
+| Bitlines | RBL, WBL and WBLB on Metal2, with VSS and VDDA tracks on Metal2 at the column edges |
+| Row lines | RWL0 to RWL15, WWL0 to WWL15, PCH_N, SAE and VREF on Metal3 from edge to edge, so columns abut |
+| Input pair | ABBA with dummy gates at both ends |
+| Reference node | zero-Vds dummy drains and a 36.6 um dummy line at the amplifier, between VSS shields |
+
+`signoff/column.toml` runs the kit's DRC, LVS by Magic and netgen, the
+capacitance-only extraction and the column's own read bench at tt, ss_cold
+and ff_hot. The macro's configuration simulates all sixteen columns as that
+extracted netlist. `layout/rule_check.py` measures LU.b and the wide-metal
+spacing rules on the built GDS, and `make test` runs it through pytest.
+
+The column is wider than its bitcells need, because the amplifier sets the
+width. A narrower, taller amplifier would shorten the row lines, which cross
+316 um over sixteen columns.
 
 ## Use
 
@@ -113,6 +150,9 @@ kit folder that holds `ihp-sg13g2`.
 | `make` | Builds everything from source (the control latches through Yosys, the typed-out netlists and decks) and runs the pattern bench at the typical corner, printing its figures. |
 | `make test` | Runs the pytest tests, then `signoff run` whole on every configuration in `signoff/`. This is the test command that CI calls. |
 | `make leak-clocked` | Outside CI: the macro's supply current at ff_hot with the clock running and no access. |
+| `make gds` | Draws the column into `build/gds/erdcell_column.gds` (part of `make build`). |
+| `make picture` | Draws `doc/column.png` from the built column. |
+| `make crossings` | Outside CI: each block's shortest bench at the crossings that no locked corner holds. |
 
 ## Tools
 
@@ -123,8 +163,10 @@ limits and ends with a verdict line. Only `SIGNOFF PASS` is signed off.
 which CI prints.
 
 Besides `signoff`, the build uses ngspice 45 with the kit's OSDI models, Yosys
-(for the control latches), Python 3 with NumPy and pytest, and GNU make.
-`.ci/run` installs the Python packages and make.
+(for the control latches), KLayout's Python module `klayout.db` (for the column
+layout and the rule check), Magic and netgen (which `signoff` runs for LVS and
+extraction), Python 3 with NumPy and pytest, and GNU make. `.ci/run` installs
+the Python packages and make, and stops if a tool is missing.
 
 ## Ports
 
@@ -145,16 +187,16 @@ Besides `signoff`, the build uses ngspice 45 with the kit's OSDI models, Yosys
 ## Operation
 
 While CLK is low the control latches are open, every RBL is precharged to VDD,
-each reference node is charged to VREF, all wordlines are low and both write
-bitlines are held high. On the rising edge the latches close, the precharge and
+each reference node is charged to VREF and all wordlines are low. The write
+drivers release both write bitlines, which no cell disturbs while its write
+wordline is low, and each driver's data latch follows its D input. On the rising edge the latches close, the precharge and
 reference switches open, WL_EN rises and the selected wordline follows. In a read,
 an RBL whose cell stores 0 discharges through the read stack, and the SAE chain,
 started by CLK and gated by READ, fires every amplifier. Its SR latch then drives
-Q. In a write, WR_EN lets each write driver pull WBL or WBLB low while the write
-wordline is high. When CLK falls, SAE falls through a short gate path rather
+Q. In a write, WR_EN lets each write driver pull WBL or WBLB low and hold the
+other high while the write wordline is high. When CLK falls, SAE falls through a short gate path rather
 than the sense delay chain, the wordlines follow, and the precharge resumes once
-they are low. In the pattern run at ss, 1.0 V, 125 C of the CI run above
-(schematic), SAE fell 0.58 ns and the read wordline 1.05 ns after CLK. The latches open again only after the write
+they are low. The latches open again only after the write
 wordline, WR_EN and SAE are all low, so inputs may change any time after the hold
 time that follows the rising edge. The benches change every input 0.4 ns after
 the rising edge, and every corner of the run above wrote and read correctly
@@ -171,7 +213,8 @@ supply or from VREF, so no stability or start-up row applies.
 |---|---|
 | `cells/` | One SPICE subcircuit a file. `erdcell_core.sp` is typed out by `make_core.py`. |
 | `rtl/` | The control latches in SystemVerilog, their Yosys script and the script that types the synthesised netlist into SPICE. |
+| `layout/` | The SG13G2 rule and layer map, the parameterised transistor, contact, via and tap cells, the column script, the rule check and the picture script. |
 | `benches/` | ngspice decks and their Python measurements. `make_benches.py` types out the macro-level decks. |
-| `signoff/` | The configuration, the locked limits and the pending list. |
-| `tests/` | pytest tests and their inputs. |
-| `doc/` | The design review table and the design failures. |
+| `signoff/` | The macro's configuration, the drawn column's configuration, the locked limits and the pending list. |
+| `tests/` | pytest tests, their inputs and the planted faults. |
+| `doc/` | The design review table, the design failures and the picture of the drawn column. |
