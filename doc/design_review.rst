@@ -193,6 +193,66 @@ Findings of the plan's second version
        stored 0 was 0.44 V below its reference at SAE and the stored 1
        0.20 V above it.
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once, without mismatch,
+at the crossings of the specified ranges that no locked corner holds. It was
+run once outside CI on the design of the CI run named in the README (column
+extracted). The pattern runs came from the target itself. Because the target
+also repeats each row's own supply and temperature points, it was stopped
+during its 0.9 V pattern runs, and the short benches were run again on their
+own with the same corners (``signoff sim benches/crossings.toml hold write
+offset readsignal leak``). Hold and write ran at the crossing's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Pattern
+     - Access
+     - Read signal
+     - Offset (nominal)
+     - Hold SNM
+     - Write margin
+     - Idle current
+   * - ss, 1.0 V, 125 C, best passives
+     - 512 bits
+     - 4.53 ns
+     - 196.4 mV
+     - 4.5 mV
+     - 409 mV
+     - 395 mV
+     - 0.35 nA a bit
+   * - ff, 1.0 V, 125 C, best passives
+     - 512 bits
+     - 3.04 ns
+     - 181.5 mV
+     - 4.3 mV
+     - 341 mV
+     - 498 mV
+     - 8.17 nA a bit
+   * - ff, 1.32 V, 125 C, worst passives
+     - 512 bits
+     - 1.94 ns
+     - 196.7 mV
+     - 2.8 mV
+     - 408 mV (1.32 V)
+     - 761 mV (1.32 V)
+     - 9.72 nA a bit
+   * - ss, 1.0 V, -40 C, best passives
+     - 512 bits
+     - 4.37 ns
+     - 201.4 mV
+     - 3.9 mV
+     - 461 mV
+     - 308 mV
+     - 0.012 nA a bit
+
+Every block worked at every crossing, and no row was missed there, so no
+crossing was added as a row. The read energy at ff, 1.32 V, 125 C with worst
+passives was 5.55 pJ, which the specification does not limit at that corner.
+
 Idle current by block
 ---------------------
 
