@@ -473,7 +473,7 @@ def leak(clocked=False):
         lines += [f"* supplies and reference of the macro holding {about}"] + leak_supplies(suffix) + [""]
     if clocked:
         lines += ["* clock running, no access enabled"]
-        count = int(CLOCKED_STOP_NS / seq.PERIOD_NS)
+        count = int(stop / seq.PERIOD_NS)
         lines += pwl_driver("clk", clock_points(count), "sg13g2_buf_4")
     else:
         lines += ["* clock parked low"] + static_driver("clk", 0)

@@ -39,22 +39,14 @@ def run_stub(tmp_path, currents, drop=None):
     return figures
 
 
-def test_zeros_worse(tmp_path):
-    figures = run_stub(tmp_path, {"zeros": (2e-6, 0.5e-6, 0.1e-6), "board": (1e-6, 0.8e-6, 0.2e-6)})
+@pytest.mark.parametrize("worse, better", [("zeros", "board"), ("board", "zeros")])
+def test_worse_case_is_reported(tmp_path, worse, better):
+    figures = run_stub(tmp_path, {worse: (2e-6, 0.5e-6, 0.1e-6), better: (1e-6, 0.8e-6, 0.2e-6)})
     assert figures["per_bit_na"] == pytest.approx(26, rel=1e-3)
     assert figures["periphery_na"] == pytest.approx(20, rel=1e-3)
     assert figures["cell_na"] == pytest.approx(5, rel=1e-3)
     assert figures["vref_na"] == pytest.approx(1, rel=1e-3)
-    assert figures["total_board_na"] == pytest.approx(20, rel=1e-3)
-
-
-def test_board_worse(tmp_path):
-    figures = run_stub(tmp_path, {"zeros": (1e-6, 0.8e-6, 0.2e-6), "board": (2e-6, 0.5e-6, 0.1e-6)})
-    assert figures["per_bit_na"] == pytest.approx(26, rel=1e-3)
-    assert figures["periphery_na"] == pytest.approx(20, rel=1e-3)
-    assert figures["cell_na"] == pytest.approx(5, rel=1e-3)
-    assert figures["vref_na"] == pytest.approx(1, rel=1e-3)
-    assert figures["total_zeros_na"] == pytest.approx(20, rel=1e-3)
+    assert figures[f"total_{better}_na"] == pytest.approx(20, rel=1e-3)
 
 
 def test_missing_source_prints_no_figure(tmp_path):
