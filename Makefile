@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings clean
+.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted clean
 
 all: build pattern
 
@@ -63,6 +63,15 @@ CROSSING_BENCHES := hold write offset readsignal leak pattern
 crossings: build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 -j 3 --out build/crossings
+
+# Outside CI: three abutted columns extracted together, and the middle one's stored-1 read
+# between neighbours reading 0, then reading 1
+abutted: gds
+	$(PYTHON) layout/abutted.py
+	$(SIGNOFF) run benches/abutted.toml --only drc,lvs -j 1 --out build/abutted/check
+	$(SIGNOFF) extract benches/abutted.toml erdcell_column3 -j 1 --to build/abutted --out build/abutted/extract
+	$(SIGNOFF) sim benches/abutted.toml abutted_read --corner ss_hot --at neighbour_bit=0,1 \
+	  --samples 0 -j 1 --out build/abutted/read
 
 clean:
 	rm -rf build
