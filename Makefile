@@ -68,6 +68,7 @@ crossings: build
 # between neighbours reading 0, then reading 1
 abutted: gds
 	$(PYTHON) layout/abutted.py
+	$(PYTHON) layout/rule_check.py build/gds/erdcell_column3.gds
 	$(SIGNOFF) run benches/abutted.toml --only drc,lvs -j 1 --out build/abutted/check
 	$(SIGNOFF) extract benches/abutted.toml erdcell_column3 -j 1 --to build/abutted --out build/abutted/extract
 	$(SIGNOFF) sim benches/abutted.toml abutted_read --corner ss_hot --at neighbour_bit=0,1 \
