@@ -147,6 +147,7 @@ def readsignal():
         f"+ {wwl}",
         f"+ vdd 0 erdcell_wordload columns={BITS - READ_COLUMNS} zeros={(BITS - READ_COLUMNS) // 2}",
         f"Xsenseload pch_n sae vref vdd 0 erdcell_senseload columns={BITS - READ_COLUMNS}",
+        f"Xdriverload hold wr_en vdd 0 erdcell_driverload columns={BITS - READ_COLUMNS}",
         "",
         "* the core's own wires and reference decoupling, as in erdcell_core",
     ]
@@ -236,25 +237,24 @@ COLUMN_LOAD = {
     "reference_input": ("XIN2", "nmos", 2.0, 0.45, 1),
 }
 
-# One drawn column's wire capacitance (fF), summed from the capacitance-only
-# extraction that signoff sim made for the readsignal bench. Read them again
-# after a change to the layout. Coupling to a node that the sense-line load
-# keeps (the tail stack, the pair's drains, RBL, REF, VREF) stays a coupling,
-# the rest is lumped to VSS.
+# One drawn column's wire capacitance (fF), as benches/column_wires.py sums it
+# from the capacitance-only extraction. Run it again after a change to the
+# layout. Coupling to a node that the sense-line load keeps (the tail stack,
+# the pair's drains, RBL, REF, VREF) stays a coupling, the rest goes to VSS.
 COLUMN_WIRE_FF = {
-    "RWL": 2.06,
-    "WWL": 2.23,
-    ("SAE", "VSS"): 7.92,
-    ("SAE", "X"): 3.94,
+    "RWL": 2.07,
+    "WWL": 2.32,
+    ("SAE", "VSS"): 7.87,
+    ("SAE", "X"): 3.95,
     ("SAE", "TAIL"): 1.78,
-    ("SAE", "T1"): 1.15,
-    ("PCH_N", "VSS"): 0.72,
+    ("SAE", "T1"): 1.16,
+    ("PCH_N", "VSS"): 0.70,
     ("PCH_N", "VREF"): 2.51,
     ("PCH_N", "REF"): 0.96,
     ("PCH_N", "RBL"): 0.96,
-    ("VREF", "VSS"): 2.48,
-    ("RBL", "VSS"): 15.12,
-    ("REF", "VSS"): 14.84,
+    ("VREF", "VSS"): 2.47,
+    ("RBL", "VSS"): 14.60,
+    ("REF", "VSS"): 14.78,
 }
 
 CONTACTED_UM = 0.29
@@ -262,12 +262,52 @@ CONTACTED_UM = 0.29
 
 def load_device(name, nodes, part, count):
     """Return a kit MOS for part of COLUMN_LOAD, widened by count (a parameter expression)."""
+
+    # The extraction gives the drawn column's devices pre_layout=0, which drops
+    # the kit's estimated gate overlap, so the devices standing for them do too.
     _, kind, width, length, devices = COLUMN_LOAD[part]
     area = width * CONTACTED_UM
     perimeter = 2 * width + 2 * CONTACTED_UM * devices
     return (f"{name} {nodes} sg13_lv_{kind} w={{{count}*{width:g}u}} l={length:g}u"
             f" ad={{{count}*{area:.4g}p}} as={{{count}*{area:.4g}p}}"
-            f" pd={{{count}*{perimeter:.4g}u}} ps={{{count}*{perimeter:.4g}u}}")
+            f" pd={{{count}*{perimeter:.4g}u}} ps={{{count}*{perimeter:.4g}u}} pre_layout=0")
+
+
+def driver_gates(lines=("HOLD", "WR_EN")):
+    """Return [(line, kind, width um, length um)] of erdcell_writedriver's gates and wires on the lines."""
+    gates, wires = {}, {}
+    for text in (HERE.parent / "cells" / "erdcell_writedriver.sp").read_text().splitlines():
+        words = text.split("$")[0].split()
+        if len(words) < 5 or not words[0].startswith("X"):
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        if len(words) > 5 and words[5].startswith("sg13_lv_") and words[2] in lines:
+            key = (words[2], words[5][len("sg13_lv_"):], float(values["l"].rstrip("u")))
+            gates[key] = gates.get(key, 0.0) + float(values["w"].rstrip("u"))
+        elif words[3] == "cparasitic" and words[1] in lines:
+            wires[words[1]] = values["c"]
+    if {line for line, _, _ in gates} != set(lines) or set(wires) != set(lines):
+        raise ValueError("erdcell_writedriver has no gate or wire on one of " + ", ".join(lines))
+    return gates, wires
+
+
+def driverload():
+    gates, wires = driver_gates()
+    lines = [
+        ".subckt erdcell_driverload HOLD WR_EN VDD VSS columns=14",
+        "* write drivers' gates and own wire segments on HOLD and WR_EN",
+    ]
+    for index, ((line, kind, length), width) in enumerate(sorted(gates.items())):
+        rail = "VSS" if kind == "nmos" else "VDD"
+        area = width * CONTACTED_UM
+        lines.append(f"XD{index} {rail} {line} {rail} {rail} sg13_lv_{kind} w={{columns*{width:g}u}}"
+                     f" l={length:g}u ad={{columns*{area:.4g}p}} as={{columns*{area:.4g}p}}"
+                     f" pd={{columns*{2 * width + 2 * CONTACTED_UM:.4g}u}}"
+                     f" ps={{columns*{2 * width + 2 * CONTACTED_UM:.4g}u}}")
+    for line, value in sorted(wires.items()):
+        lines.append(f"XC{line.replace('_', '')} {line} VSS cparasitic c={{columns*{value}}}")
+    lines.append(".ends erdcell_driverload")
+    return lines
 
 
 def rowload():
@@ -280,6 +320,9 @@ def rowload():
         "* device in all the columns left out. Columns storing 0 in the read word",
         "* put a channel on RWL, those storing 1 see the precharged RBL on both",
         "* sides, so zeros (1 to columns - 1) sets the split.",
+        "",
+        "* The wires are plain capacitors, as in the extracted column, which the",
+        "* kit's passive corners leave unscaled, so the fixture keeps the macro's edges.",
         ".subckt erdcell_wordload",
         f"+ {rwl}",
         f"+ {wwl}",
@@ -291,8 +334,8 @@ def rowload():
             load_device(f"XRPGZ{word}", f"VSS RWL{word} VSS VSS", "read_port", "zeros"),
             load_device(f"XRPGO{word}", f"VDD RWL{word} VDD VSS", "read_port", "(columns-zeros)"),
             load_device(f"XPG{word}", f"VSS WWL{word} VSS VSS", "write_pass", "columns"),
-            f"XCRWL{word} RWL{word} VSS cparasitic c={{columns*{COLUMN_WIRE_FF['RWL']:g}f}}",
-            f"XCWWL{word} WWL{word} VSS cparasitic c={{columns*{COLUMN_WIRE_FF['WWL']:g}f}}",
+            f"CRWL{word} RWL{word} VSS {{columns*{COLUMN_WIRE_FF['RWL']:g}f}}",
+            f"CWWL{word} WWL{word} VSS {{columns*{COLUMN_WIRE_FF['WWL']:g}f}}",
         ]
     lines += [
         ".ends erdcell_wordload",
@@ -323,9 +366,10 @@ def rowload():
     ]
     for nodes, value in COLUMN_WIRE_FF.items():
         if isinstance(nodes, tuple):
-            name = "XC" + "".join(node.replace("_", "") for node in nodes)
-            lines.append(f"{name} {nodes[0]} {nodes[1]} cparasitic c={{columns*{value:g}f}}")
-    lines += [".ends erdcell_senseload"]
+            name = "C" + "".join(node.replace("_", "") for node in nodes)
+            lines.append(f"{name} {nodes[0]} {nodes[1]} {{columns*{value:g}f}}")
+    lines += [".ends erdcell_senseload", ""]
+    lines += driverload()
     return "\n".join(lines) + "\n"
 
 

@@ -7,9 +7,10 @@ XCOL q wbl wblb
 + pch_n sae vref vdd vdd vss erdcell_column
 XQLOAD q vss cap_cmim w=2.55u l=2.55u
 
-* the other fifteen columns on the sense lines
+* the other fifteen columns on the sense lines, and every write driver on HOLD and WR_EN
 .include $ROOT/benches/erdcell_rowload.sp
 XLOAD pch_n sae vref vdd vss erdcell_senseload columns=15
+XDRIVERS hold wr_en vdd vss erdcell_driverload columns=16
 
 * Guess the idle state of the load's tail stack and precharged nodes, because
 * at ss_cold the operating point fails without it.

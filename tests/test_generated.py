@@ -135,9 +135,27 @@ def test_row_load_count_is_the_columns_left_out():
     assert "erdcell_wordload columns=14 zeros=7" in readsignal
     assert "erdcell_senseload columns=14\n" in readsignal
     assert readsignal.count("erdcell_column") == 2
+    assert "erdcell_driverload columns=14\n" in readsignal
+    assert readsignal.count("erdcell_writedriver") == 2
     offset = (ROOT / "benches" / "offset.sp").read_text()
     assert "erdcell_senseload columns=15\n" in offset
+    assert "erdcell_driverload columns=16\n" in offset
     assert offset.count("erdcell_column") == 1
+
+
+def test_driver_load_follows_the_write_driver():
+    print("comparing the HOLD and WR_EN load with erdcell_writedriver's gates")
+    cells = subcircuits("erdcell_writedriver")
+    expected = {}
+    for _, nodes, model, values in cells["erdcell_writedriver"][1]:
+        if model.startswith("sg13_lv_") and nodes[1] in ("HOLD", "WR_EN"):
+            key = (nodes[1], model[len("sg13_lv_"):], number(values["l"]) * 1e6)
+            expected[key] = expected.get(key, 0.0) + number(values["w"]) * 1e6
+    gates, wires = make_benches.driver_gates()
+    assert set(gates) == set(expected)
+    for key, width in expected.items():
+        assert gates[key] == pytest.approx(width), key
+    assert set(wires) == {"HOLD", "WR_EN"}
 
 
 def test_readsignal_keeps_the_cores_own_loads():

@@ -1,0 +1,74 @@
+"""Wire table of the row-line load fixture against the drawn column's extraction."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import column_wires  # noqa: E402
+import make_benches  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "column_wires_small.spice"
+
+
+def test_small_case_sums_each_line():
+    print(f"summing the wires of {CASE.name}")
+    table = column_wires.wire_table(CASE.read_text())
+    assert table["RWL"] == pytest.approx(1.75)
+    assert table["WWL"] == pytest.approx(2.25)
+    assert table[("SAE", "X")] == pytest.approx(2.0)
+    assert table[("SAE", "TAIL")] == pytest.approx(0.5)
+    assert table[("SAE", "T1")] == pytest.approx(0.25)
+    assert table[("SAE", "VSS")] == pytest.approx(4.0)
+    assert table[("PCH_N", "VREF")] == pytest.approx(2.0)
+    assert table[("PCH_N", "RBL")] == pytest.approx(1.0)
+    assert table[("PCH_N", "REF")] == pytest.approx(1.0)
+    assert table[("PCH_N", "VSS")] == pytest.approx(0.5)
+
+
+def test_kept_coupling_is_counted_once():
+    print("checking that PCH_N's couplings are not lumped again on VREF, RBL and REF")
+    table = column_wires.wire_table(CASE.read_text())
+    assert table[("VREF", "VSS")] == pytest.approx(2.0)
+    assert table[("RBL", "VSS")] == pytest.approx(10.75)
+    assert table[("REF", "VSS")] == pytest.approx(12.5)
+
+
+def test_garbled_line_fails():
+    print("feeding a capacitor line with no value")
+    text = CASE.read_text().replace("Cw4 SAE VSS 3.0e-15", "Cw4 SAE VSS")
+    with pytest.raises(ValueError, match="unparsed"):
+        column_wires.wire_table(text)
+
+
+def test_missing_line_fails():
+    print("feeding a netlist with no wire on SAE")
+    text = "\n".join(line for line in CASE.read_text().splitlines() if " SAE " not in f" {line} ")
+    with pytest.raises(ValueError, match="SAE"):
+        column_wires.wire_table(text)
+
+
+def test_no_capacitor_fails():
+    print("feeding a netlist with no capacitor")
+    with pytest.raises(ValueError, match="no capacitor"):
+        column_wires.wire_table("* empty\n.subckt erdcell_column Q\n.ends\n")
+
+
+def test_fixture_follows_the_drawn_column(tmp_path):
+    gds = ROOT / "build" / "gds" / "erdcell_column.gds"
+    assert gds.exists(), "no drawn column: run make gds"
+    assert shutil.which("signoff"), "signoff is not installed"
+    print("extracting the drawn column and comparing its wires with the fixture's table")
+    subprocess.run(["signoff", "extract", "signoff/column.toml", "erdcell_column", "-j", "1",
+                    "--to", str(tmp_path / "extracted"), "--out", str(tmp_path / "run")],
+                   cwd=ROOT, check=True, env={**os.environ})
+    table = column_wires.wire_table((tmp_path / "extracted" / "erdcell_column.spice").read_text())
+    assert set(table) == set(make_benches.COLUMN_WIRE_FF)
+    for key, value in table.items():
+        assert make_benches.COLUMN_WIRE_FF[key] == pytest.approx(value, abs=0.02), key
