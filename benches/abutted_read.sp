@@ -58,6 +58,7 @@ Xwordload
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vdd 0 erdcell_wordload columns=13 zeros=6
 Xsenseload pch_n sae vref vdd 0 erdcell_senseload columns=13
+Xdriverload hold wr_en vdd 0 erdcell_driverload columns=13
 
 * the core's own wires and reference decoupling, as in erdcell_core
 Xvrefc vref 0 cap_cmim w=10u l=10u
