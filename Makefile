@@ -6,7 +6,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted clean
+# At most four simulations at once. Eight at once on this machine's eight
+# virtual cores took 1.6 to 1.9 times the CPU time a run takes alone.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
+
+.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges clean
 
 all: build pattern
 
@@ -49,7 +53,7 @@ pytest:
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 # Outside CI: the macro's current with the clock running
@@ -73,6 +77,21 @@ abutted: gds
 	$(SIGNOFF) extract benches/abutted.toml erdcell_column3 -j 1 --to build/abutted --out build/abutted/extract
 	$(SIGNOFF) sim benches/abutted.toml abutted_read --corner ss_hot --at neighbour_bit=0,1 \
 	  --samples 0 -j 1 --out build/abutted/read
+
+# Outside CI: the slowest crossing with the drawn wire 10% heavier, as the kit's
+# worst passive corner scales its own wire models
+wire-corner: gds
+	$(SIGNOFF) extract signoff/column.toml erdcell_column --to build/wire_corner/nominal --out build/wire_corner/extract
+	$(PYTHON) benches/scale_caps.py build/wire_corner/nominal/erdcell_column.spice \
+	  build/wire_corner/erdcell_column.spice 1.1
+	$(SIGNOFF) sim benches/wire_corner.toml pattern --corner ss_cold --at temp=125 --at vdd=1.0 \
+	  --samples 0 -j 1 --out build/wire_corner/run
+
+# Outside CI: RWL0 and SAE of the one-column benches against all sixteen columns
+load-edges: build
+	$(PYTHON) benches/load_edges.py build/load_edges
+	$(SIGNOFF) sim benches/load_edges.toml edges_fixture edges_core --corner ss_cold --at temp=125 \
+	  --at vdd=1.0 --samples 0 -j 2 --out build/load_edges/run
 
 clean:
 	rm -rf build

@@ -165,23 +165,28 @@ Findings of the plan's second version
      - medium
      - A supply track on Metal2 at each column edge (VSS on one side, VDDA
        on the other), so no floating line lies between two RBLs.
-     - Three abutted columns of the first drawn version were extracted
-       together once, outside CI. The middle RBL coupled 0.003 fF to each
-       neighbour's RBL, which is under 0.2 mV for a 1 V fall on about 20 fF.
-       The three-column read itself was not simulated, and the extraction
-       was not repeated after the amplifier was redrawn (the edge tracks
-       and bitlines did not move).
+     - ``make abutted`` places three drawn columns side by side
+       (``layout/abutted.py``), runs DRC and LVS on them (no error, 471
+       devices matched), extracts them together and reads a stored 1 in
+       the middle column at ss, 1.0 V, 125 C (``benches/abutted_read.sp``,
+       no mismatch). Magic found no capacitance from the middle RBL to either
+       neighbour's RBL, WBL or WBLB, within its 8 um side halo. The stored-1
+       signal was 197.01 mV with both neighbours reading 0 and 197.15 mV with
+       both reading 1. VDD and VDDA join only through the level above, so
+       the macro's top level must strap them across the columns.
    * - 11
      - One-column benches drive a sixteenth of each row line's load.
      - medium
      - readsignal and offset hang a fixture (``benches/erdcell_rowload.sp``,
        typed out by ``make_benches.py``) with the other columns' gates and
-       the drawn column's extracted wire on every row line.
-     - At ss, 1.0 V, 125 C the fixture put RWL0 and SAE 5.5 and 6.5 ps
-       after the whole core on the schematic column. On the extracted
-       column it put them 40 and 27 ps late, over the 20 ps aim, so the item
-       stays in ``signoff/pending``. Both runs are ``signoff sim`` runs of
-       the whole-core and the new readsignal decks, without mismatch.
+       the drawn column's extracted wire on every row line, and the other
+       write drivers' gates and wire on HOLD and WR_EN.
+     - ``make load-edges`` runs readsignal and the same read on all
+       sixteen extracted columns and write drivers at ss, 1.0 V, 125 C,
+       without mismatch. The fixture put RWL0 11.4 ps later and SAE 3.2 ps
+       earlier than the whole core, within the 20 ps aim. It first put them
+       49 and 85 ps late; the causes and the fix are in the design failures
+       ("Row-line load fixture later than the macro").
    * - 12
      - A reference line beside the RBL follows a stored 0's fall.
      - high

@@ -200,6 +200,30 @@ the larger stored-0 signal allows: at ss, 1.0 V, 125 C the stored 0 still
 has 0.44 V at SAE and the stored 1 0.20 V (readsignal, extracted, no
 mismatch). The access time and idle current of this design are in the README.
 
+Row-line load fixture later than the macro
+------------------------------------------
+
+The one-column benches hang the other columns' load on each row line
+(``benches/erdcell_rowload.sp``). With the drawn column, the fixture put RWL0
+49 ps and SAE 85 ps later than all sixteen columns at ss, 1.0 V, 125 C,
+against an aim of 20 ps. Three causes were found by charging each line of one
+extracted column and of the fixture from a ramp:
+
+* The fixture's wires were the kit's ``cparasitic``, which the worst passive
+  corner makes 10% heavier, while the extracted column's wires are plain
+  capacitors that no corner scales.
+* The fixture's devices took the kit's schematic gate overlap
+  (``pre_layout=1``), which the extracted devices drop.
+* The readsignal deck held two write drivers instead of sixteen, so HOLD rose
+  70 ps earlier, and through the HOLD driver's gate it slowed the clock
+  buffer that starts WL_EN.
+
+The fixture now has plain capacitors summed from the extraction by
+``benches/column_wires.py`` (a test compares them with a fresh extraction),
+extracted-layout devices, and the write drivers' gates and wire on HOLD and
+WR_EN, read from the write driver's cell file. ``make load-edges`` compares
+the two decks.
+
 Run time over the CPU budget
 ----------------------------
 
