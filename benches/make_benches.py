@@ -17,10 +17,12 @@ EDGE_NS = 0.1
 VREF_FRACTION = 0.8
 READ_COLUMNS = 2
 
-# Keep the maximum step at the print step. A 1 ns maximum step saves only a
-# tenth of the CPU time, because the edges set the step, and it moves the access
-# and SAE crossings by more than a percent at ss, 1.0 V, 125 C.
+# Let the pattern's step grow to 0.3 ns between edges. That saves a twelfth
+# of the CPU time and moves the access time at ss, 1.0 V, 125 C by 41 ps
+# later, because the settling tails of Q are sampled more coarsely. A 1 ns
+# maximum step moved the crossings by more than a percent.
 PRINT_STEP_NS = 0.1
+MAX_STEP_NS = 0.3
 
 
 def names(prefix, count):
@@ -437,7 +439,7 @@ def pattern(count=None):
     control = [
         ".control",
         "save " + " ".join(saves),
-        f"tran {PRINT_STEP_NS:g}n {stop:g}n uic",
+        f"tran {PRINT_STEP_NS:g}n {stop:g}n 0 {MAX_STEP_NS:g}n uic",
         "write pattern.raw",
         "rusage time",
         ".endc",

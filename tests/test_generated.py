@@ -28,7 +28,7 @@ def test_pattern_deck_covers_every_cycle():
     print("checking the pattern deck's stop time and clock")
     import pattern_sequence as sequence
     deck = make_benches.pattern()
-    assert f"tran 0.1n {sequence.stop_ns():g}n uic" in deck
+    assert f"tran 0.1n {sequence.stop_ns():g}n 0 0.3n uic" in deck
     assert ".option klu" in deck
     clock = next(line for line in deck.splitlines() if line.startswith("VclkSRC"))
     assert clock.count("{vdd}") == 2 * len(sequence.cycles())

@@ -136,6 +136,21 @@ and ff_hot. The macro's configuration simulates all sixteen columns as that
 extracted netlist. `layout/rule_check.py` measures LU.b and the wide-metal
 spacing rules on the built GDS, and `make test` runs it through pytest.
 
+Columns abut on their Metal3 row lines. VDD and VDDA run on Metal2 inside
+each column and do not reach its edges, so the macro's top level must strap
+them across the sixteen columns. `make abutted` checked three abutted
+columns: DRC and LVS passed, the joint extraction showed no capacitance from
+one column's RBL to a neighbour's bitlines, and a stored 1 read 197.0 mV
+with both neighbours reading 0 against 197.2 mV with both reading 1 (ss,
+1.0 V, 125 C, extracted, no mismatch).
+
+The extracted wire is a set of plain capacitors, which the kit's passive
+corners do not scale, so every corner simulates the drawn wire at its
+nominal value (a `tool:` row in `signoff/pending`). `make wire-corner`
+scales it to the worst passive corner's 1.1 and runs the pattern at ss,
+1.0 V, 125 C, where it read all 512 bits with an access time of 4.71 ns
+(4.53 ns at the nominal wire in the run above).
+
 The column is wider than its bitcells need, because the amplifier sets the
 width. A narrower, taller amplifier would shorten the row lines, which cross
 316 um over sixteen columns.
@@ -153,6 +168,9 @@ kit folder that holds `ihp-sg13g2`.
 | `make gds` | Draws the column into `build/gds/erdcell_column.gds` (part of `make build`). |
 | `make picture` | Draws `doc/column.png` from the built column. |
 | `make crossings` | Outside CI: each block's shortest bench at the crossings that no locked corner holds. |
+| `make abutted` | Outside CI: three drawn columns side by side, with DRC, LVS, their joint extraction and a stored-1 read between two neighbours. |
+| `make load-edges` | Outside CI: RWL0 and SAE of the one-column read bench against all sixteen columns. |
+| `make wire-corner` | Outside CI: the pattern at ss, 1.0 V, 125 C with the drawn wire 10% heavier. |
 
 ## Tools
 
