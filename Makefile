@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-# At most four simulations at once. Eight at once on this machine's eight
-# virtual cores took 1.6 to 1.9 times the CPU time a run takes alone.
-SIGNOFF_JOBS ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
+# Two simulations at once, as on a 2-core machine. The macro's runs are bound
+# by memory traffic: three at once took 1.2 times the CPU time of one alone.
+SIGNOFF_JOBS ?= 2
 
 .PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges clean
 
