@@ -276,7 +276,7 @@ def load_device(name, nodes, part, count):
 
 
 def driver_gates(lines=("HOLD", "WR_EN")):
-    """Return [(line, kind, width um, length um)] of erdcell_writedriver's gates and wires on the lines."""
+    """Return erdcell_writedriver's gate widths {(line, kind, length): um} and wires {line: value} on the lines."""
     gates, wires = {}, {}
     for text in (HERE.parent / "cells" / "erdcell_writedriver.sp").read_text().splitlines():
         words = text.split("$")[0].split()

@@ -152,13 +152,14 @@ Findings of the plan's second version
      - high
      - A 67-cycle pattern (the descending pass only reads), KLU in the
        pattern and offset decks, readsignal on two columns with the other
-       fourteen columns' row-line load, and an offset search of 12
-       transients to 1 mV.
-     - The ``.ci/run`` named in the README took 227 minutes of user CPU in
-       all, 176 of them in the seven pattern runs (23 to 28 minutes each),
-       measured with ``make crossings`` running beside it. That is over
-       the 190-minute budget, so the item stays in ``signoff/pending``. A
-       pattern run at ss, 125 C on a quieter machine took 845 s.
+       fourteen columns' row-line load, an offset search of 12 transients to
+       1 mV, a 0.3 ns maximum step in the pattern and two simulations at
+       once.
+     - The ``.ci/run`` named in the README, with two simulations at once,
+       took 183.7 CPU minutes in all, within the 190-minute budget. Its
+       seven pattern runs took 782 to 918 s of analysis time each, so the
+       typical one is 18 s over the plan's 15 minutes and stays in
+       ``signoff/pending`` with three recorded attempts.
    * - 10
      - Released write bitlines couple a neighbour's falling RBL into a
        stored-1 RBL.

@@ -228,10 +228,33 @@ Run time over the CPU budget
 ----------------------------
 
 The 67-cycle pattern, KLU and the shorter readsignal and offset benches were
-planned to bring the whole run to 190 CPU minutes. With the drawn column
-extracted into all sixteen columns, each pattern run took 23 to 28 minutes of
-ngspice analysis time in the ``.ci/run`` named in the README, against 13 to
-16 minutes on the schematic, and the whole ``.ci/run`` summed 227 CPU
-minutes. ``make crossings`` ran beside it, so part of that is contention. The
-next lever is one drawn column among fifteen schematic ones in the pattern
-bench, which the plan allows once the pattern run grows by more than 15%.
+planned to bring the whole run to 190 CPU minutes. The first ``.ci/run`` with
+the drawn column summed 227 CPU minutes, and each pattern run took 23 to 28
+minutes of ngspice analysis time, against 15 in the plan.
+
+The drawn column was not the cause. Two pattern runs at tt, side by side,
+took 908 s with the extracted column and 892 s on the schematic, so one drawn
+column among fifteen schematic ones would have saved about 2%. The
+trapezoidal method took 918 s. Every macro run spends 90% of its time
+loading the device equations of about 3,000 PSP transistors, so it is
+bound by memory traffic, and runs slow each other down. The first run had
+eight at once, with ``make crossings`` beside them. Three 100 ns pattern runs
+at once took 146 to 150 s each, against 121 s alone.
+
+Three attempts were made on the pattern run:
+
+#. The 67-cycle sequence, KLU and the shorter readsignal and offset benches,
+   in the run above.
+#. The pattern's transient step may grow to 0.3 ns between edges (0.1 ns
+   before). That saved 8% at ss, 1.0 V, 125 C and made the access time
+   there 41 ps longer. With four simulations at once, the whole ``.ci/run``
+   summed 188.7 CPU minutes and the pattern runs took 822 to 952 s.
+#. ``make signoff`` runs two simulations at once, as a 2-core machine would.
+   The whole run summed 183.7 CPU minutes, within the budget, but the
+   pattern runs still took 782 to 918 s, so the typical one is 18 s over
+   the 900 s a run may take.
+
+A looser ``abstol`` (1e-11 A) and ``vntol`` (10 uV) did not change the count of
+Newton iterations, which stays at about 4.6 a timepoint. Fewer iterations a
+timepoint is the next lever, and its cause is not known yet. The item stays
+in ``signoff/pending`` with the typical run's 918 s.

@@ -32,7 +32,7 @@ ADDR|            +---------------v--------------+                               
 ## Results
 
 The tables below come from one `.ci/run` on a clean clone of this repository
-with an empty HOME, on 2026-12-25, which ended `SIGNOFF OPEN` with exit code 0
+with an empty HOME, at commit 00bd473 on 2026-12-26, which ended `SIGNOFF OPEN` with exit code 0
 (`signoff run signoff/column.toml` ended `SIGNOFF PASS`). In every macro-level
 bench the sixteen columns are the drawn column's capacitance-only extraction,
 and every other block is simulated from its schematic. The hold and write
@@ -45,30 +45,30 @@ temperature or mismatch sample that gave it.
 | function_typical | checkerboard and inverse, bits read back correctly, typical corner | at least 512 bits | 512 bits | tt | met, column extracted |
 | function | checkerboard and inverse, bits read back correctly, every corner | at least 512 bits | 512 bits | every corner | met, column extracted |
 | bit_errors | checkerboard and inverse written and read, drawn column extracted | at most 0 bits | 0 bits | every corner | met, column extracted |
-| access_time | clock edge to valid output driving 10 fF, drawn column extracted | at most 5 ns | 4.3728 ns | ss_cold | met, column extracted |
+| access_time | clock edge to valid output driving 10 fF, drawn column extracted | at most 5 ns | 4.4028 ns | ss_cold | met, column extracted |
 | bit_errors_slow_hot | checkerboard and inverse at the slow process, 1.0 V and 125 C | at most 0 bits | 0 bits | ss_cold temp=125 | met, column extracted |
-| access_time_slow_hot | access time at the slow process, 1.0 V and 125 C | at most 5 ns | 4.5327 ns | ss_cold temp=125 | met, column extracted |
-| read_energy | supply energy of one word read | at most 5 pJ | 4.1907 pJ | tt | met, column extracted |
+| access_time_slow_hot | access time at the slow process, 1.0 V and 125 C | at most 5 ns | 4.574 ns | ss_cold temp=125 | met, column extracted |
+| read_energy | supply energy of one word read | at most 5 pJ | 4.1944 pJ | tt | met, column extracted |
 | low_supply | checkerboard and inverse at 0.9 V | at least 512 bits | 512 bits | tt vdd=0.9 | met, column extracted (stretch) |
 | leakage | idle supply current of the macro for each bit | at most 10 nA | 9.7161 nA | ff_hot | met, column extracted |
 | model_agreement | real-number model against the transistors, access time | at most 15 % | none | none | not built |
 | read_signal | read bitline against reference at the sense instant, worse data value, 15 cells leaking | at least 50 mV | 179.31 mV | ff_hot vdd=1.0 sample 25 | met, column extracted |
-| sa_offset | worst sense amplifier offset | at most 25 mV | 33.778 mV | ff_hot vdd=1.0 sample 23 | missed, column extracted (stretch) |
+| sa_offset | worst sense amplifier offset | at most 25 mV | 33.700 mV | ff_hot vdd=1.0 sample 23 | missed, column extracted (stretch) |
 | hold_snm | hold static noise margin at 1.0 V | at least 80 mV | 306.23 mV | ff_hot sample 6 | met, schematic |
 | write_margin | write margin at 1.0 V | at least 100 mV | 260.37 mV | ss_cold sample 10 | met, schematic |
 | logic_bench, reset_known, flow_setup, flow_hold, flow_violations | control logic checks | | none | none | not built |
-| read_signal_sf_hot | read signal, slow NMOS at 125 C | at least 50 mV | 184.71 mV | sf_hot sample 9 | met, column extracted |
-| read_signal_slow | read signal, slow process at both temperatures | at least 50 mV | 94.139 mV | ss_cold (-40 C) sample 5 | met, column extracted |
-| sa_offset_sf_hot | worst offset, slow NMOS at 125 C | at most 25 mV | 34.938 mV | sf_hot sample 23 | missed, column extracted (stretch) |
-| sa_offset_slow | worst offset, slow process at both temperatures | at most 25 mV | 34.492 mV | ss_cold temp=125 sample 23 | missed, column extracted (stretch) |
+| read_signal_sf_hot | read signal, slow NMOS at 125 C | at least 50 mV | 187.30 mV | sf_hot sample 9 | met, column extracted |
+| read_signal_slow | read signal, slow process at both temperatures | at least 50 mV | 92.951 mV | ss_cold (-40 C) sample 5 | met, column extracted |
+| sa_offset_sf_hot | worst offset, slow NMOS at 125 C | at most 25 mV | 34.403 mV | sf_hot sample 23 | missed, column extracted (stretch) |
+| sa_offset_slow | worst offset, slow process at both temperatures | at most 25 mV | 34.177 mV | ss_cold temp=125 sample 23 | missed, column extracted (stretch) |
 
 The goals of the same run, read signal less worst offset:
 
 | Goal | Limit | Value |
 |---|---|---|
-| read_margin_mv (ff_hot, 1.0 and 1.32 V) | at least 50 mV | 145.53 mV |
-| read_margin_sf_hot_mv | at least 50 mV | 149.77 mV |
-| read_margin_slow_mv (ss, -40 and 125 C) | at least 50 mV | 59.65 mV |
+| read_margin_mv (ff_hot, 1.0 and 1.32 V) | at least 50 mV | 145.70 mV |
+| read_margin_sf_hot_mv | at least 50 mV | 152.90 mV |
+| read_margin_slow_mv (ss, -40 and 125 C) | at least 50 mV | 58.77 mV |
 
 The slow goal is met with little room. Its read signal is the stored 0 at
 ss, -40 C, which the SAE chain now samples two stages earlier to meet the
@@ -80,13 +80,13 @@ The pattern bench at each corner of that run (column extracted, slowest of the
 
 | Corner | Bits correct | Access | RWL from CLK | SAE from CLK | Read energy |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 512 | 2.38 ns | 0.58 ns | 1.09 ns | 4.19 pJ |
-| tt, 0.9 V, 27 C | 512 | 4.76 ns | 1.16 ns | 2.02 ns | 2.29 pJ |
-| ss, 1.0 V, -40 C | 512 | 4.37 ns | 1.09 ns | 1.77 ns | 2.78 pJ |
-| ss, 1.0 V, 125 C | 512 | 4.53 ns | 1.07 ns | 1.95 ns | 2.85 pJ |
-| sf, 1.0 V, 125 C | 512 | 3.74 ns | 0.86 ns | 1.65 ns | 2.93 pJ |
-| fs, 1.0 V, -40 C | 512 | 3.45 ns | 0.88 ns | 1.49 ns | 2.83 pJ |
-| ff, 1.32 V, 125 C | 512 | 1.94 ns | 0.45 ns | 0.98 ns | 5.55 pJ |
+| tt, 1.2 V, 27 C | 512 | 2.38 ns | 0.58 ns | 1.10 ns | 4.19 pJ |
+| tt, 0.9 V, 27 C | 512 | 4.79 ns | 1.16 ns | 2.04 ns | 2.30 pJ |
+| ss, 1.0 V, -40 C | 512 | 4.40 ns | 1.09 ns | 1.78 ns | 2.79 pJ |
+| ss, 1.0 V, 125 C | 512 | 4.57 ns | 1.07 ns | 1.96 ns | 2.87 pJ |
+| sf, 1.0 V, 125 C | 512 | 3.74 ns | 0.86 ns | 1.66 ns | 2.93 pJ |
+| fs, 1.0 V, -40 C | 512 | 3.45 ns | 0.88 ns | 1.50 ns | 2.83 pJ |
+| ff, 1.32 V, 125 C | 512 | 1.94 ns | 0.45 ns | 0.98 ns | 5.53 pJ |
 
 The leak bench of the same run gave 9.72 nA a bit at ff_hot with all zeros
 stored (cells 2.27, periphery 7.45, VREF 0.001 nA a bit). The read energy has
@@ -95,18 +95,35 @@ and SAE carry their extracted wire across sixteen 19.8 um columns.
 
 ### Run time
 
-The whole `.ci/run` above took 40 minutes 12 s of wall time on the 8-core
-machine and 13,641 s (227 minutes) of user CPU time in all, against the plan's
-budget of 190 minutes for the whole `signoff run`. `make crossings` ran beside
-it on three more cores, so both figures are inflated by contention. The seven
-pattern runs summed 10,581 s of ngspice analysis time (176 minutes, 1,360 to
-1,652 s each), against 15 minutes a run in the plan. A pattern run at ss,
-1.0 V, 125 C with less load on the machine took 845 s. The other benches'
-share is the rest, about 50 CPU minutes: 150 offset searches of 12
-transients, 150 readsignal runs on two columns with the row-line load, 300
-hold and write runs, one leak run of 2 us and the bitcell fault's rerun of the
-write row (67 s of wall time). The CPU budget and the pattern run's 15 minutes
-stand in `signoff/pending`.
+`make signoff` runs two simulations at once, as a 2-core machine would. The
+whole `.ci/run` above took 1 hour 32 minutes of wall time and 11,025 s of CPU
+time in all (10,920 s user and 104 s system, from `/usr/bin/time`), which is
+183.7 CPU minutes against the plan's budget of 190 for the whole run.
+
+| Share | CPU time | How it was measured |
+|---|---|---|
+| Seven pattern runs | 6,018 s (100.3 min) | ngspice's own analysis time of each run |
+| Everything else | 5,007 s (83.4 min) | the rest of the total |
+
+The rest holds 150 offset searches, 150 readsignal runs, 150 hold and 150
+write runs, one leak run, the bitcell fault's rerun of the write row, the
+column's configuration, pytest and the build. One run of each bench alone at
+ff_hot took 17.2 s (offset), 10.3 s (readsignal), 1.8 s (hold) and 3.2 s
+(write) of user time, so the offset and readsignal runs make up most of it.
+
+| Pattern run | Analysis time |
+|---|---|
+| tt, 1.2 V, 27 C | 917.9 s |
+| ff, 1.32 V, 125 C | 900.0 s |
+| fs, 1.0 V, -40 C | 897.3 s |
+| ss, 1.0 V, -40 C | 873.8 s |
+| sf, 1.0 V, 125 C | 832.1 s |
+| ss, 1.0 V, 125 C | 814.4 s |
+| tt, 0.9 V, 27 C | 782.4 s |
+
+The typical run is 18 s over the plan's 15 minutes for one pattern run, and
+the ff run reaches it. That item stands in `signoff/pending` with the
+attempts in the design failures ("Run time over the CPU budget").
 
 ## Layout
 
