@@ -249,7 +249,7 @@ supply or from VREF, so no stability or start-up row applies.
 | `cells/` | One SPICE subcircuit a file. `erdcell_core.sp` is typed out by `make_core.py`. |
 | `rtl/` | The control latches in SystemVerilog, their Yosys script and the script that types the synthesised netlist into SPICE. |
 | `layout/` | The SG13G2 rule and layer map, the parameterised transistor, contact, via and tap cells, the column script, the rule check and the picture script. |
-| `benches/` | ngspice decks and their Python measurements. `make_benches.py` types out the macro-level decks. |
+| `benches/` | ngspice decks and their Python measurements. `make_benches.py` types out the macro-level decks and the row-line load fixture, whose wires `column_wires.py` sums from the drawn column's extraction. |
 | `signoff/` | The macro's configuration, the drawn column's configuration, the locked limits and the pending list. |
 | `tests/` | pytest tests, their inputs and the planted faults. |
 | `doc/` | The design review table, the design failures and the picture of the drawn column. |
