@@ -165,8 +165,8 @@ The extracted wire is a set of plain capacitors, which the kit's passive
 corners do not scale, so every corner simulates the drawn wire at its
 nominal value (a `tool:` row in `signoff/pending`). `make wire-corner`
 scales it to the worst passive corner's 1.1 and runs the pattern at ss,
-1.0 V, 125 C, where it read all 512 bits with an access time of 4.71 ns
-(4.53 ns at the nominal wire in the run above).
+1.0 V, 125 C, where it read all 512 bits with an access time of 4.78 ns
+(4.57 ns at the nominal wire in the run above), run once at b9ee5c4.
 
 The column is wider than its bitcells need, because the amplifier sets the
 width. A narrower, taller amplifier would shorten the row lines, which cross
