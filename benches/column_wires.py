@@ -17,17 +17,24 @@ LINES = ("RWL0", "WWL0", "SAE", "PCH_N", "VREF", "rbl", "xsa_ref")
 TABLE_NAME = {"RWL0": "RWL", "WWL0": "WWL", "rbl": "RBL", "xsa_ref": "REF"}
 
 
+def capacitor_fields(line):
+    """Return the words of a C element's line, or None for any other line."""
+    words = line.split()
+    if not words or not words[0].upper().startswith("C"):
+        return None
+    if len(words) < 4:
+        raise ValueError(f"unparsed capacitor line: {line!r}")
+    return words
+
+
 def capacitors(text):
     """Return {(net, net): fF} of the C lines of an extracted netlist."""
     found = {}
     for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("C"):
-            continue
-        if len(words) < 4:
-            raise ValueError(f"unparsed capacitor line: {line!r}")
-        pair = tuple(sorted(words[1:3]))
-        found[pair] = found.get(pair, 0.0) + float(words[3]) * 1e15
+        words = capacitor_fields(line)
+        if words:
+            pair = tuple(sorted(words[1:3]))
+            found[pair] = found.get(pair, 0.0) + float(words[3]) * 1e15
     if not found:
         raise ValueError("no capacitor in the extracted netlist")
     return found
@@ -38,6 +45,7 @@ def wire_table(text):
     caps = capacitors(text)
     table = {}
     kept = set()
+    found = set()
     for line in LINES:
         name = TABLE_NAME.get(line, line)
         for pair, value in caps.items():
@@ -51,9 +59,8 @@ def wire_table(text):
                 node = "VSS"
             key = name if name in ("RWL", "WWL") else (name, node)
             table[key] = table.get(key, 0.0) + value
-    missing = [TABLE_NAME.get(line, line) for line in LINES
-               if not any((key == TABLE_NAME.get(line, line) or key[0] == TABLE_NAME.get(line, line))
-                          for key in table)]
+            found.add(name)
+    missing = [TABLE_NAME.get(line, line) for line in LINES if TABLE_NAME.get(line, line) not in found]
     if missing:
         raise ValueError(f"no wire on {', '.join(missing)} in the extracted netlist")
     return {key: round(value, 2) for key, value in table.items()}

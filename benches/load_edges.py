@@ -12,12 +12,11 @@ EDGES = """
 meas tran t_wl_en when v(wl_en)=$&half rise=1
 meas tran t_pch_n when v(pch_n)=$&half rise=1
 meas tran t_rwl0 when v(rwl0)=$&half rise=1
-meas tran t_sae_edge when v(sae)=$&half rise=1
 """
 
 
 def with_edges(deck):
-    """Return the deck measuring WL_EN, PCH_N, RWL0 and SAE at mid-rail on a 5 ps step."""
+    """Return the deck measuring WL_EN, PCH_N and RWL0 at mid-rail, beside its SAE, on a 5 ps step."""
     for old, new in [("save v(vdd) v(sae)", "save v(vdd) v(sae) v(rwl0) v(pch_n) v(wl_en)"),
                      ("let half = supply / 2\n", "let half = supply / 2\n" + EDGES),
                      ("tran 20p 9.0n uic", "tran 5p 9.0n uic")]:

@@ -10,6 +10,9 @@ from pattern import vector_names
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "cells"))
 import make_core  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+from netlist import read_devices  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 WORDS = seq.WORDS
 BITS = seq.BITS
@@ -277,17 +280,16 @@ def load_device(name, nodes, part, count):
 
 def driver_gates(lines=("HOLD", "WR_EN")):
     """Return erdcell_writedriver's gate widths {(line, kind, length): um} and wires {line: value} on the lines."""
+    cell = HERE.parent / "cells" / "erdcell_writedriver.sp"
     gates, wires = {}, {}
-    for text in (HERE.parent / "cells" / "erdcell_writedriver.sp").read_text().splitlines():
+    for model, _, gate, _, width, length in read_devices(cell).values():
+        if gate in lines:
+            key = (gate, model[len("sg13_lv_"):], length)
+            gates[key] = gates.get(key, 0.0) + width
+    for text in cell.read_text().splitlines():
         words = text.split("$")[0].split()
-        if len(words) < 5 or not words[0].startswith("X"):
-            continue
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        if len(words) > 5 and words[5].startswith("sg13_lv_") and words[2] in lines:
-            key = (words[2], words[5][len("sg13_lv_"):], float(values["l"].rstrip("u")))
-            gates[key] = gates.get(key, 0.0) + float(values["w"].rstrip("u"))
-        elif words[3] == "cparasitic" and words[1] in lines:
-            wires[words[1]] = values["c"]
+        if len(words) > 4 and words[3] == "cparasitic" and words[1] in lines:
+            wires[words[1]] = dict(word.split("=", 1) for word in words[4:])["c"]
     if {line for line, _, _ in gates} != set(lines) or set(wires) != set(lines):
         raise ValueError("erdcell_writedriver has no gate or wire on one of " + ", ".join(lines))
     return gates, wires

@@ -4,15 +4,15 @@
 import sys
 from pathlib import Path
 
+from column_wires import capacitor_fields
+
 
 def scale(text, factor):
     """Return the netlist with every C element's value multiplied by factor."""
     lines, count = [], 0
     for line in text.splitlines():
-        words = line.split()
-        if words and words[0].upper().startswith("C"):
-            if len(words) < 4:
-                raise ValueError(f"unparsed capacitor line: {line!r}")
+        words = capacitor_fields(line)
+        if words:
             words[3] = f"{float(words[3]) * factor:.6g}"
             line = " ".join(words)
             count += 1

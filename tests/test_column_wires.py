@@ -1,6 +1,5 @@
 """Wire table of the row-line load fixture against the drawn column's extraction."""
 
-import os
 import shutil
 import subprocess
 import sys
@@ -67,7 +66,7 @@ def test_fixture_follows_the_drawn_column(tmp_path):
     print("extracting the drawn column and comparing its wires with the fixture's table")
     subprocess.run(["signoff", "extract", "signoff/column.toml", "erdcell_column", "-j", "1",
                     "--to", str(tmp_path / "extracted"), "--out", str(tmp_path / "run")],
-                   cwd=ROOT, check=True, env={**os.environ})
+                   cwd=ROOT, check=True)
     table = column_wires.wire_table((tmp_path / "extracted" / "erdcell_column.spice").read_text())
     assert set(table) == set(make_benches.COLUMN_WIRE_FF)
     for key, value in table.items():
