@@ -112,12 +112,12 @@ def core_loads():
     return lines
 
 
-def readsignal():
-    edge = 4.0
-    lines = ["readsignal: read signal at the sense instant, 15 cells leaking against it"]
+def read_column_lines(title, clock):
+    """Return the lines of a one-word read by two drawn columns with the rest's load."""
+    lines = [title]
     lines += supplies() + [""]
     lines += ["* read word 0 on one rising edge"]
-    lines += pwl_driver("clk", [(0, "0"), (edge, "1")], "sg13g2_buf_4")
+    lines += pwl_driver("clk", clock, "sg13g2_buf_4")
     for bit in range(4):
         lines += static_driver(f"addr{bit}", 0)
     for bit in range(READ_COLUMNS):
@@ -180,7 +180,13 @@ def readsignal():
         lines.append(f".ic v(xcol{bit}.rbl)={{vdd}} v(xcol{bit}.xsa.ref)={{{VREF_FRACTION}*vdd}}")
     lines.append(".ic v(xsenseload.ref)={" f"{VREF_FRACTION}*vdd" "} v(xsenseload.rbl)={vdd}")
     lines.append("")
+    return lines
 
+
+def readsignal():
+    edge = 4.0
+    lines = read_column_lines("readsignal: read signal at the sense instant, 15 cells leaking against it",
+                              [(0, "0"), (edge, "1")])
     saves = ["v(vdd)", "v(sae)"]
     for bit in range(READ_COLUMNS):
         col = f"xcol{bit}"
@@ -222,6 +228,75 @@ def readsignal():
         ".endc",
         ".end",
     ]
+    return "\n".join(lines + control) + "\n"
+
+
+def model_column():
+    edge, fall = 4.0, 9.0
+    lines = read_column_lines("model column: timer, decoder and two drawn columns for the model's parameters",
+                              [(0, "0"), (edge, "1"), (fall, "0")])
+    lines += [
+        "* input delay cell into a control latch",
+        *pwl_driver("ain", [(0, "0"), (1.0, "1"), (2.5, "0")]),
+        "Xdelay ain aout vdd 0 erdcell_indelay",
+        "Xdelayload aq aout hold vdd vdd 0 sg13g2_dllrq_1",
+        "",
+    ]
+    saves = ["v(vdd)", "v(clk)", "v(hold)", "v(pch_n)", "v(rwl0)", "v(sae)", "v(ain)", "v(aout)",
+             "v(xcol0.rbl)", "v(xcol0.xsa.ref)", "v(xcol1.rbl)", "v(xcol1.xsa.ref)"]
+    control = [
+        ".control",
+        "save " + " ".join(saves),
+        f"tran 20p {fall + 3}n uic",
+        "meas tran supply find v(vdd) at=1n",
+        "let half = supply / 2",
+        "",
+        "* timer and decoder edges",
+        "meas tran t_clk when v(clk)=$&half rise=1 from=3n",
+        "meas tran t_clk_fall when v(clk)=$&half fall=1 from=3n",
+        "meas tran t_hold when v(hold)=$&half rise=1 from=3n",
+        "meas tran t_release when v(hold)=$&half fall=1 from=t_clk_fall",
+        "meas tran t_pch when v(pch_n)=$&half rise=1 from=3n",
+        "meas tran t_rwl when v(rwl0)=$&half rise=1 from=3n",
+        "meas tran t_sae when v(sae)=$&half rise=1 from=3n",
+        "",
+        "* input delay, the slower edge",
+        "meas tran t_in_rise when v(ain)=$&half rise=1",
+        "meas tran t_out_rise when v(aout)=$&half rise=1",
+        "meas tran t_in_fall when v(ain)=$&half fall=1",
+        "meas tran t_out_fall when v(aout)=$&half fall=1",
+        "let delay_rise = t_out_rise - t_in_rise",
+        "let delay_fall = t_out_fall - t_in_fall",
+        "let t_indelay_ns = delay_rise * 1e9",
+        "if delay_fall > delay_rise",
+        "  let t_indelay_ns = delay_fall * 1e9",
+        "end",
+        "",
+        "* column 1 reads its 0, the slope over the first 100 mV",
+        "let upper = supply - 0.05",
+        "let lower = supply - 0.15",
+        "meas tran t_upper when v(xcol1.rbl)=$&upper fall=1 from=t_rwl",
+        "meas tran t_lower when v(xcol1.rbl)=$&lower fall=1 from=t_rwl",
+        "let slope_v_per_ns = 0.1 / ((t_lower - t_upper) * 1e9)",
+        "",
+        "* read signals at the sense instant",
+        "let diff0 = v(xcol0.rbl) - v(xcol0.xsa.ref)",
+        "let diff1 = v(xcol1.xsa.ref) - v(xcol1.rbl)",
+        "meas tran s0 find diff0 at=t_sae",
+        "meas tran s1 find diff1 at=t_sae",
+        "",
+        "let t_hold_ns = (t_hold - t_clk) * 1e9",
+        "let t_release_ns = (t_release - t_clk_fall) * 1e9",
+        "let t_pch_ns = (t_pch - t_clk) * 1e9",
+        "let t_rwl_ns = (t_rwl - t_clk) * 1e9",
+        "let t_sae_ns = (t_sae - t_clk) * 1e9",
+        "let one_signal_mv = s0 * 1e3",
+        "let zero_signal_mv = s1 * 1e3",
+    ]
+    for name in ("t_indelay_ns", "t_hold_ns", "t_release_ns", "t_pch_ns", "t_rwl_ns", "t_sae_ns",
+                 "slope_v_per_ns", "one_signal_mv", "zero_signal_mv"):
+        control.append(f'echo "{name} = ${name}"'.replace(f"${name}", f"$&{name}"))
+    control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
@@ -556,6 +631,7 @@ def leak(clocked=False):
 DECKS = {
     "erdcell_rowload.sp": rowload,
     "readsignal.sp": readsignal,
+    "model_column.sp": model_column,
     "pattern.sp": pattern,
     "leak.sp": leak,
     "leak_clocked.sp": lambda: leak(clocked=True),

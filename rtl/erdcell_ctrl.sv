@@ -1,12 +1,14 @@
 // erdcell control latches
 
-module erdcell_ctrl (
+module erdcell_ctrl #(
+  parameter int ADDRESS_BITS = 4
+) (
   input  logic        hold,
   input  logic        rst_n,
   input  logic        ce,
   input  logic        we,
-  input  logic [3:0]  a,
-  output logic [3:0]  addr,
+  input  logic [ADDRESS_BITS-1:0] a,
+  output logic [ADDRESS_BITS-1:0] addr,
   output logic        read,
   output logic        write
 );
