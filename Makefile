@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 # by memory traffic: three at once took 1.2 times the CPU time of one alone.
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges clean
+.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 clean
 
 all: build pattern
 
@@ -92,6 +92,21 @@ load-edges: build
 	$(PYTHON) benches/load_edges.py build/load_edges
 	$(SIGNOFF) sim benches/load_edges.toml edges_fixture edges_core --corner ss_cold --at temp=125 \
 	  --at vdd=1.0 --samples 0 -j 2 --out build/load_edges/run
+
+# Outside CI: the model bench at every corner and at ss, 1.0 V, 125 C, for the model's own runs
+MODEL_CORNERS := tt,ss_cold,sf_hot,fs_cold,ff_hot
+
+model-runs: build
+	$(SIGNOFF) sim signoff/erdcell.toml model --corner $(MODEL_CORNERS) --samples 0 -j 3 --out build/model/corners
+	$(SIGNOFF) sim signoff/erdcell.toml model --corner ss_cold --at temp=125 --samples 0 -j 1 --out build/model/slow_hot
+
+# Outside CI: March C- on 16 words in the model, with two data backgrounds
+march: model-runs
+	$(PYTHON) model/predict.py march build/model
+
+# Outside CI: the 64-word array with the same column in the model
+words64: model-runs
+	$(PYTHON) model/predict.py words64 build/model
 
 clean:
 	rm -rf build
