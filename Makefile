@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 # by memory traffic: three at once took 1.2 times the CPU time of one alone.
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges clean
+.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges flow clean
 
 all: build pattern
 
@@ -92,6 +92,10 @@ load-edges: build
 	$(PYTHON) benches/load_edges.py build/load_edges
 	$(SIGNOFF) sim benches/load_edges.toml edges_fixture edges_core --corner ss_cold --at temp=125 \
 	  --at vdd=1.0 --samples 0 -j 2 --out build/load_edges/run
+
+# Route the control logic with the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 clean:
 	rm -rf build

@@ -198,6 +198,25 @@ Findings of the plan's second version
        mismatch, after the SAE chain was shortened by two stages: the
        stored 0 was 0.44 V below its reference at SAE and the stored 1
        0.20 V above it.
+   * - 13
+     - The control latches miss their hold or removal time after HOLD
+       rises, or the address reaches the predecoder after the next CLK
+       edge, at a Liberty corner that no transistor bench runs, or the
+       routed logic breaks a routing or antenna rule.
+     - medium
+     - The logic goes through the kit's stock OpenROAD flow
+       (``flow/flow.py``) at the slow and fast Liberty corners with a 5%
+       derate. Its constraints clock the latches from HOLD, with the
+       macro's HOLD, input delay and predecode edges taken from the
+       schematic at ss (-40 and 125 C), tt and ff_hot.
+     - The flow bench (rows flow_setup, flow_hold and flow_violations)
+       prints the worst slack over both corners of the routed and
+       extracted logic and its routing and antenna violations. Its run of
+       2026-12-26 05:22 UTC gave 1.49 ns setup and 0.17 ns hold slack and
+       no violation. The flow met hold and removal with five delay cells
+       (RST_N and A[3:0]) behind its own clock tree, which the macro's
+       netlist from ``rtl/synth.tcl`` does not contain. A pytest case
+       checks the reading of the flow's reports.
 
 Crossings
 ---------
