@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 # by memory traffic: three at once took 1.2 times the CPU time of one alone.
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 clean
+.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 flow clean
 
 all: build pattern
 
@@ -107,6 +107,10 @@ march: model-runs
 # Outside CI: the 64-word array with the same column in the model
 words64: model-runs
 	$(PYTHON) model/predict.py words64 build/model
+
+# Route the control logic with the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 clean:
 	rm -rf build
