@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 # by memory traffic: three at once took 1.2 times the CPU time of one alone.
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 flow clean
+.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 plots flow clean
 
 all: build pattern
 
@@ -107,6 +107,16 @@ march: model-runs
 # Outside CI: the 64-word array with the same column in the model
 words64: model-runs
 	$(PYTHON) model/predict.py words64 build/model
+
+# Outside CI: the datasheet's plots, from their own runs and from the mismatch
+# samples of the last `make signoff` (build/signoff)
+plots: build
+	$(SIGNOFF) sim signoff/erdcell.toml model --corner tt --at vdd=1.0,1.2,1.32 --at temp=-40,27,125 \
+	  --samples 0 -j 3 --out build/plots/access
+	$(SIGNOFF) sim signoff/erdcell.toml hold --corner tt --samples 0 -j 1 --out build/plots/hold
+	$(SIGNOFF) sim signoff/erdcell.toml leak --corner ff_hot --at temp=-40,27,85,125 --samples 0 -j 2 \
+	  --out build/plots/leak
+	$(PYTHON) benches/plots.py build/plots build/signoff doc
 
 # Route the control logic with the stock OpenROAD flow, in build/flow
 flow:

@@ -29,6 +29,10 @@ OFFSET_MV = 35.0
 REFERENCE_EDGE_NS = 6.0
 REFERENCE_RESET_NS = 2.0
 
+# The transistor read is judged over 7 ns after its edge, which holds the
+# slowest access (4.6 ns at ss, 1.0 V, 125 C) with room for Q to settle.
+REFERENCE_WINDOW_NS = 7.0
+
 
 class BenchError(RuntimeError):
     pass
@@ -154,7 +158,7 @@ def bitline_wire_ff(netlist_text):
     return total
 
 
-def parameters(column, cell, amplifier, wire_ff):
+def parameters(column, cell, amplifier, wire_ff, vdd):
     """Return the model's parameters from the block figures."""
     found = {name: column[name] for name in ("t_indelay_ns", "t_hold_ns", "t_release_ns", "t_pch_ns",
                                              "t_rwl_ns", "t_sae_ns")}
@@ -168,6 +172,20 @@ def parameters(column, cell, amplifier, wire_ff):
     if found["c_fixed_ff"] <= 0:
         raise BenchError(f"the RBL of {total_ff:.2f} fF is less than its {seq.WORDS} cells' "
                          f"{seq.WORDS * found['c_cell_ff']:.2f} fF")
+
+    # What the drawn column's stored 1 lost by SAE beyond its leakage is coupling
+    others = seq.WORDS - 1
+    floating_ns = column["t_sae_ns"] - column["t_pch_ns"]
+    wordline_ns = column["t_sae_ns"] - column["t_rwl_ns"]
+    leak_one_mv = (others * cell["i_leak_on_na"] * floating_ns + cell["i_selected_na"] * wordline_ns) / total_ff
+    found["coupling_mv"] = (1 - decks.VREF_FRACTION) * vdd * 1e3 - leak_one_mv - column["one_signal_mv"]
+
+    # The stored 0's fall at SAE sets when its read current effectively starts
+    leak_zero_mv = others * cell["i_leak_off_na"] * floating_ns / total_ff
+    fall_mv = (column["zero_signal_mv"] + (1 - decks.VREF_FRACTION) * vdd * 1e3
+               - found["coupling_mv"] - leak_zero_mv)
+    found["t_read_ns"] = column["t_sae_ns"] - fall_mv / (column["slope_v_per_ns"] * 1e3)
+
     found.update(amplifier)
     found["offset_mv"] = OFFSET_MV
     return found, total_ff
@@ -214,7 +232,7 @@ def array_before(cycles, index, words=seq.WORDS):
 def reference_deck(array, word, previous):
     """Return a deck that reads word once from the macro holding array, Q starting at previous."""
     edge = REFERENCE_EDGE_NS
-    stop = edge + seq.PERIOD_NS + 1.0
+    stop = edge + REFERENCE_WINDOW_NS + 1.0
     lines = ["model reference: one read of the macro on transistors"]
     lines += decks.supplies() + [""]
     lines += ["* clock, reset and a read of one word"]
@@ -237,7 +255,7 @@ def reference_deck(array, word, previous):
         high = previous >> bit & 1
         lines.append(f".ic v(xdut.xcore.xcol{bit}.xsa_lq)={{{high}*vdd}} "
                      f"v(xdut.xcore.xcol{bit}.xsa_lqb)={{{1 - high}*vdd}}")
-    saves = [name if name.startswith("i(") else f"v({name})" for name in vector_names()]
+    saves = [name if name.startswith("i(") else f"v({name})" for name in vector_names() + ["i(vvref)"]]
     lines += [
         "",
         ".control",
@@ -251,19 +269,25 @@ def reference_deck(array, word, previous):
 
 
 def reference_read(folder, header, netlist, array, word, previous, vdd):
-    """Return (correct bits, access ns or None, sae ns) of the transistor read."""
+    """Return (correct bits, access ns or None, sae ns or None, VREF charge fC) of the transistor read."""
     text, _ = reference_deck(array, word, previous)
     run = folder / "reference"
     simulate(folder, "reference", text, header, netlist, drawn=False)
-    wave = waveforms(*read_transient(run / "reference.raw", vector_names()))
-    period = seq.PERIOD_NS * 1e-9
-    clock = clock_edge(wave.time, wave.clk, vdd, REFERENCE_EDGE_NS * 1e-9, period)
-    if clock + period > wave.time[-1] + 1e-12:
-        raise BenchError("the reference read ends before its cycle does")
-    read = measure_read(wave, vdd, seq.Cycle("read", word, array[word]), 0, clock, period)
+    time, vectors = read_transient(run / "reference.raw", vector_names() + ["i(vvref)"])
+    wave = waveforms(time, vectors)
+    window = REFERENCE_WINDOW_NS * 1e-9
+    clock = clock_edge(wave.time, wave.clk, vdd, REFERENCE_EDGE_NS * 1e-9, window)
+    if clock + window > wave.time[-1] + 1e-12:
+        raise BenchError("the reference read ends before its window does")
+    read = measure_read(wave, vdd, seq.Cycle("read", word, array[word]), 0, clock, window)
     access = None if read.access is None else read.access * 1e9
     sense = None if read.sae is None else (read.sae - clock) * 1e9
-    return read.correct, access, sense
+
+    # charge drawn from the VREF source over the read
+    inside = (time >= clock) & (time <= clock + window)
+    current = -vectors["i(vvref)"][inside]
+    charge_fc = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time[inside]))) * 1e15
+    return read.correct, access, sense, charge_fc
 
 
 def main():
@@ -284,7 +308,7 @@ def main():
         amplifier, fit_ns = amplifier_fit(amplifier_cases(simulate(
             folder, "amplifier", (HERE / "model_amp.sp").read_text(), header, netlist)), vdd)
         wire_ff = bitline_wire_ff(Path(netlist).read_text())
-        params, total_ff = parameters(column, cell, amplifier, wire_ff)
+        params, total_ff = parameters(column, cell, amplifier, wire_ff, vdd)
         params_path = folder / "erdcell_model.params"
         params_path.write_text("".join(f"{name} {value:.6g}\n" for name, value in params.items()))
         print(f"model: RBL {total_ff:.2f} fF, decision fit within {fit_ns * 1e3:.1f} ps", flush=True)
@@ -312,7 +336,7 @@ def main():
         array = array_before(cycles, index)
         if any(value is None for value in array):
             raise BenchError(f"a word is unwritten before cycle {index}")
-        correct, reference, sense = reference_read(folder, header, netlist, array, word, previous, vdd)
+        correct, reference, sense, vref_fc = reference_read(folder, header, netlist, array, word, previous, vdd)
     except (BenchError, MeasurementError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -323,6 +347,7 @@ def main():
     print(f"model_errors = {model_errors}")
     print(f"reference_errors = {seq.BITS - correct}")
     print(f"rbl_ff = {total_ff:.3f}")
+    print(f"vref_fc = {vref_fc:.2f}")
     if sense is not None:
         print(f"reference_sense_ns = {sense:.4f}")
     if reference is None:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "erdcell_model.sv", ROOT / "rtl" / "erdcell_ctrl.sv", ROOT / "benches" / "model_run.sv"]
-CORNERS = ("tt", "ss_cold", "ss_cold_temp_125", "sf_hot", "fs_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_cold_temp_125.0", "sf_hot", "fs_cold", "ff_hot")
 ONES = 0xFFFF
 
 
@@ -49,6 +49,8 @@ def worst_leak(words):
 
 def run_model(folder, params, words, vdd, cycles):
     """Run the model on cycles and return (reads, errors, slowest access ns, weakest signal mV)."""
+    folder = folder.resolve()
+    params = params.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     listing = folder / "cycles.txt"
     listing.write_text("".join(f"{op} {word} {data:04x}\n" for op, word, data, _ in cycles))

@@ -29,6 +29,7 @@ module erdcell_model #(
   real t_release_ns  = 0.25;   // CLK falling to HOLD falling
   real t_pch_ns      = 0.10;   // CLK rising to the end of precharge
   real t_rwl_ns      = 0.45;   // CLK rising to RWL at mid-rail
+  real t_read_ns     = 0.70;   // CLK rising to the start of a stored 0's RBL fall
   real t_sae_ns      = 1.30;   // CLK rising to SAE at mid-rail
   real i_read_ua     = 30.0;   // selected cell storing 0, RBL at VDD
   real i_leak_on_na  = 2.0;    // unselected cell storing 0
@@ -36,6 +37,7 @@ module erdcell_model #(
   real i_selected_na = 0.2;    // selected cell storing 1
   real c_cell_ff     = 1.2;    // RBL capacitance that each word adds
   real c_fixed_ff    = 5.0;    // RBL capacitance of precharge and amplifier
+  real coupling_mv   = 10.0;   // RBL less REF lost to the row-line edges by SAE
   real kick_one_mv   = -10.0;  // RBL less REF moved by SAE, deciding a 1
   real kick_zero_mv  = 10.0;   // the same, deciding a 0
   real t0_ns         = 0.15;   // amplifier decision, fixed part
@@ -65,6 +67,7 @@ module erdcell_model #(
     if (name == "t_release_ns") begin t_release_ns = value; return 1; end
     if (name == "t_pch_ns") begin t_pch_ns = value; return 1; end
     if (name == "t_rwl_ns") begin t_rwl_ns = value; return 1; end
+    if (name == "t_read_ns") begin t_read_ns = value; return 1; end
     if (name == "t_sae_ns") begin t_sae_ns = value; return 1; end
     if (name == "i_read_ua") begin i_read_ua = value; return 1; end
     if (name == "i_leak_on_na") begin i_leak_on_na = value; return 1; end
@@ -72,6 +75,7 @@ module erdcell_model #(
     if (name == "i_selected_na") begin i_selected_na = value; return 1; end
     if (name == "c_cell_ff") begin c_cell_ff = value; return 1; end
     if (name == "c_fixed_ff") begin c_fixed_ff = value; return 1; end
+    if (name == "coupling_mv") begin coupling_mv = value; return 1; end
     if (name == "kick_one_mv") begin kick_one_mv = value; return 1; end
     if (name == "kick_zero_mv") begin kick_zero_mv = value; return 1; end
     if (name == "t0_ns") begin t0_ns = value; return 1; end
@@ -191,12 +195,14 @@ module erdcell_model #(
       end
       droop = leak * (t_sae_ns - t_pch_ns) * 1e-9 / capacitance;
 
-      // A stored 0 discharges RBL from its wordline
+      // A stored 0 discharges RBL once its wordline is high enough
       if (stored === 1'b0)
-        droop += i_read_ua * 1e-6 * (t_sae_ns - t_rwl_ns) * 1e-9 / capacitance;
+        droop += i_read_ua * 1e-6 * (t_sae_ns - t_read_ns) * 1e-9 / capacitance;
       else
         droop += i_selected_na * 1e-9 * (t_sae_ns - t_rwl_ns) * 1e-9 / capacitance;
-      rbl = supply - droop;
+
+      // Row-line edges couple into RBL and REF unequally
+      rbl = supply - droop - coupling_mv * 1e-3;
       if (rbl < 0.0) rbl = 0.0;
 
       // Signal at the sense instant, in the direction of the stored value
