@@ -350,3 +350,59 @@ A kit inverter (sg13g2_inv_1) at ff_hot drew 5.2 nA with its input low and
 75 nA, 41 to 52 times its Liberty figure, so the 22 control latches alone
 take about 1.4 uA, or 5.5 nA a bit. These figures come from a short deck run
 once at ff_hot with each cell on its own supply.
+
+The model and its planted fault
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - M1
+     - The model's equations time a read that the transistors don't make: a
+       wordline, SAE or output delay from the wrong block, or a read signal
+       far from the drawn column's, so its March and 64-word runs mislead.
+     - high
+     - The model bench runs the timer, decoder and two drawn columns with the
+       other columns' load, one bitcell and the amplifier in its column at
+       the corner, writes the model's parameters, runs the pattern in the
+       model and reads the pattern's slowest read once on the whole macro.
+     - Row model_agreement at the five corners. The run of 2026-12-26
+       05:31 UTC (extracted column) agreed within 1.27% (3.710 against
+       3.758 ns at sf_hot). Its first cut's signals were far from the
+       column's, which the design failures describe.
+   * - M2
+     - SAE fires two stages early (a designer drops a pair of the sense
+       delay's inverters), so at the slow process a stored 0 has not
+       pulled RBL below REF.
+     - high
+     - Planted as ``tests/faults/fault_sae_chain.patch``. The model bench's
+       transistor read at ss_cold is judged by the project row
+       model_read_slow, a short read row.
+     - On a patched copy at ss_cold the model's sense instant moved from
+       1.71 to 1.33 ns, the model read every stored 0 as 1 (256 wrong bits
+       over the pattern) and the transistor read returned 8 wrong bits, so
+       model_read_slow failed. ``signoff run`` repeats this as the fault's
+       check.
+   * - M3
+     - The same column with 64 words (63 cells leaking on a four times
+       longer RBL) is read with the 16-word timer.
+     - medium
+     - None in this macro, which has 16 words. The model predicts it.
+     - ``make words64``: wrong bits at ss (-40 and 125 C) and fs_cold, where
+       the stored 0 no longer falls below REF by SAE. The datasheet records
+       the table.
+   * - M4
+     - RST_N reaches the control latches without an input delay cell, so a
+       release just after a clock edge meets the latches' removal time with
+       little room.
+     - medium
+     - The datasheet asks for RST_N to rise while CLK is low. The pattern
+       bench releases it 7 ns before the first edge.
+     - The flow's removal check at the slow Liberty corner, about 0.1 ns
+       of slack for a release 0.4 ns after CLK.

@@ -258,3 +258,24 @@ A looser ``abstol`` (1e-11 A) and ``vntol`` (10 uV) did not change the count of
 Newton iterations, which stays at about 4.6 a timepoint. Fewer iterations a
 timepoint is the next lever, and its cause is not known yet. The item stays
 in ``signoff/pending`` with the typical run's 918 s.
+
+Model's read signal against the drawn column
+--------------------------------------------
+
+The model's first cut let a stored 0 discharge RBL from the RWL mid-rail
+crossing at the slope that the drawn column shows over its first 100 mV, and
+took the stored 1 as VDD less VREF less the leakage. Its access times were
+within 1.5% of the transistor read at the five corners, because the decision
+time only follows the logarithm of the signal, but its signals were not. At
+ss, 1.0 V, -40 C it gave 314 mV for the stored 0 where the drawn column has
+175 mV, and at ff_hot 264 mV for the stored 1 where the column has 207 mV
+(model bench, extracted column, run of 2026-12-26 05:26 UTC).
+
+The read current only starts once the wordline is near the rail, which at the
+slow corner is 270 ps after its mid-rail crossing, and the wordline, precharge
+and SAE edges couple into RBL and REF unequally. The model now takes both from
+the drawn column at its own corner: the coupling is what the stored 1 loses by
+SAE beyond its leakage, and the read start is where the stored 0's fall at SAE
+puts it at the measured slope. Its signals then equal the column's at the
+sense instant, and its access times stayed within 1.3% of the transistor read
+(run of 05:31 UTC).
