@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 # by memory traffic: three at once took 1.2 times the CPU time of one alone.
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges clean
+.PHONY: all build ctrl generated gds picture pattern logic test pytest signoff leak-clocked crossings abutted wire-corner load-edges clean
 
 all: build pattern
 
@@ -43,6 +43,11 @@ picture: gds
 # Main job: the pattern bench at the typical corner
 pattern: build
 	$(SIGNOFF) sim signoff/erdcell.toml pattern --corner tt
+
+# Control logic bench and reset test in Icarus, around the model
+logic:
+	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/logic.py reset
 
 test: build pytest signoff
 

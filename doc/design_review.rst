@@ -199,6 +199,64 @@ Findings of the plan's second version
        stored 0 was 0.44 V below its reference at SAE and the stored 1
        0.20 V above it.
 
+Control logic cases
+-------------------
+
+These cases belong to the control latches and are covered by the logic's own
+benches. They are not findings of either review. The figures come from the
+real-number model with its typical parameters around the control RTL, in
+Icarus, and no transistor was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 1
+     - The pattern bench runs 67 cycles in a fixed order, so a decode slip
+       in the control latches that the order misses, an input change soon
+       after the edge that reaches a running access, or a Q that moves in a
+       write or idle cycle goes unseen.
+     - medium
+     - A self-checking bench drives the model with the control RTL inside it
+       through 5000 seeded random cycles of reads, writes and idle cycles.
+       Inputs change 0.4 ns after the edge, or 0.05 ns in one cycle out of
+       16, and the inputs that a cycle ignores are random or unknown. RST_N
+       is pulsed between accesses and held across edges. Every read is
+       compared with the bench's own copy of the array, words never written
+       included, and Q may move only within 5 ns of a read's edge.
+     - ``signoff sim signoff/erdcell.toml logic --corner tt`` (seed 1)
+       printed failures = 0 over 1959 reads (20 of words never written),
+       2037 writes, 965 idle cycles, 35 reset pulses between accesses, 39
+       operations dropped under reset and 290 early input changes.
+   * - 2
+     - The control latches are open while CLK is low, so at power-up
+       unknown inputs give an unknown address, READ and WRITE, and an access
+       can start at the first edge.
+     - high
+     - RST_N resets the six latches asynchronously and takes precedence over
+       HOLD.
+     - The reset test asserts RST_N with the inputs unknown and random, with
+       CLK running, stopped high and stopped low, and counts every unknown
+       bit of the latches' outputs and of Q during reset and after its
+       release. ``signoff sim signoff/erdcell.toml reset --corner tt``
+       printed unknown_outputs = 0 in 771 samples. The same test on the RTL
+       without its reset branch counted 1212 unknown bits, in a copy outside
+       the repository.
+   * - 3
+     - The write enable's polarity slips in the control RTL, so WE high
+       latches a read and WE low a write.
+     - high
+     - The logic bench checks every read and every cycle's Q. The slip is
+       kept as the planted fault ``tests/faults/fault_we_polarity.patch``,
+       which reruns the logic_bench row.
+     - The logic bench on the patched RTL (seed 1, 5000 cycles) printed
+       failures = 5179, so the row fails.
+
 Crossings
 ---------
 

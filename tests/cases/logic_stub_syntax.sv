@@ -1,0 +1,7 @@
+// logic bench stub that does not compile
+
+module logic_stub;
+  initial begin
+    $display("logic: done")
+  end
+endmodule
