@@ -244,9 +244,10 @@ Icarus, and no transistor was simulated for them.
        CLK running, stopped high and stopped low, and counts every unknown
        bit of the latches' outputs and of Q during reset and after its
        release. ``signoff sim signoff/erdcell.toml reset --corner tt``
-       printed unknown_outputs = 0 in 771 samples. The same test on the RTL
-       without its reset branch counted 1212 unknown bits, in a copy outside
-       the repository.
+       printed unknown_outputs = 0 in 771 samples. The same test, run once on a
+       copy of the RTL without its reset branch, counted 1212 unknown bits.
+       RST_N does not reset Q. The model starts Q at 0, so the Q part of
+       the count holds for the model only.
    * - 3
      - The write enable's polarity slips in the control RTL, so WE high
        latches a read and WE low a write.
@@ -254,8 +255,11 @@ Icarus, and no transistor was simulated for them.
      - The logic bench checks every read and every cycle's Q. The slip is
        kept as the planted fault ``tests/faults/fault_we_polarity.patch``,
        which reruns the logic_bench row.
-     - The logic bench on the patched RTL (seed 1, 5000 cycles) printed
-       failures = 5179, so the row fails.
+     - In ``signoff run signoff/erdcell.toml --only faults`` the patched
+       copy, with its control netlist synthesised again by ``make ctrl``,
+       printed failures = 5179 (seed 1, 5000 cycles), so logic_bench failed
+       there. That run was stopped during its clean rerun of every row, which
+       takes the pattern runs, so the faults check itself gave no verdict.
 
 Crossings
 ---------
