@@ -58,7 +58,8 @@ pytest:
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
-	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  /usr/bin/time -f "make: signoff run $$config took %U s user and %S s system CPU, %e s wall" \
+	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 # Outside CI: the macro's current with the clock running
