@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 # by memory traffic: three at once took 1.2 times the CPU time of one alone.
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges clean
+.PHONY: all build ctrl generated gds picture pattern test pytest signoff leak-clocked crossings abutted wire-corner load-edges setup-hold clean
 
 all: build pattern
 
@@ -92,6 +92,10 @@ load-edges: build
 	$(PYTHON) benches/load_edges.py build/load_edges
 	$(SIGNOFF) sim benches/load_edges.toml edges_fixture edges_core --corner ss_cold --at temp=125 \
 	  --at vdd=1.0 --samples 0 -j 2 --out build/load_edges/run
+
+# Outside CI: setup and hold of every input kind at the slowest and fastest crossings
+setup-hold: build
+	$(PYTHON) benches/setup_hold.py --jobs 2 --out build/setup_hold
 
 clean:
 	rm -rf build

@@ -188,6 +188,7 @@ kit folder that holds `ihp-sg13g2`.
 | `make abutted` | Outside CI: three drawn columns side by side, with DRC, LVS, their joint extraction and a stored-1 read between two neighbours. |
 | `make load-edges` | Outside CI: RWL0 and SAE of the one-column read bench against all sixteen columns. |
 | `make wire-corner` | Outside CI: the pattern at ss, 1.0 V, 125 C with the drawn wire 10% heavier. |
+| `make setup-hold` | Outside CI: setup and hold of every input at ss, 1.0 V, 125 C and ff, 1.32 V, -40 C, about 45 minutes on two cores. |
 
 ## Tools
 
@@ -235,12 +236,83 @@ they are low. The latches open again only after the write
 wordline, WR_EN and SAE are all low, so inputs may change any time after the hold
 time that follows the rising edge. The benches change every input 0.4 ns after
 the rising edge, and every corner of the run above wrote and read correctly
-with that timing. Setup and hold times are not characterised yet and will be
-given in the datasheet.
+with that timing. The setup and hold times are given below.
 
 The macro has no feedback amplifier and no self-biased block. The StrongArm
 is a clocked comparator that resets every cycle, and every bias comes from a
 supply or from VREF, so no stability or start-up row applies.
+
+## Setup and hold
+
+Each input passes an `erdcell_indelay` into its latch, which closes when HOLD
+rises after CLK. The input delay is longer than the path from CLK to HOLD at
+both corners below, so every hold time is negative and every input may change
+at the rising edge or later. The window in which an input must be stable lies
+before the edge, and it is widest at the slow corner.
+
+| Input | Worst setup | Worst hold |
+|---|---|---|
+| CE | 554 ps | -125 ps |
+| WE | 594 ps | -94 ps |
+| A[3:0] | 858 ps | -27 ps |
+| D[15:0] | 568 ps | -57 ps |
+| RST_N | 160 ps (recovery) | 411 ps (removal) |
+
+Setup is the latest passing input edge before CLK, and hold is the earliest
+passing edge after it, both between the 50% crossings at the pins. A negative
+value lies on the other side of the edge. For RST_N the setup is the recovery
+time (a release before CLK lets the access run normally) and the hold is the
+removal time (a release after CLK leaves the cycle idle). You must release
+RST_N outside that window, or with CE low, because a release inside it can
+raise two wordlines in one cycle (RWL1, and RWL0 to 49% of VDD, at ss).
+
+A run fails if any of the following is seen:
+- a latch output (ADDR0, READ, WRITE or the data latch) is more than 10% of VDD away from the intended level 2.4 ns after CLK, while HOLD is high
+- the selected wordline rises more than 50 ps later than with the input at the passing end of the search, or not at all
+- an unselected wordline (RWL0, RWL1, WWL0 or WWL1) rises above 10% of VDD
+- for D, WBL or WBLB is more than 10% of VDD away from its rail 2.4 ns after CLK, or word 0 does not hold the data once the cycle is over
+
+The address has the longest setup because the latched address must also
+cross the predecoder before WL_EN rises. An address that arrives late makes
+the selected wordline late and raises the other one part of the way (RWL0
+to 21% of VDD with A0 rising 434 ps before CLK at ss). The thinnest margin is
+the address hold at ff, where A0 may change from 27 ps before the edge on.
+
+`make setup-hold` runs `benches/setup_hold.py`, which moves one input edge
+against CLK in `benches/setup_hold.sp` through `signoff sim` at the corners of
+`benches/setup_hold.toml`. The deck contains the input delays, the
+synthesised control latches, the timer, the decoder, the write driver and
+drawn column of bit 0 and the row-line load fixture of the other fifteen
+columns. Every input and CLK comes from a kit buffer. Each search first runs
+a passing and a failing edge 2.56 ns apart, then halves the window eight
+times to 10 ps. A0 stands for the four address bits and D0 for the sixteen
+data bits, because each bit passes the same input delay into the same latch
+and load. CE is characterised in a read and in a write, because it reaches
+READ and WRITE through different gates.
+
+The figures below come from one run of `make setup-hold` on 2026-12-26: 440
+simulations, 5,189 s of CPU time and 43 minutes of wall time with two
+simulations at once. Every block is simulated from its schematic except the
+column, which is the drawn column's capacitance-only extraction. The corners
+are ss_hot_worst (ss, 1.0 V, 125 C, worst passives) and ff_cold_best (ff,
+1.32 V, -40 C, best passives).
+
+| Input | Edge | Setup, ss | Hold, ss | Setup, ff | Hold, ff |
+|---|---|---|---|---|---|
+| CE, read | rise | 554 ps | -374 ps | 157 ps | -127 ps |
+| CE, read | fall | 438 ps | -418 ps | 135 ps | -125 ps |
+| CE, write | rise | 534 ps | -364 ps | 157 ps | -127 ps |
+| CE, write | fall | 448 ps | -428 ps | 135 ps | -125 ps |
+| WE | rise | 594 ps | -364 ps | 177 ps | -127 ps |
+| WE | fall | 528 ps | -338 ps | 145 ps | -94 ps |
+| A0 | rise | 634 ps | -93 ps | 187 ps | -27 ps |
+| A0 | fall | 858 ps | -258 ps | 245 ps | -65 ps |
+| D0 | rise | 165 ps | -155 ps | 66 ps | -57 ps |
+| D0 | fall | 568 ps | -558 ps | 175 ps | -165 ps |
+| RST_N | rise | 160 ps | 411 ps | 14 ps | 154 ps |
+
+The script writes this table with the check that bounded each figure to
+`build/setup_hold/table.md`, and each search's steps to its own `steps.txt`.
 
 ## Repository
 
