@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 # by memory traffic: three at once took 1.2 times the CPU time of one alone.
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all build ctrl generated gds picture pattern logic test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 plots flow clean
+.PHONY: all build ctrl generated gds picture pattern logic test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 plots flow setup-hold clean
 
 all: build pattern
 
@@ -127,6 +127,10 @@ plots: build
 # Route the control logic with the stock OpenROAD flow, in build/flow
 flow:
 	$(PYTHON) flow/flow.py
+
+# Outside CI: setup and hold of every input kind at the slowest and fastest crossings
+setup-hold: build
+	$(PYTHON) benches/setup_hold.py --jobs 2 --out build/setup_hold
 
 clean:
 	rm -rf build
