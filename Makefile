@@ -119,9 +119,11 @@ words64: model-runs
 plots: build
 	$(SIGNOFF) sim signoff/erdcell.toml model --corner tt --at vdd=1.0,1.2,1.32 --at temp=-40,27,125 \
 	  --samples 0 -j 3 --out build/plots/access
-	$(SIGNOFF) sim signoff/erdcell.toml hold --corner tt --samples 0 -j 1 --out build/plots/hold
+	$(SIGNOFF) sim signoff/erdcell.toml hold --corner tt --at vdd=1.0 --samples 0 -j 1 --out build/plots/hold
 	$(SIGNOFF) sim signoff/erdcell.toml leak --corner ff_hot --at temp=-40,27,85,125 --samples 0 -j 2 \
 	  --out build/plots/leak
+	$(SIGNOFF) sim signoff/erdcell.toml leak --corner tt,ss_cold,sf_hot,fs_cold --samples 0 -j 2 \
+	  --out build/plots/leak_corners
 	$(PYTHON) benches/plots.py build/plots build/signoff doc
 
 # Route the control logic with the stock OpenROAD flow, in build/flow

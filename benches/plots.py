@@ -14,8 +14,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 from hold import read_curve  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
-WHERE = re.compile(r"^(?P<corner>[a-z]+_[a-z]+)(?:_vdd_(?P<vdd>[-0-9.]+))?(?:_temp_(?P<temp>[-0-9.]+))?"
-                   r"(?:_sample_(?P<sample>\d+))?$")
 CORNER_VDD = {"tt": 1.2, "ss_cold": 1.0, "sf_hot": 1.0, "fs_cold": 1.0, "ff_hot": 1.32}
 CORNER_TEMP = {"tt": 27.0, "ss_cold": -40.0, "sf_hot": 125.0, "fs_cold": -40.0, "ff_hot": 125.0}
 
@@ -34,17 +32,29 @@ def figures(path):
     return found
 
 
+def where(name):
+    """Return the corner and the settings (vdd, temp, sample) of a run folder's name."""
+    corner = next((corner for corner in CORNER_VDD if name == corner or name.startswith(corner + "_")), None)
+    if corner is None:
+        raise PlotError(f"unparsed run folder {name}")
+    words = name[len(corner):].strip("_").split("_") if name != corner else []
+    if len(words) % 2:
+        raise PlotError(f"unparsed run folder {name}")
+    try:
+        settings = {key: float(value) for key, value in zip(words[::2], words[1::2])}
+    except ValueError:
+        raise PlotError(f"unparsed run folder {name}") from None
+    return corner, settings
+
+
 def runs(folder, bench, log):
     """Return [(corner, vdd, temp, sample, figures)] of each run of bench under folder."""
     found = []
     for path in sorted(folder.glob(f"**/spec/{bench}/*/{log}")):
-        match = WHERE.match(path.parent.name)
-        if not match:
-            raise PlotError(f"unparsed run folder {path.parent}")
-        corner = match.group("corner")
-        vdd = float(match.group("vdd") or CORNER_VDD[corner])
-        temp = float(match.group("temp") or CORNER_TEMP[corner])
-        sample = int(match.group("sample") or 0)
+        corner, settings = where(path.parent.name)
+        vdd = settings.get("vdd", CORNER_VDD[corner])
+        temp = settings.get("temp", CORNER_TEMP[corner])
+        sample = int(settings.get("sample", 0))
         found.append((corner, vdd, temp, sample, figures(path)))
     if not found:
         raise PlotError(f"no {bench} run under {folder}")
