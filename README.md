@@ -189,6 +189,12 @@ kit folder that holds `ihp-sg13g2`.
 | `make load-edges` | Outside CI: RWL0 and SAE of the one-column read bench against all sixteen columns. |
 | `make wire-corner` | Outside CI: the pattern at ss, 1.0 V, 125 C with the drawn wire 10% heavier. |
 | `make setup-hold` | Outside CI: setup and hold of every input at ss, 1.0 V, 125 C and ff, 1.32 V, -40 C, about 45 minutes on two cores. |
+| `make model-runs` | Outside CI: the model bench at the five corners and at ss, 1.0 V, 125 C, into `build/model`. |
+| `make march` | Outside CI: March C- on 16 words in the model at every corner of `make model-runs`, with a solid and a checkerboard background. |
+| `make words64` | Outside CI: the 64-word array with the same column in the model at every corner of `make model-runs`. |
+| `make logic` | The control logic's self-checking bench and its reset test in Icarus. |
+| `make flow` | The control logic through the kit's stock OpenROAD flow, into `build/flow`. |
+| `make plots` | Outside CI: the datasheet's plots, from their own runs and from the mismatch samples of the last `make signoff`. |
 
 ## Tools
 
@@ -201,8 +207,11 @@ which CI prints.
 Besides `signoff`, the build uses ngspice 45 with the kit's OSDI models, Yosys
 (for the control latches), KLayout's Python module `klayout.db` (for the column
 layout and the rule check), Magic and netgen (which `signoff` runs for LVS and
-extraction), Python 3 with NumPy and pytest, and GNU make. `.ci/run` installs
-the Python packages and make, and stops if a tool is missing.
+extraction), Icarus Verilog 13 (for the model, the logic bench and the reset
+test), OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2
+platform (for the control logic's flow), Python 3 with NumPy and pytest, and GNU
+make. The plots need matplotlib, which CI does not. `.ci/run` installs the
+Python packages, make and time, and stops if a tool is missing.
 
 ## Ports
 
@@ -319,9 +328,11 @@ The script writes this table with the check that bounded each figure to
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a file. `erdcell_core.sp` is typed out by `make_core.py`. |
-| `rtl/` | The control latches in SystemVerilog, their Yosys script and the script that types the synthesised netlist into SPICE. |
+| `rtl/` | The control latches and the real-number model in SystemVerilog, the latches' Yosys script and the script that types the synthesised netlist into SPICE. |
 | `layout/` | The SG13G2 rule and layer map, the parameterised transistor, contact, via and tap cells, the column script, the rule check and the picture script. |
-| `benches/` | ngspice decks and their Python measurements. `make_benches.py` types out the macro-level decks and the row-line load fixture, whose wires `column_wires.py` sums from the drawn column's extraction. |
+| `benches/` | ngspice decks and their Python measurements, the model bench and the logic benches. `make_benches.py` types out the macro-level decks, the model's column deck and the row-line load fixture, whose wires `column_wires.py` sums from the drawn column's extraction. |
 | `signoff/` | The macro's configuration, the drawn column's configuration, the locked limits and the pending list. |
 | `tests/` | pytest tests, their inputs and the planted faults. |
-| `doc/` | The design review table, the design failures and the picture of the drawn column. |
+| `model/` | The model's own runs: March C- and the 64-word array. The model itself is `rtl/erdcell_model.sv`, and its bench is `benches/model.py`. |
+| `flow/` | The control logic's OpenROAD flow script, its configuration and constraints. |
+| `doc/` | The datasheet and its plots, the design review table, the design failures and the picture of the drawn column. |
