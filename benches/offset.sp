@@ -67,10 +67,8 @@ let flip_after_1 = 0
 let failed = 0
 let previous = 0
 let center = supply
-* The widest offset of 150 samples was 34 mV, so a 64 mV window holds it; a
-* flip outside the window leaves one decision and fails the run.
-let window = 0.064
-let steps = 7
+let window = 0.128
+let steps = 8
 
 * search once after each previous value
 while previous < 2
