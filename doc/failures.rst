@@ -279,3 +279,15 @@ SAE beyond its leakage, and the read start is where the stored 0's fall at SAE
 puts it at the measured slope. Its signals then equal the column's at the
 sense instant, and its access times stayed within 1.3% of the transistor read
 (run of 05:31 UTC).
+
+Offset search window
+--------------------
+
+To save CPU time, the offset search once started from a 64 mV window about
+VDD instead of 128 mV, since no offset of the 150 samples had exceeded 35 mV.
+The window is in VREF, though, and the reference node is charged through its
+switch and kicked by the amplifier, so the VREF at the flip point lies further
+from VDD than the offset at SAE. In the ``signoff run --release`` of ea3decc's
+parent (2026-12-26, 05:38 to 06:26 UTC), four of the 60 searches at ff_hot,
+1.32 V found the flip outside the window and failed, so the sa_offset row and
+the read_margin_mv goal had no figure. The 128 mV window is back.
