@@ -287,7 +287,7 @@ To save CPU time, the offset search once started from a 64 mV window about
 VDD instead of 128 mV, since no offset of the 150 samples had exceeded 35 mV.
 The window is in VREF, though, and the reference node is charged through its
 switch and kicked by the amplifier, so the VREF at the flip point lies further
-from VDD than the offset at SAE. In the ``signoff run --release`` of ea3decc's
-parent (2026-12-26, 05:38 to 06:26 UTC), four of the 60 searches at ff_hot,
+from VDD than the offset at SAE. In the ``signoff run --release`` at 537e049
+(2026-12-26, 05:38 to 06:26 UTC), four of the 60 searches at ff_hot,
 1.32 V found the flip outside the window and failed, so the sa_offset row and
 the read_margin_mv goal had no figure. The 128 mV window is back.
