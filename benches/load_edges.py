@@ -19,7 +19,7 @@ def with_edges(deck):
     """Return the deck measuring WL_EN, PCH_N and RWL0 at mid-rail, beside its SAE, on a 5 ps step."""
     for old, new in [("save v(vdd) v(sae)", "save v(vdd) v(sae) v(rwl0) v(pch_n) v(wl_en)"),
                      ("let half = supply / 2\n", "let half = supply / 2\n" + EDGES),
-                     ("tran 20p 9.0n uic", "tran 5p 9.0n uic")]:
+                     ("tran 20p 9.0n 0 0.1n uic", "tran 5p 9.0n uic")]:
         if old not in deck:
             raise ValueError(f"readsignal deck has no {old.strip()!r}")
         deck = deck.replace(old, new, 1)

@@ -27,6 +27,11 @@ READ_COLUMNS = 2
 PRINT_STEP_NS = 0.1
 MAX_STEP_NS = 0.3
 
+# The one-word read decks print every 20 ps but let the step grow to 0.1 ns,
+# which saves a sixth of their CPU time and moved the stored-0 signal at
+# ss_cold by 0.14 mV and SAE by 5 ps.
+READ_MAX_STEP_NS = 0.1
+
 
 def names(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count))
@@ -194,7 +199,7 @@ def readsignal():
     control = [
         ".control",
         "save " + " ".join(saves),
-        f"tran 20p {edge + 5}n uic",
+        f"tran 20p {edge + 5}n 0 {READ_MAX_STEP_NS:g}n uic",
         "meas tran supply find v(vdd) at=1n",
         "let half = supply / 2",
         "meas tran t_sae when v(sae)=$&half rise=1",
@@ -247,7 +252,7 @@ def model_column():
     control = [
         ".control",
         "save " + " ".join(saves),
-        f"tran 20p {fall + 3}n uic",
+        f"tran 20p {fall + 3}n 0 {READ_MAX_STEP_NS:g}n uic",
         "meas tran supply find v(vdd) at=1n",
         "let half = supply / 2",
         "",

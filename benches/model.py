@@ -26,6 +26,8 @@ SOURCES = [ROOT / "rtl" / "erdcell_model.sv", ROOT / "rtl" / "erdcell_ctrl.sv", 
 # extracted column). The model bench has no mismatch samples of its own.
 OFFSET_MV = 35.0
 
+# The macro starts from 0 V on every node but the states set by .ic, and at
+# ss_cold it needs the first 6 ns to settle: an edge at 4 ns read 0.13 ns slower.
 REFERENCE_EDGE_NS = 6.0
 REFERENCE_RESET_NS = 2.0
 
@@ -255,7 +257,7 @@ def reference_deck(array, word, previous):
         high = previous >> bit & 1
         lines.append(f".ic v(xdut.xcore.xcol{bit}.xsa_lq)={{{high}*vdd}} "
                      f"v(xdut.xcore.xcol{bit}.xsa_lqb)={{{1 - high}*vdd}}")
-    saves = [name if name.startswith("i(") else f"v({name})" for name in vector_names() + ["i(vvref)"]]
+    saves = [name if name.startswith("i(") else f"v({name})" for name in vector_names()]
     lines += [
         "",
         ".control",
@@ -269,12 +271,11 @@ def reference_deck(array, word, previous):
 
 
 def reference_read(folder, header, netlist, array, word, previous, vdd):
-    """Return (correct bits, access ns or None, sae ns or None, VREF charge fC) of the transistor read."""
+    """Return (correct bits, access ns or None, sae ns or None) of the transistor read."""
     text, _ = reference_deck(array, word, previous)
     run = folder / "reference"
     simulate(folder, "reference", text, header, netlist, drawn=False)
-    time, vectors = read_transient(run / "reference.raw", vector_names() + ["i(vvref)"])
-    wave = waveforms(time, vectors)
+    wave = waveforms(*read_transient(run / "reference.raw", vector_names()))
     window = REFERENCE_WINDOW_NS * 1e-9
     clock = clock_edge(wave.time, wave.clk, vdd, REFERENCE_EDGE_NS * 1e-9, window)
     if clock + window > wave.time[-1] + 1e-12:
@@ -282,12 +283,7 @@ def reference_read(folder, header, netlist, array, word, previous, vdd):
     read = measure_read(wave, vdd, seq.Cycle("read", word, array[word]), 0, clock, window)
     access = None if read.access is None else read.access * 1e9
     sense = None if read.sae is None else (read.sae - clock) * 1e9
-
-    # charge drawn from the VREF source over the read
-    inside = (time >= clock) & (time <= clock + window)
-    current = -vectors["i(vvref)"][inside]
-    charge_fc = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time[inside]))) * 1e15
-    return read.correct, access, sense, charge_fc
+    return read.correct, access, sense
 
 
 def main():
@@ -336,7 +332,7 @@ def main():
         array = array_before(cycles, index)
         if any(value is None for value in array):
             raise BenchError(f"a word is unwritten before cycle {index}")
-        correct, reference, sense, vref_fc = reference_read(folder, header, netlist, array, word, previous, vdd)
+        correct, reference, sense = reference_read(folder, header, netlist, array, word, previous, vdd)
     except (BenchError, MeasurementError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -347,7 +343,6 @@ def main():
     print(f"model_errors = {model_errors}")
     print(f"reference_errors = {seq.BITS - correct}")
     print(f"rbl_ff = {total_ff:.3f}")
-    print(f"vref_fc = {vref_fc:.2f}")
     if sense is not None:
         print(f"reference_sense_ns = {sense:.4f}")
     if reference is None:

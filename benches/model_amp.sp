@@ -71,7 +71,7 @@ foreach input 0.1 0.2 0.4 -0.1 -0.2 -0.4
   reset
   let level = supply - $input
   alter vreference dc = $&level
-  tran 20p 12n 0 0.5n
+  tran 20p 9n 0 0.5n
   let differential = v(xcol.rbl) - v(xcol.xsa.ref)
   if $input > 0
     let split = v(xcol.xsa.out2) - v(xcol.xsa.out1)

@@ -110,7 +110,7 @@ Xdelayload aq aout hold vdd vdd 0 sg13g2_dllrq_1
 
 .control
 save v(vdd) v(clk) v(hold) v(pch_n) v(rwl0) v(sae) v(ain) v(aout) v(xcol0.rbl) v(xcol0.xsa.ref) v(xcol1.rbl) v(xcol1.xsa.ref)
-tran 20p 12.0n uic
+tran 20p 12.0n 0 0.1n uic
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 

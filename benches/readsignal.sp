@@ -104,7 +104,7 @@ CQ1 q1 0 10f
 
 .control
 save v(vdd) v(sae) v(xcol0.rbl) v(xcol0.xsa.ref) v(xcol0.xsa.out1) v(xcol0.xsa.out2) v(xcol1.rbl) v(xcol1.xsa.ref) v(xcol1.xsa.out1) v(xcol1.xsa.out2)
-tran 20p 9.0n uic
+tran 20p 9.0n 0 0.1n uic
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran t_sae when v(sae)=$&half rise=1

@@ -40,4 +40,4 @@ def test_edges_are_measured():
 def test_changed_deck_fails():
     print("feeding a readsignal deck with another transient line")
     with pytest.raises(ValueError, match="tran"):
-        load_edges.with_edges(READSIGNAL.replace("tran 20p 9.0n uic", "tran 10p 9.0n uic"))
+        load_edges.with_edges(READSIGNAL.replace("tran 20p 9.0n 0 0.1n uic", "tran 10p 9.0n uic"))
