@@ -449,8 +449,9 @@ The model and its planted fault
      - On a patched copy at ss_cold the model's sense instant moved from
        1.71 to 1.33 ns, the model read every stored 0 as 1 (256 wrong bits
        over the pattern) and the transistor read returned 8 wrong bits, so
-       model_read_slow failed. ``signoff run`` repeats this as the fault's
-       check.
+       model_read_slow failed. The ``signoff run --release`` of 34abbe5
+       caught the fault the same way (8 bits, sense instant 1.72 to
+       1.33 ns).
    * - M3
      - The same column with 64 words (63 cells leaking on a four times
        longer RBL) is read with the 16-word timer.
@@ -468,3 +469,16 @@ The model and its planted fault
        bench releases it 7 ns before the first edge.
      - The flow's removal check at the slow Liberty corner, about 0.1 ns
        of slack for a release 0.4 ns after CLK.
+   * - M5
+     - An input that arrives late closes its latch on the wrong value, or a
+       late address raises an unselected wordline part of the way, at a
+       corner that the pattern's 0.4 ns input timing does not probe.
+     - medium
+     - The datasheet gives the setup and hold time of every input kind and
+       RST_N's recovery and removal, and asks for RST_N to change while CLK
+       is low.
+     - ``make setup-hold`` (transistors, one drawn column with the row-line
+       load) at ss, 1.0 V, 125 C and ff, 1.32 V, -40 C: worst setup 858 ps
+       (A falling at ss), every hold time negative, RST_N recovery 160 ps
+       and removal 411 ps at ss. A release of RST_N inside that window
+       raised RWL0 and RWL1 in one cycle.

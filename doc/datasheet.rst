@@ -1,0 +1,578 @@
+Erdcell 16 x 16 SRAM macro
+==========================
+
+Erdcell is a 16-word by 16-bit static memory for IHP SG13G2, built from the
+kit's sg13_lv devices only. It is meant for small register banks that must be
+read within 5 ns of the clock edge from 1.0 to 1.32 V and from -40 to 125 C.
+Each bit is an 8T cell with a decoupled read port. Every column has its own
+single-ended read bitline (RBL) and its own StrongArm sense amplifier, which
+compares the RBL with a reference node sampled from the VREF pin. Nothing is
+trimmed, and every figure below is judged with the process corners and, where
+matching matters, with mismatch.
+
+Figures name the run that made them and say what was simulated. In every
+macro-level run the sixteen columns are the drawn column's capacitance-only
+extraction and every other block is simulated from its schematic. The hold and
+write benches simulate the bitcell's schematic. Model figures come from the
+real-number model ``rtl/erdcell_model.sv`` with parameters taken from block
+simulations at the same corner.
+
+Block diagram
+-------------
+
+::
+
+   A[3:0] WE CE RST_N        D[15:0]              CLK
+      |                         |                   |
+   +--v---------------+         |          +--------v---------+
+   | control latches  |<--------+----------| timer            |
+   | (6 kit latches,  |  HOLD   |          | WL_EN, WR_EN,    |
+   |  open while HOLD |-------->|--------->| PCH_N, SAE, HOLD |
+   |  is low)         |READ,WRITE          +--------+---------+
+   +--+---------------+         |                   |
+   ADDR|             +----------v-----------+       |
+   +---v-------+     | 16 write drivers     |       |
+   | decoder   |     | (data latch, WBL and |       |
+   | 16 RWL,   |     |  WBLB drive)         |       |
+   | 16 WWL    |     +----------+-----------+       |
+   +---+-------+     +----------v-----------------------------+
+       |------------>| 16 columns (drawn): 16 cells on RBL,    |<-- VREF
+                     | precharge, reference node, StrongArm,   |
+                     | SR latch and output driver              |--> Q[15:0]
+                     +-----------------------------------------+
+
+Each input passes a short delay cell before its latch. The timer starts every
+cycle from the rising edge of CLK and makes the precharge, wordline, write and
+sense enables, and HOLD, which closes the latches.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Type
+     - Function
+   * - CLK
+     - in
+     - Clock. Each rising edge executes the access that CE, WE, A and D set up
+       in the cycle before it.
+   * - RST_N
+     - in
+     - Asynchronous reset of the control latches, active low. It clears
+       neither the array nor Q. Change it only while CLK is low, as below.
+   * - CE
+     - in
+     - Access enable. With CE low the edge does nothing and Q holds.
+   * - WE
+     - in
+     - Write when 1, read when 0.
+   * - A[3:0]
+     - in
+     - Word address.
+   * - D[15:0]
+     - in
+     - Write data.
+   * - Q[15:0]
+     - out
+     - Read data, held from one read to the next. Writes and idle cycles leave
+       it unchanged. Each bit drives 10 fF.
+   * - VREF
+     - analog in
+     - Sense reference, 0.8 x VDD.
+   * - VDD
+     - supply
+     - Periphery and amplifiers.
+   * - VDDA
+     - supply
+     - Array cells. Tie it to VDD at the macro's top level. The drawn column
+       keeps the two apart and does not strap them.
+   * - VSS
+     - ground
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Note
+   * - VDD and VDDA
+     - 1.0 to 1.32 V
+     - 1.2 V typical; 0.9 V read and wrote correctly at tt
+   * - VREF
+     - 0.8 x VDD
+     - the only value simulated
+   * - VREF source
+     - 1 kOhm or less
+     - the macro holds a 10 um by 10 um MIM capacitor on VREF
+   * - Junction temperature
+     - -40 to 125 C
+     -
+   * - Clock
+     - 10 ns period, 5 ns high
+     - the only clock simulated
+   * - Q load
+     - 10 fF each
+     -
+   * - Input edges
+     - about 0.1 ns
+     - the benches drive every input through a kit buffer
+
+The model schedules each Q change from the previous one, so a clock shorter
+than the access time was not modelled either.
+
+Operation
+---------
+
+While CLK is low the control latches and the write drivers' data latches are
+open, every RBL is precharged to VDD, each reference node is charged to VREF,
+and every wordline is low. Set CE, WE, A and D during this time. On the rising
+edge the timer raises HOLD, which closes the latches, turns the precharge and
+reference switches off and raises the selected wordline.
+
+In a read, an RBL whose cell stores 0 discharges through the read stack, and
+the RBL of a stored 1 stays near VDD. The SAE chain fires every amplifier at a
+fixed delay after the edge. Each amplifier compares its RBL with its reference
+node, and its SR latch drives Q. In a write, each write driver pulls WBL or WBLB
+low while the write wordline is high. When CLK falls, SAE and the wordlines
+fall, the precharge resumes, and HOLD falls once the wordline, write enable
+and SAE are low, which opens the latches for the next cycle.
+
+The inputs of cycle n may therefore change as soon as the hold time after
+edge n-1 has passed, and must be stable for the setup time before edge n.
+The benches change every input 0.4 ns after the rising edge.
+
+::
+
+              edge n-1                  edge n
+   CLK     ___/""""""""""\______________/""""""""""\________
+   CE WE   ====X====================== cycle n ======X=======
+   A D          |<- hold                  setup ->|
+   HOLD    ____/""""""""""""""\_________/"""""""""""""\_____
+   Q       ===== read n-1 ==========================X= read n
+                                        |<- access ->|
+
+Assert and release RST_N only while CLK is low, after HOLD has fallen
+(6.8 ns after the rising edge at the slowest corner) and at least the recovery
+time below before the next rising edge. RST_N has no input delay cell, so a
+release just after a rising edge meets the control latches' removal time with
+little room, and a release inside the recovery and removal window raised two
+wordlines in one cycle at ss. A reset during an access leaves that access
+undefined, and the model does not reproduce it.
+
+Q is not reset. Before the first read it holds whichever state the output
+latch powered up in. The model starts it at 0.
+
+Setup and hold times
+--------------------
+
+Each input passes a delay cell into its latch, which closes when HOLD rises
+after CLK. The delay cell is slower than the path from CLK to HOLD, so every
+hold time is negative and an input may change at the rising edge or later. The
+window in which an input must be stable lies before the edge. The times below
+are the worst of both input edges, between 50% crossings at the pins, from
+``make setup-hold``, run on 2026-12-26 (transistors, schematic blocks with one drawn column
+extracted and the other columns' row-line load, no mismatch). A negative value
+lies on the other side of the edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Input
+     - Setup, ss, 1.0 V, 125 C
+     - Hold, ss, 1.0 V, 125 C
+     - Setup, ff, 1.32 V, -40 C
+     - Hold, ff, 1.32 V, -40 C
+   * - CE
+     - 554 ps
+     - -364 ps
+     - 157 ps
+     - -125 ps
+   * - WE
+     - 594 ps
+     - -338 ps
+     - 177 ps
+     - -94 ps
+   * - A[3:0]
+     - 858 ps
+     - -93 ps
+     - 245 ps
+     - -27 ps
+   * - D[15:0]
+     - 568 ps
+     - -155 ps
+     - 175 ps
+     - -57 ps
+   * - RST_N
+     - 160 ps recovery
+     - 411 ps removal
+     - 14 ps recovery
+     - 154 ps removal
+
+The slow corner is ss with worst passives and the fast corner ff with best
+passives. A0 stands for the four address bits and D0 for the sixteen data bits,
+because each bit passes the same delay cell into the same latch and load. An
+input fails when its latch holds the wrong value 2.4 ns after CLK, when the
+selected wordline rises more than 50 ps later than with an early input, when an
+unselected wordline rises above 10% of VDD, or, for D, when the write bitlines
+or the written word are wrong. The address needs the longest setup, because the
+decoder must settle before the wordline enable. A falling input is slower than
+a rising one through the delay cell's starved pull-up, so it sets most setup
+times.
+
+Access time, read energy and idle current
+-----------------------------------------
+
+The pattern bench writes the checkerboard, then reads each word and writes its
+inverse ascending, and reads the inverse descending, 32 counted reads with
+every Q bit toggling. The figures below come from the ``signoff run --release`` of 34abbe5 (2026-12-26, 06:40 to 07:15 UTC). Every corner read
+all 512 counted bits correctly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Access time
+     - Read energy
+     - Idle current a bit
+     - Model access time
+   * - tt, 1.2 V, 27 C
+     - 2.38 ns
+     - 4.19 pJ
+     - 0.077 nA
+     - 2.39 ns
+   * - tt, 0.9 V, 27 C
+     - 4.79 ns
+     - 2.30 pJ
+     - not run
+     - not run
+   * - ss, 1.0 V, -40 C
+     - 4.40 ns
+     - 2.79 pJ
+     - 0.012 nA
+     - 4.39 ns
+   * - ss, 1.0 V, 125 C
+     - 4.57 ns
+     - 2.87 pJ
+     - not run
+     - 4.52 ns
+   * - sf, 1.0 V, 125 C
+     - 3.74 ns
+     - 2.93 pJ
+     - 1.90 nA
+     - 3.71 ns
+   * - fs, 1.0 V, -40 C
+     - 3.45 ns
+     - 2.83 pJ
+     - 0.023 nA
+     - 3.49 ns
+   * - ff, 1.32 V, 125 C
+     - 1.94 ns
+     - 5.53 pJ
+     - 9.72 nA
+     - 1.93 ns
+
+The specification's limits are 5 ns for the access time, 5 pJ for the read
+energy at tt and 10 nA a bit of idle current at ff, 125 C. The read energy
+exceeds 5 pJ at ff, 1.32 V, 125 C, where the specification does not judge it.
+The idle current at ff_hot is from the same run and the other corners from
+``make plots``. The model's access times are from the model bench of the same
+run, and at ss, 1.0 V, 125 C from ``make model-runs``.
+
+The access time is from CLK crossing half the supply to the last Q bit of the
+slowest read within 10% of its rail, with Q on 10 fF. The read energy is the
+charge that VDD and VDDA deliver over one read cycle times VDD, averaged over
+the 32 counted reads of the pattern. The idle current is the macro's whole
+supply current, VDD, VDDA and VREF, divided by its 256 bits, with CLK parked
+low and the worse of two stored patterns (all zeros and the checkerboard).
+
+.. image:: idle.png
+
+The idle current rises about tenfold every 60 C. It stays under 2 nA a bit at
+every locked corner but ff_hot, where the macro draws 9.72 nA a bit, 2.27 nA of
+it in the cells (VDDA). The other corners gave 0.077 nA a bit at tt, 0.012 at
+ss_cold, 1.90 at sf_hot and 0.023 at fs_cold (``make plots``, leak bench with
+the column extracted, no mismatch). The plot is the leak bench at ff, 1.32 V,
+from -40 to 125 C.
+
+.. image:: access.png
+
+The access time against supply at the typical process, from the model bench at
+nine points (``make plots``). The solid lines are the transistor read of the
+whole macro and the dashed ones the model, which agree within 1.1% at every
+point. The access time grows by 1.5 to 1.7 ns from 1.32 to 1.0 V and only by
+0.2 to 0.4 ns from -40 to 125 C, because it is set by the gate delays of the
+timer and the amplifier rather than by the cell's current.
+
+VREF
+----
+
+VREF must be 0.8 x VDD. Each column samples it onto its reference node through
+a switch that closes with the precharge, so VREF only restores the reference
+nodes after each read. While idle, the pin carries 0.3 to 0.5 nA (0.0012 to
+0.0019 nA a bit) at every corner of the leak runs above. The current that VREF supplies during reads was
+not measured. The benches feed VREF from a source through 1 kOhm, and the macro
+decouples it with its own 10 um by 10 um MIM capacitor, so use a source of
+1 kOhm or less.
+
+Margins with mismatch
+---------------------
+
+The read and offset rows run 30 mismatch samples at each of their corners and
+supplies, and the hold and write rows 30 samples at each of the five corners
+at 1.0 V, all in the ``signoff run --release`` of 34abbe5 (2026-12-26, 06:40 to 07:15 UTC). The read signal is the RBL less the reference
+node at the SAE crossing, for the worse data value with 15 cells leaking
+against it. The offset is the input at which the amplifier's decision flips,
+searched to 1 mV after either previous Q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 32
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Read signal, ff, 125 C, 1.0 and 1.32 V
+     - 50 mV
+     - 179.4 mV
+     - 1.0 V, sample 9
+   * - Read signal, sf, 1.0 V, 125 C
+     - 50 mV
+     - 187.3 mV
+     - sample 9
+   * - Read signal, ss, 1.0 V, -40 and 125 C
+     - 50 mV
+     - 94.3 mV
+     - -40 C, sample 5
+   * - Offset, ff, 125 C (stretch)
+     - 25 mV
+     - 33.7 mV, missed
+     - 1.0 V, sample 23
+   * - Offset, sf, 1.0 V, 125 C (stretch)
+     - 25 mV
+     - 34.4 mV, missed
+     - sample 23
+   * - Offset, ss, 1.0 V, -40 and 125 C (stretch)
+     - 25 mV
+     - 34.2 mV, missed
+     - 125 C, sample 23
+   * - Read signal less offset, ff
+     - 50 mV
+     - 145.7 mV
+     -
+   * - Read signal less offset, sf
+     - 50 mV
+     - 152.9 mV
+     -
+   * - Read signal less offset, ss
+     - 50 mV
+     - 60.1 mV
+     -
+   * - Hold static noise margin, 1.0 V
+     - 80 mV
+     - 306.2 mV
+     - ff_hot, sample 6
+   * - Write margin, 1.0 V
+     - 100 mV
+     - 260.4 mV
+     - ss_cold, sample 10
+
+The offset misses its stretch limit of 25 mV at every corner, because the
+latch devices still decide while the input pair is in triode. The read signal
+covers it with at least 60 mV to spare, which meets the specification's 50 mV
+beyond the worst offset. The smallest margin is the stored 0 at ss, -40 C,
+whose read current is weakest against a sense delay that follows the gates.
+
+.. image:: samples.png
+
+.. image:: butterfly.png
+
+The butterfly is the hold bench's two half-cell transfer curves at tt, 1.0 V,
+without mismatch (``make plots``), whose static noise margin is 417 mV.
+
+The drawn column
+----------------
+
+.. image:: column.png
+
+The column holds the sixteen cells, the RBL precharge, the reference node and
+the sense amplifier with its output stage. It is 19.78 um wide and 99.20 um
+tall (1964.9 um2), so sixteen abutted columns span 316.5 um. The bitcell pitch
+is 3.54 um. RBL, WBL and WBLB run on Metal2, and the row lines cross on Metal3
+from edge to edge. The kit's DRC and LVS (Magic and netgen) pass on it, and its
+capacitance-only extraction is what every macro-level run simulates. VDD and
+VDDA run on Metal2 inside the column and do not reach its edges, so the
+macro's top level must strap them across the columns. Three abutted columns
+(``make abutted``) passed DRC and LVS, and a stored 1 read 197.0 mV between two
+neighbours reading 0 against 197.2 mV between two reading 1 (ss, 1.0 V,
+125 C, extracted).
+
+The model and the 64-word prediction
+------------------------------------
+
+The real-number model ``rtl/erdcell_model.sv`` has the macro's ports and holds
+the array, the control RTL, the input delays, HOLD and the data latches. It
+times each read from the clock edge: SAE at the timer's delay, the RBL fall of
+a stored 0 from the read current and the RBL capacitance, the leakage of the
+other cells of the column, the coupling of the row-line edges, the kickback
+residue, the StrongArm's decision time t0 + tau ln(VDD / 2 / dV) and the output
+stage. A bit whose signal at SAE is below the amplifier's worst offset (35 mV,
+from the offset rows' mismatch samples) reads wrong.
+
+The model bench (``benches/model.py``) takes the model's parameters at each
+corner from the timer, decoder and two drawn columns with the other columns'
+load, one bitcell and the amplifier in its column, runs the pattern of the
+pattern bench in the model, and reads the pattern's slowest read once on the
+whole macro as the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Model
+     - Transistor read
+     - Difference
+   * - tt, 1.2 V, 27 C
+     - 2.385 ns
+     - 2.395 ns
+     - 0.39%
+   * - ss, 1.0 V, -40 C
+     - 4.388 ns
+     - 4.417 ns
+     - 0.67%
+   * - sf, 1.0 V, 125 C
+     - 3.715 ns
+     - 3.758 ns
+     - 1.15%
+   * - fs, 1.0 V, -40 C
+     - 3.490 ns
+     - 3.464 ns
+     - 0.74%
+   * - ff, 1.32 V, 125 C
+     - 1.925 ns
+     - 1.938 ns
+     - 0.65%
+
+The table is the model bench in the ``signoff run --release`` of 34abbe5 (2026-12-26, 06:40 to 07:15 UTC), against the specification's 15%.
+The transistor read is one read of the whole macro with the drawn column
+extracted. It and the pattern bench agree within 0.02 ns at every corner.
+
+``make march`` runs March C- (w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0;
+r0) on the 16 words in the model at the five corners and at ss, 1.0 V, 125 C,
+once with all-0 and all-1 words and once with the checkerboard and its
+inverse. All 160 reads at each corner returned every bit, with the same
+slowest access as the pattern (model, parameters from ``make model-runs`` of
+2026-12-26 05:29 to 05:31 UTC).
+
+``make words64`` puts the same column into a 64-word array in the model: 63
+cells leak on an RBL with 48 more cells' capacitance, read with the 16-word
+timer. It reads a stored 1 against 63 stored 0s and the reverse, and runs March
+C- on 64 words (same runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Weakest signal, 16 words
+     - Weakest signal, 64 words
+     - Wrong bits, 64-word March C-
+   * - tt, 1.2 V, 27 C
+     - 230.8 mV
+     - 118.0 mV
+     - 0 of 5120
+   * - ss, 1.0 V, -40 C
+     - 174.9 mV
+     - -82.8 mV
+     - 2560 of 5120
+   * - ss, 1.0 V, 125 C
+     - 197.1 mV
+     - 12.0 mV
+     - 2560 of 5120
+   * - sf, 1.0 V, 125 C
+     - 189.1 mV
+     - 36.6 mV
+     - 0 of 5120
+   * - fs, 1.0 V, -40 C
+     - 202.9 mV
+     - -0.4 mV
+     - 2560 of 5120
+   * - ff, 1.32 V, 125 C
+     - 207.0 mV
+     - 206.7 mV
+     - 0 of 5120
+
+The 64-word array fails at the slow NMOS corners, where a stored 0 no longer
+pulls the four times heavier RBL below REF by SAE, and at sf_hot it passes with
+1.6 mV above the offset. A 64-word array with this column would need a later
+SAE or a lower VREF, which this model has not been run with.
+
+Control logic
+-------------
+
+The control logic (``rtl/erdcell_ctrl.sv``) is six latches, synthesised onto
+the kit's sg13g2_dllrq_1 by Yosys. It was checked three ways.
+
+The logic bench (``benches/logic_bench.sv``) drives the real-number model, with
+the control RTL inside it, through 5000 seeded random cycles in Icarus:
+reads, writes and idle cycles, inputs that change 0.4 ns and 0.05 ns after the
+rising edge, and resets between accesses. Its scoreboard checks every Q after
+every read and that writes and idle cycles leave Q unchanged. The reset test
+(``benches/reset.sv``) asserts RST_N with the inputs unknown and random, the
+clock running and stopped, and counts unknown bits on the control logic's
+outputs and on Q. Both are model runs. In the release run above the logic
+bench found no failure and the reset test no unknown output.
+
+The flow script (``flow/flow.py``) takes the same RTL through the kit's stock
+OpenROAD flow for ihp-sg13g2, routed, and times the extracted layout at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
+Its constraints clock the latches from HOLD and take the input delay, HOLD and
+predecode edges from the schematic. To meet hold and removal behind its own
+clock tree the flow adds five delay cells (RST_N and A[3:0]), which the netlist
+simulated in the macro does not contain. In the release run above the worst
+setup slack was 1.49 ns and the worst hold slack 0.17 ns, both at the slow
+corner, with no routing or antenna violation. The kit's Liberty reaches down to
+1.08 V only. The macro's own logic is judged at 1.0 V by the transistor
+benches.
+
+What was run and what was not
+-----------------------------
+
+The release run ended ``SIGNOFF PASS`` for the macro's configuration. It ran
+every locked row at its corners on transistors, with the drawn column
+extracted in all sixteen columns and every other block from its schematic, the
+model bench, the logic bench, the reset test and the flow, and the three
+planted faults of the macro, each of which its row caught. The drawn column's
+own configuration runs the kit's DRC, LVS and extraction and the column's read
+bench, and catches the planted layout fault.
+
+These were not run or not met:
+
+- The offset misses its stretch limit of 25 mV, as above.
+- The kit's passive corners do not scale the extracted wire, which is plain
+  capacitance, so every corner simulates nominal drawn wire. With every
+  extracted capacitor 10% larger, the pattern at ss, 1.0 V, 125 C read all 512
+  bits in 4.78 ns (``make wire-corner``).
+- Only the column is drawn. The decoder, timer, write drivers, input delays
+  and control latches are simulated from their schematics with estimated wire
+  loads, and the macro has no layout of its own.
+- Mismatch was run on the read path, the amplifier and the bitcell only. The
+  pattern, the access times, the setup and hold times and the model have no
+  mismatch.
+- Transient noise was not simulated. ngspice's devices are silent in a
+  transient, and the read signal's margin over the offset is the only guard.
+- The macro was simulated at a 10 ns clock with 5 ns high, at VREF = 0.8 x VDD
+  and with 10 fF on each Q only.
+- The current that VREF supplies during reads was not measured.
+- The 64-word array exists only in the model.

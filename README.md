@@ -31,14 +31,19 @@ ADDR|            +---------------v--------------+                               
 
 ## Results
 
-The tables below come from one `.ci/run` on a clean clone of this repository
-with an empty HOME, at commit 00bd473 on 2026-12-26, which ended `SIGNOFF OPEN` with exit code 0
-(`signoff run signoff/column.toml` ended `SIGNOFF PASS`). In every macro-level
-bench the sixteen columns are the drawn column's capacitance-only extraction,
-and every other block is simulated from its schematic. The hold and write
-benches simulate the bitcell's schematic. Worst is the least favourable value
-over the row's corners and samples, and Where is the corner, supply,
-temperature or mismatch sample that gave it.
+The tables below come from `signoff run --release` on a clean clone of this
+repository at commit 34abbe5 on 2026-12-26 (06:40 to 07:15 UTC, seven
+simulations at once). It ended `SIGNOFF PASS` for `signoff/erdcell.toml`, and
+`signoff run --release signoff/column.toml` on the same clone ended
+`SIGNOFF PASS` too. Every row of the specification passed, and the three
+offset rows, which are stretch rows and gate nothing, missed their stretch
+limit. In every macro-level bench the sixteen columns are the drawn column's
+capacitance-only extraction, and every other block is simulated from its
+schematic. The hold and write benches simulate the bitcell's schematic. The
+logic bench and the reset test run the real-number model with the control RTL
+inside it, and the flow rows come from the routed control logic. Worst is the
+least favourable value over the row's corners and samples, and Where is the
+corner, supply, temperature or mismatch sample that gave it.
 
 | Row | What | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -51,14 +56,19 @@ temperature or mismatch sample that gave it.
 | read_energy | supply energy of one word read | at most 5 pJ | 4.1944 pJ | tt | met, column extracted |
 | low_supply | checkerboard and inverse at 0.9 V | at least 512 bits | 512 bits | tt vdd=0.9 | met, column extracted (stretch) |
 | leakage | idle supply current of the macro for each bit | at most 10 nA | 9.7161 nA | ff_hot | met, column extracted |
-| model_agreement | real-number model against the transistors, access time | at most 15 % | none | none | not built |
-| read_signal | read bitline against reference at the sense instant, worse data value, 15 cells leaking | at least 50 mV | 179.31 mV | ff_hot vdd=1.0 sample 25 | met, column extracted |
+| model_agreement | real-number model against the transistors, access time | at most 15 % | 1.15 % | sf_hot | met, model against the macro with the column extracted |
+| read_signal | read bitline against reference at the sense instant, worse data value, 15 cells leaking | at least 50 mV | 179.37 mV | ff_hot vdd=1.0 sample 9 | met, column extracted |
 | sa_offset | worst sense amplifier offset | at most 25 mV | 33.700 mV | ff_hot vdd=1.0 sample 23 | missed, column extracted (stretch) |
 | hold_snm | hold static noise margin at 1.0 V | at least 80 mV | 306.23 mV | ff_hot sample 6 | met, schematic |
 | write_margin | write margin at 1.0 V | at least 100 mV | 260.37 mV | ss_cold sample 10 | met, schematic |
-| logic_bench, reset_known, flow_setup, flow_hold, flow_violations | control logic checks | | none | none | not built |
+| logic_bench | self-checking bench of the control logic around the model | at most 0 | 0 | 5000 seeded cycles | met, model |
+| reset_known | control logic outputs after reset, Icarus | at most 0 | 0 | | met, model |
+| flow_setup | worst setup slack of the routed control logic, slow and fast corners, 5% derate | at least 0 ns | 1.4901 ns | slow | met, routed logic |
+| flow_hold | worst hold slack of the routed control logic, slow and fast corners, 5% derate | at least 0 ns | 0.1677 ns | slow | met, routed logic |
+| flow_violations | routing violations of the control logic | at most 0 | 0 | | met, routed logic |
+| model_read_slow | the pattern's slowest read, read once by the macro on transistors in the model bench | at most 0 bits | 0 bits | ss_cold | met, column extracted |
 | read_signal_sf_hot | read signal, slow NMOS at 125 C | at least 50 mV | 187.30 mV | sf_hot sample 9 | met, column extracted |
-| read_signal_slow | read signal, slow process at both temperatures | at least 50 mV | 92.951 mV | ss_cold (-40 C) sample 5 | met, column extracted |
+| read_signal_slow | read signal, slow process at both temperatures | at least 50 mV | 94.258 mV | ss_cold (-40 C) sample 5 | met, column extracted |
 | sa_offset_sf_hot | worst offset, slow NMOS at 125 C | at most 25 mV | 34.403 mV | sf_hot sample 23 | missed, column extracted (stretch) |
 | sa_offset_slow | worst offset, slow process at both temperatures | at most 25 mV | 34.177 mV | ss_cold temp=125 sample 23 | missed, column extracted (stretch) |
 
@@ -66,17 +76,26 @@ The goals of the same run, read signal less worst offset:
 
 | Goal | Limit | Value |
 |---|---|---|
-| read_margin_mv (ff_hot, 1.0 and 1.32 V) | at least 50 mV | 145.70 mV |
+| read_margin_mv (ff_hot, 1.0 and 1.32 V) | at least 50 mV | 145.67 mV |
 | read_margin_sf_hot_mv | at least 50 mV | 152.90 mV |
-| read_margin_slow_mv (ss, -40 and 125 C) | at least 50 mV | 58.77 mV |
+| read_margin_slow_mv (ss, -40 and 125 C) | at least 50 mV | 60.08 mV |
 
 The slow goal is met with little room. Its read signal is the stored 0 at
-ss, -40 C, which the SAE chain now samples two stages earlier to meet the
-access time on the drawn column (see the design failures, "Access time on the
-drawn column").
+ss, -40 C, which the SAE chain samples two stages earlier than its first cut,
+to meet the access time on the drawn column (see the design failures, "Access
+time on the drawn column").
 
-The pattern bench at each corner of that run (column extracted, slowest of the
-32 counted reads), each with 512 q_edges and no bit error:
+The planted faults of both configurations were caught in the same runs:
+
+| Fault | Caught by |
+|---|---|
+| `fault_bitcell_ratio`, the half-cell pull-up drawn like a logic PMOS | write_margin, 48.06 mV at sf_hot, 1.0 V, sample 18 |
+| `fault_sae_chain`, two stages dropped from the SAE chain | model_read_slow, 8 wrong bits at ss_cold. The model's sense instant moved from 1.72 to 1.33 ns and it read all 256 stored-0 bits of the pattern wrong. |
+| `fault_we_polarity`, WE's polarity slipped in the control logic | logic_bench, 5179 failures |
+| `fault_layout` (column) | LVS of the drawn column |
+
+The pattern bench at each corner of the same run (column extracted, slowest
+of the 32 counted reads), each with 512 q_edges and no bit error:
 
 | Corner | Bits correct | Access | RWL from CLK | SAE from CLK | Read energy |
 |---|---|---|---|---|---|
@@ -91,27 +110,31 @@ The pattern bench at each corner of that run (column extracted, slowest of the
 The leak bench of the same run gave 9.72 nA a bit at ff_hot with all zeros
 stored (cells 2.27, periphery 7.45, VREF 0.001 nA a bit). The read energy has
 grown from 2.27 pJ on the first cut's schematic, because the drawn row lines
-and SAE carry their extracted wire across sixteen 19.8 um columns.
+and SAE carry their extracted wire across sixteen 19.8 um columns. The
+datasheet gives the figures by corner, the margins, the model and the
+control logic for an integrator, with the run behind each.
+
+Two earlier release runs on the way to this one do not count. The one at
+537e049 (05:38 to 06:26 UTC) ended `SIGNOFF FAIL` because a narrower offset
+search window, since undone, left four offset searches without a figure (see
+the design failures, "Offset search window"). The next was stopped when the
+one-word read decks' time step changed.
 
 ### Run time
 
-`make signoff` runs two simulations at once, as a 2-core machine would. The
-whole `.ci/run` above took 1 hour 32 minutes of wall time and 11,025 s of CPU
-time in all (10,920 s user and 104 s system, from `/usr/bin/time`), which is
-183.7 CPU minutes against the plan's budget of 190 for the whole run.
+`make signoff` runs two simulations at once, as a 2-core machine would, and
+prints the CPU time of each `signoff run`. The last `.ci/run` whose CPU time
+was measured before the model, the logic benches and the flow were added
+(00bd473, two simulations at once) took 1 hour 32 minutes of wall time and
+183.7 CPU minutes in all, against the plan's budget of 190 for the whole run.
+The release run above took 224.3 CPU minutes (13,337 s user and 120 s system)
+with seven simulations at once, where the macro's runs slow each other down:
+its seven pattern runs took 1042 to 1155 s of analysis time each, against
+782 to 918 s in the two-at-once run. The model bench adds about a minute a
+corner, and the read decks' longer time step saves about as much over their
+150 runs.
 
-| Share | CPU time | How it was measured |
-|---|---|---|
-| Seven pattern runs | 6,018 s (100.3 min) | ngspice's own analysis time of each run |
-| Everything else | 5,007 s (83.4 min) | the rest of the total |
-
-The rest holds 150 offset searches, 150 readsignal runs, 150 hold and 150
-write runs, one leak run, the bitcell fault's rerun of the write row, the
-column's configuration, pytest and the build. One run of each bench alone at
-ff_hot took 17.2 s (offset), 10.3 s (readsignal), 1.8 s (hold) and 3.2 s
-(write) of user time, so the offset and readsignal runs make up most of it.
-
-| Pattern run | Analysis time |
+| Pattern run, two at once (00bd473) | Analysis time |
 |---|---|
 | tt, 1.2 V, 27 C | 917.9 s |
 | ff, 1.32 V, 125 C | 900.0 s |
@@ -171,6 +194,49 @@ scales it to the worst passive corner's 1.1 and runs the pattern at ss,
 The column is wider than its bitcells need, because the amplifier sets the
 width. A narrower, taller amplifier would shorten the row lines, which cross
 316 um over sixteen columns.
+
+## Model
+
+`rtl/erdcell_model.sv` is a real-number model of the macro with its ports. It
+holds the array, the control RTL, the input delays, HOLD and the data latches,
+and times each read from the block figures of its corner: SAE from the timer,
+the stored 0's RBL fall from the read current and the RBL capacitance, the
+other cells' leakage, the row-line coupling, the kickback residue, the
+StrongArm's decision time t0 + tau ln(VDD / 2 / dV) and the output stage. A
+bit whose signal at SAE is below the worst offset reads wrong.
+
+The model bench (`benches/model.py`, a command bench of `signoff/erdcell.toml`)
+simulates the timer, decoder and two drawn columns with the other columns'
+load (`benches/model_column.sp`), one bitcell (`benches/model_cell.sp`) and the
+amplifier in its column (`benches/model_amp.sp`) at the corner, writes the
+parameters, runs the pattern in the model in Icarus and reads the pattern's
+slowest read once on the whole macro as the reference. It prints the model's
+access time, the reference and their difference, which model_agreement holds to
+15%, and the reference read's wrong bits, which model_read_slow holds to 0 at
+ss_cold. `make march` and `make words64` run March C- and the 64-word array in
+the model; the datasheet records their results, failures too. The 64-word
+array with this column reads wrong at the slow NMOS corners.
+
+## Control logic
+
+`benches/logic_bench.sv` drives the model with the control RTL inside it
+through 5000 seeded random reads, writes and idle cycles, with inputs changing
+0.4 ns and 0.05 ns after the rising edge and resets between accesses, and
+checks every Q. `benches/reset.sv` asserts RST_N with unknown and random inputs
+and counts unknown outputs of the control logic and of the model. Both run in
+Icarus through `benches/logic.py`, as command benches with no corner.
+
+`flow/flow.py` takes `rtl/erdcell_ctrl.sv` through the kit's stock OpenROAD
+flow for ihp-sg13g2, routed, and times the extracted layout at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
+`flow/constraint.sdc` clocks the latches from HOLD with the macro's 10 ns cycle,
+and its input and output delays follow the macro's HOLD, input delay and
+predecode edges from the schematic. The flow's own `make lvs` fails as
+installed, so the script does not call it. Its `make drc`, run once by hand,
+reported only whole-die density and fill rules, which `violations` does not
+count. To meet hold and removal behind its own clock tree, the flow adds five
+delay cells (RST_N and A[3:0]), which the macro's simulated netlist does not
+contain. The flow took 54 s of CPU time in its own run.
 
 ## Use
 
