@@ -222,6 +222,13 @@ def model_reads(folder, params_path, cycles, vdd, words=seq.WORDS):
     return reads
 
 
+def wrong_bits(q, expected):
+    """Return the bits of the hex word q that differ from expected, counting every unknown bit."""
+    if "x" in q.lower() or "z" in q.lower():
+        return seq.BITS
+    return bin(int(q, 16) ^ expected).count("1")
+
+
 def array_before(cycles, index, words=seq.WORDS):
     """Return the stored words before cycle index, None where nothing was written."""
     array = [None] * words
@@ -313,15 +320,11 @@ def main():
         cycles = seq.cycles()
         reads = model_reads(folder, params_path, cycles, vdd)
         counted = {index for index, cycle in enumerate(cycles) if cycle.counted}
-        model_errors = 0
         by_cycle = {read[0]: read for read in reads}
-        for index in sorted(counted):
-            if index not in by_cycle:
-                raise BenchError(f"the model made no read in cycle {index}")
-            expected = f"{cycles[index].data:04x}"
-            model_errors += sum(a != b for a, b in zip(
-                f"{int(by_cycle[index][2], 16):016b}" if "x" not in by_cycle[index][2] else "x" * 16,
-                f"{int(expected, 16):016b}"))
+        missing = sorted(counted - by_cycle.keys())
+        if missing:
+            raise BenchError(f"the model made no read in cycle {missing[0]}")
+        model_errors = sum(wrong_bits(by_cycle[index][2], cycles[index].data) for index in counted)
         slowest = max((by_cycle[index] for index in counted), key=lambda read: read[3])
         index, word = slowest[0], slowest[1]
         previous_read = max(read[0] for read in reads if read[0] < index)

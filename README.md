@@ -276,8 +276,9 @@ layout and the rule check), Magic and netgen (which `signoff` runs for LVS and
 extraction), Icarus Verilog 13 (for the model, the logic bench and the reset
 test), OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2
 platform (for the control logic's flow), Python 3 with NumPy and pytest, and GNU
-make. The plots need matplotlib, which CI does not. `.ci/run` installs the
-Python packages, make and time, and stops if a tool is missing.
+make. The plots need matplotlib. `.ci/run` installs the Python packages
+(pytest, NumPy, KLayout and matplotlib), make and time, and stops if a tool is
+missing.
 
 ## Ports
 
