@@ -259,6 +259,25 @@ Newton iterations, which stays at about 4.6 a timepoint. Fewer iterations a
 timepoint is the next lever, and its cause is not known yet. The item stays
 in ``signoff/pending`` with the typical run's 918 s.
 
+The model bench, the logic benches, the flow and two more faults then added
+about 7 CPU minutes. Three attempts were made to pay for them:
+
+#. The offset search from a 64 mV window, one transient fewer. It left four
+   searches without a figure and was undone (see "Offset search window").
+#. The one-word read decks (readsignal and the model's column) print every
+   20 ps but step up to 0.1 ns. Each run took 15 to 28% less, and the
+   signals moved by 0.14 mV or less.
+#. The model's amplifier deck runs 9 ns transients instead of 12 ns. Moving
+   the transistor read's edge from 6 to 4 ns would have saved more, but at
+   ss_cold the macro had not settled by then and read 0.13 ns slower.
+
+The ``signoff run --release`` of 34abbe5, seven simulations at once, took
+224.3 CPU minutes. On the same machine, a ``.ci/run`` of 7f37dd1 with two
+simulations at once, stopped after its first two pattern runs, took 1070 s
+(tt) and 1015 s (ss, -40 C) for runs that took 918 and 874 s in the
+``.ci/run`` of 00bd473 on the design's earlier machine. The whole run is over
+the plan's 190 CPU minutes, and the item stays pending.
+
 Model's read signal against the drawn column
 --------------------------------------------
 
