@@ -274,9 +274,9 @@ about 7 CPU minutes. Three attempts were made to pay for them:
 The ``signoff run --release`` of 34abbe5, seven simulations at once, took
 224.3 CPU minutes. On the same machine, a ``.ci/run`` of 7f37dd1 with two
 simulations at once, stopped after its first two pattern runs, took 1070 s
-(tt) and 1015 s (ss, -40 C) for runs that took 918 and 874 s in the
-``.ci/run`` of 00bd473 on the design's earlier machine. The whole run is over
-the plan's 190 CPU minutes, and the item stays pending.
+(tt) and 1015 s (ss, -40 C) for the same decks that took 918 and 874 s in
+the ``.ci/run`` of 00bd473, about 15% longer. The whole run is over the plan's
+190 CPU minutes, and the item stays pending.
 
 Model's read signal against the drawn column
 --------------------------------------------

@@ -131,9 +131,9 @@ The release run above took 224.3 CPU minutes (13,337 s user and 120 s system)
 with seven simulations at once, where the macro's runs slow each other down:
 its seven pattern runs took 1042 to 1155 s of analysis time each. A `.ci/run`
 of 7f37dd1 on the same machine with two at once, stopped after two pattern
-runs, took 1070 s (tt) and 1015 s (ss, -40 C) for runs that took 918 and
-874 s at 00bd473, so this machine is about 15% slower and the whole run is
-over the budget. The model bench adds about a minute a corner, and the read
+runs, took 1070 s (tt) and 1015 s (ss, -40 C) for the same decks that took
+918 and 874 s at 00bd473, about 15% longer, so the whole run is over the
+budget. The model bench adds about a minute a corner, and the read
 decks' longer time step saves about as much over their 150 runs. The item
 stands in `signoff/pending` with its attempts in the design failures ("Run
 time over the CPU budget").
