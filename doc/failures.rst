@@ -275,8 +275,12 @@ The ``signoff run --release`` of 34abbe5, seven simulations at once, took
 224.3 CPU minutes. On the same machine, a ``.ci/run`` of 7f37dd1 with two
 simulations at once, stopped after its first two pattern runs, took 1070 s
 (tt) and 1015 s (ss, -40 C) for the same decks that took 918 and 874 s in
-the ``.ci/run`` of 00bd473, about 15% longer. The whole run is over the plan's
-190 CPU minutes, and the item stays pending.
+the ``.ci/run`` of 00bd473, about 15% longer. Why those runs were slower is
+not known. The whole ``.ci/run`` of 7669047 that followed, with three
+simulations at once, took 186.5 CPU minutes for ``signoff run`` of the macro
+(11,085 s user and 102 s system) and 187.9 in all, within the plan's 190, and
+its pattern runs took 829 to 955 s. The typical pattern run (924 s) is still
+over its 900 s, which stays pending.
 
 Model's read signal against the drawn column
 --------------------------------------------

@@ -123,34 +123,30 @@ one-word read decks' time step changed.
 ### Run time
 
 `make signoff` runs two simulations at once, as a 2-core machine would, and
-prints the CPU time of each `signoff run`. The last `.ci/run` whose CPU time
-was measured before the model, the logic benches and the flow were added
-(00bd473, two simulations at once) took 1 hour 32 minutes of wall time and
-183.7 CPU minutes in all, against the plan's budget of 190 for the whole run.
-The release run above took 224.3 CPU minutes (13,337 s user and 120 s system)
-with seven simulations at once, where the macro's runs slow each other down:
-its seven pattern runs took 1042 to 1155 s of analysis time each. A `.ci/run`
-of 7f37dd1 on the same machine with two at once, stopped after two pattern
-runs, took 1070 s (tt) and 1015 s (ss, -40 C) for the same decks that took
-918 and 874 s at 00bd473, about 15% longer, so the whole run is over the
-budget. The model bench adds about a minute a corner, and the read
-decks' longer time step saves about as much over their 150 runs. The item
-stands in `signoff/pending` with its attempts in the design failures ("Run
-time over the CPU budget").
+prints the CPU time of each `signoff run`. The `.ci/run` of 7669047 on a clean
+clone with an empty HOME (2026-12-26, 07:55 to 09:01 UTC, three simulations at
+once, `SIGNOFF_JOBS=3`) ended `SIGNOFF PASS` for both configurations with the
+figures above. Its `signoff run` of the macro took 186.5 CPU minutes (11,085 s
+user and 102 s system) and 65 minutes of wall time, and the whole `.ci/run`
+187.9 CPU minutes, against the plan's budget of 190 for the whole run. The
+release run above took 224.3 CPU minutes with seven simulations at once, where
+the macro's runs slow each other down, and a `.ci/run` stopped after two
+pattern runs with two at once saw the same decks take about 15% longer than
+at 00bd473, for a reason not known. The budget is met with little room.
 
-| Pattern run, two at once (00bd473) | Analysis time |
-|---|---|
-| tt, 1.2 V, 27 C | 917.9 s |
-| ff, 1.32 V, 125 C | 900.0 s |
-| fs, 1.0 V, -40 C | 897.3 s |
-| ss, 1.0 V, -40 C | 873.8 s |
-| sf, 1.0 V, 125 C | 832.1 s |
-| ss, 1.0 V, 125 C | 814.4 s |
-| tt, 0.9 V, 27 C | 782.4 s |
+| Pattern run | Three at once (7669047) | Two at once (00bd473) |
+|---|---|---|
+| tt, 1.2 V, 27 C | 924.3 s | 917.9 s |
+| ff, 1.32 V, 125 C | 955.0 s | 900.0 s |
+| fs, 1.0 V, -40 C | 953.1 s | 897.3 s |
+| ss, 1.0 V, -40 C | 885.5 s | 873.8 s |
+| sf, 1.0 V, 125 C | 828.9 s | 832.1 s |
+| ss, 1.0 V, 125 C | 868.5 s | 814.4 s |
+| tt, 0.9 V, 27 C | 832.7 s | 782.4 s |
 
-The typical run is 18 s over the plan's 15 minutes for one pattern run, and
-the ff run reaches it. That item stands in `signoff/pending` with the
-attempts in the design failures ("Run time over the CPU budget").
+The typical run is over the plan's 15 minutes for one pattern run. That item
+stands in `signoff/pending` with the attempts in the design failures ("Run time
+over the CPU budget").
 
 ## Layout
 
