@@ -6,11 +6,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-# Two simulations at once, as on a 2-core machine. The macro's runs are bound
-# by memory traffic: three at once took 1.2 times the CPU time of one alone.
-SIGNOFF_JOBS ?= 2
+# One simulation a core. The macro's runs are bound by memory traffic, so all
+# cores at once sum more CPU time than two at once, as on a 2-core machine.
+SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all build ctrl generated gds picture pattern logic test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 plots flow setup-hold clean
+.PHONY: all build ctrl generated gds picture pattern logic test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 plots mismatch flow setup-hold clock clean
 
 all: build pattern
 
@@ -32,7 +32,7 @@ generated:
 # Draw the column
 gds: build/gds/erdcell_column.gds
 
-build/gds/erdcell_column.gds: layout/column.py layout/cells.py layout/sg13g2.py layout/netlist.py \
+build/gds/erdcell_column.gds: layout/column.py layout/bitcell.py layout/sense.py layout/cells.py layout/sg13g2.py layout/netlist.py \
 		cells/erdcell_halfcell.sp cells/erdcell_bitcell.sp cells/erdcell_sense.sp cells/erdcell_column.sp
 	$(PYTHON) layout/column.py
 
@@ -40,9 +40,11 @@ build/gds/erdcell_column.gds: layout/column.py layout/cells.py layout/sg13g2.py 
 picture: gds
 	$(PYTHON) layout/column_png.py build/gds/erdcell_column.gds doc/column.png
 
-# Main job: the pattern bench at the typical corner
+# Main job: the pattern bench once, at the typical corner
 pattern: build
-	$(SIGNOFF) sim signoff/erdcell.toml pattern --corner tt
+	@echo "make: one pattern run (67 cycles of the whole macro on transistors, column extracted)"
+	@echo "make: at tt, 1.2 V, 27 C, about 15 minutes on one core; its log is in build/signoff/erdcell/spec/pattern"
+	$(SIGNOFF) sim signoff/erdcell.toml pattern --corner tt --at vdd=1.2 --at temp=27 --samples 0 -j 1
 
 # Control logic bench and reset test in Icarus, around the model
 logic:
@@ -126,6 +128,11 @@ plots: build
 	  --out build/plots/leak_corners
 	$(PYTHON) benches/plots.py build/plots build/signoff doc
 
+# Outside CI: offset sigma and read margin against four sigma, from the mismatch
+# samples of the last `make signoff` (build/signoff)
+mismatch:
+	$(PYTHON) benches/mismatch.py build/signoff
+
 # Route the control logic with the stock OpenROAD flow, in build/flow
 flow:
 	$(PYTHON) flow/flow.py
@@ -133,6 +140,11 @@ flow:
 # Outside CI: setup and hold of every input kind at the slowest and fastest crossings
 setup-hold: build
 	$(PYTHON) benches/setup_hold.py --jobs 2 --out build/setup_hold
+
+# Outside CI: the shortest CLK high time, low time and period at the slowest and fastest crossings
+clock: build
+	$(PYTHON) benches/clock.py deck
+	$(PYTHON) benches/clock.py search --jobs 2 --out build/clock
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ VwriteSRC write_src 0 0
 XwriteBUF write write_src vbuf 0 sg13g2_buf_1
 
 * timing and decode as in erdcell_core
-Xtim clk read write wl_en wr_en pch_n sae hold vdd 0 erdcell_timer
+Xtim clk read write wl_en wr_en pch_n saen hold vdd 0 erdcell_timer
 Xdec addr0 addr1 addr2 addr3 wl_en read write
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 erdcell_decoder
@@ -49,7 +49,7 @@ Xwd2 data2 hold wr_en wbl2 wblb2 vdd 0 erdcell_writedriver
 Xcols q0 wbl0 wblb0 q1 wbl1 wblb1 q2 wbl2 wblb2
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pch_n sae vref vdd vdda 0 erdcell_column3
++ pch_n saen vref vdd vdda 0 erdcell_column3
 
 * the other thirteen columns, six of them storing 0 in word 0 as in the checkerboard
 .include $ROOT/benches/erdcell_rowload.sp
@@ -57,7 +57,7 @@ Xwordload
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vdd 0 erdcell_wordload columns=13 zeros=6
-Xsenseload pch_n sae vref vdd 0 erdcell_senseload columns=13
+Xsenseload pch_n saen vref vdd 0 erdcell_senseload columns=13
 Xdriverload hold wr_en vdd 0 erdcell_driverload columns=13
 
 * the core's own wires and reference decoupling, as in erdcell_core
@@ -128,12 +128,12 @@ CQ2 q2 0 10f
 .ic v(xsenseload.ref)={0.8*vdd} v(xsenseload.rbl)={vdd}
 
 .control
-save v(vdd) v(bit) v(sae) v(xcols.xc1_rbl) v(xcols.xc1_xsa_ref) v(xcols.xc1_xsa_out1) v(xcols.xc1_xsa_out2)
+save v(vdd) v(bit) v(xcols.xc1_sae) v(xcols.xc1_rbl) v(xcols.xc1_xsa_ref) v(xcols.xc1_xsa_out1) v(xcols.xc1_xsa_out2)
 + v(xcols.xc0_rbl) v(xcols.xc0_xsa_ref) v(xcols.xc2_rbl) v(xcols.xc2_xsa_ref)
 tran 20p 9.0n uic
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
-meas tran t_sae when v(sae)=$&half rise=1
+meas tran t_sae when v(xcols.xc1_sae)=$&half rise=1
 
 * middle column, stored 1
 let diff = v(xcols.xc1_rbl) - v(xcols.xc1_xsa_ref)

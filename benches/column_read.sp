@@ -26,28 +26,28 @@ Vrwl0SRC rwl0_src 0 pwl(0 0 2.6n 0 2.65n {vdd} 5.9n {vdd} 5.95n 0 11.6n 0 11.65n
 Xrwl0BUF rwl0 rwl0_src vbuf 0 sg13g2_buf_4
 Vrwl1SRC rwl1_src 0 pwl(0 0 7.1n 0 7.15n {vdd} 10.4n {vdd} 10.45n 0)
 Xrwl1BUF rwl1 rwl1_src vbuf 0 sg13g2_buf_4
-* SAE stays high for 2.5 ns, a little less than the macro gives it at a 10 ns period
-VsaeSRC sae_src 0 pwl(0 0 3.3n 0 3.35n {vdd} 5.8n {vdd} 5.85n 0 7.8n 0 7.85n {vdd} 10.3n {vdd} 10.35n 0
-+ 12.3n 0 12.35n {vdd} 14.8n {vdd} 14.85n 0)
-XsaeBUF sae sae_src vbuf 0 sg13g2_buf_4
+* SAEN stays low for 2.5 ns, a little less than the macro gives it at a 10 ns period
+VsaenSRC saen_src 0 pwl(0 {vdd} 3.3n {vdd} 3.35n 0 5.8n 0 5.85n {vdd} 7.8n {vdd} 7.85n 0 10.3n 0 10.35n {vdd}
++ 12.3n {vdd} 12.35n 0 14.8n 0 14.85n {vdd})
+XsaenBUF saen saen_src vbuf 0 sg13g2_buf_4
 
 * device under test, its idle row lines held low
 Xdut q wbl wblb
 + rwl0 rwl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wwl wwl1 wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
-+ pch_n sae vref vdd vdda 0 erdcell_column
++ pch_n saen vref vdd vdda 0 erdcell_column
 CQ q 0 10f
 
 * millivolt differences are measured
 .option reltol=1e-4
 
 .control
-save v(vdd) v(sae) v(q) v(xdut.rbl) v(xdut.xsa.ref)
+save v(vdd) v(xdut.sae) v(q) v(xdut.rbl) v(xdut.xsa.ref)
 tran 10p 15.5n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
-meas tran t_sae1 when v(sae)=$&half rise=2
-meas tran t_sae0 when v(sae)=$&half rise=3
+meas tran t_sae1 when v(xdut.sae)=$&half rise=2
+meas tran t_sae0 when v(xdut.sae)=$&half rise=3
 let diff = v(xdut.rbl) - v(xdut.xsa.ref)
 meas tran s1 find diff at=t_sae1
 meas tran s0 find diff at=t_sae0

@@ -13,8 +13,8 @@ KEPT = {"SAE": ("X", "TAIL", "T1"), "PCH_N": ("VREF", "REF", "RBL")}
 
 # A coupling kept between two lines is counted once, on the first; a line
 # that moves alone sees every other coupling as load to VSS
-LINES = ("RWL0", "WWL0", "SAE", "PCH_N", "VREF", "rbl", "xsa_ref")
-TABLE_NAME = {"RWL0": "RWL", "WWL0": "WWL", "rbl": "RBL", "xsa_ref": "REF"}
+LINES = ("RWL0", "WWL0", "SAEN", "sae", "PCH_N", "VREF", "rbl", "xsa_ref")
+TABLE_NAME = {"RWL0": "RWL", "WWL0": "WWL", "sae": "SAE", "rbl": "RBL", "xsa_ref": "REF"}
 
 
 def capacitor_fields(line):
@@ -66,10 +66,21 @@ def wire_table(text):
     return {key: round(value, 2) for key, value in table.items()}
 
 
+def node_total(text, net):
+    """Return the whole extracted capacitance (fF) on one net, to every other net."""
+    total = sum(value for pair, value in capacitors(text).items() if net in pair and pair[0] != pair[1])
+    if total == 0.0:
+        raise ValueError(f"no capacitor on {net} in the extracted netlist")
+    return total
+
+
 def main(path):
     print(f"summing the wires of {path}")
-    for key, value in wire_table(Path(path).read_text()).items():
+    text = Path(path).read_text()
+    for key, value in wire_table(text).items():
         print(f"    {key!r}: {value},")
+    rbl, ref = node_total(text, "rbl"), node_total(text, "xsa_ref")
+    print(f"RBL {rbl:.2f} fF, REF {ref:.2f} fF, REF {100 * (ref - rbl) / rbl:+.1f} % against RBL")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ meas tran t_rwl0 when v(rwl0)=$&half rise=1
 
 def with_edges(deck):
     """Return the deck measuring WL_EN, PCH_N and RWL0 at mid-rail, beside its SAE, on a 5 ps step."""
-    for old, new in [("save v(vdd) v(sae)", "save v(vdd) v(sae) v(rwl0) v(pch_n) v(wl_en)"),
+    for old, new in [("save v(vdd) v(xcol0.sae)", "save v(vdd) v(xcol0.sae) v(rwl0) v(pch_n) v(wl_en)"),
                      ("let half = supply / 2\n", "let half = supply / 2\n" + EDGES),
                      ("tran 20p 9.0n 0 0.1n uic", "tran 5p 9.0n uic")]:
         if old not in deck:
@@ -45,7 +45,7 @@ def whole_core(deck):
         body += [f"Xwd{column} data{min(column, 1)} hold wr_en wbl{column} wblb{column} vdd 0 erdcell_writedriver",
                  f"Xcol{column} q{column} wbl{column} wblb{column}",
                  f"+ {rows}",
-                 f"+ {writes} pch_n sae vref vdd vdda 0 erdcell_column"]
+                 f"+ {writes} pch_n saen vref vdd vdda 0 erdcell_column"]
         for word in range(WORDS):
             high, low = ("q", "qb") if stored(column, word) else ("qb", "q")
             states.append(f".ic v(xcol{column}.xb{word}.{high})={{vdd}} v(xcol{column}.xb{word}.{low})=0")

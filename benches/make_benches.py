@@ -134,7 +134,7 @@ def read_column_lines(title, clock):
     lines += [
         "",
         "* timing and decode as in erdcell_core",
-        "Xtim clk read write wl_en wr_en pch_n sae hold vdd 0 erdcell_timer",
+        "Xtim clk read write wl_en wr_en pch_n saen hold vdd 0 erdcell_timer",
         f"Xdec {names('addr', 4)} wl_en read write",
         f"+ {rwl}",
         f"+ {wwl} vdd 0 erdcell_decoder",
@@ -146,7 +146,7 @@ def read_column_lines(title, clock):
             f"Xwd{bit} data{bit} hold wr_en wbl{bit} wblb{bit} vdd 0 erdcell_writedriver",
             f"Xcol{bit} q{bit} wbl{bit} wblb{bit}",
             f"+ {rwl}",
-            f"+ {wwl} pch_n sae vref vdd vdda 0 erdcell_column",
+            f"+ {wwl} pch_n saen vref vdd vdda 0 erdcell_column",
         ]
     lines += [
         "",
@@ -156,7 +156,7 @@ def read_column_lines(title, clock):
         f"+ {rwl}",
         f"+ {wwl}",
         f"+ vdd 0 erdcell_wordload columns={BITS - READ_COLUMNS} zeros={(BITS - READ_COLUMNS) // 2}",
-        f"Xsenseload pch_n sae vref vdd 0 erdcell_senseload columns={BITS - READ_COLUMNS}",
+        f"Xsenseload pch_n saen vref vdd 0 erdcell_senseload columns={BITS - READ_COLUMNS}",
         f"Xdriverload hold wr_en vdd 0 erdcell_driverload columns={BITS - READ_COLUMNS}",
         "",
         "* the core's own wires and reference decoupling, as in erdcell_core",
@@ -192,7 +192,7 @@ def readsignal():
     edge = 4.0
     lines = read_column_lines("readsignal: read signal at the sense instant, 15 cells leaking against it",
                               [(0, "0"), (edge, "1")])
-    saves = ["v(vdd)", "v(sae)"]
+    saves = ["v(vdd)", "v(xcol0.sae)"]
     for bit in range(READ_COLUMNS):
         col = f"xcol{bit}"
         saves += [f"v({col}.rbl)", f"v({col}.xsa.ref)", f"v({col}.xsa.out1)", f"v({col}.xsa.out2)"]
@@ -202,7 +202,11 @@ def readsignal():
         f"tran 20p {edge + 5}n 0 {READ_MAX_STEP_NS:g}n uic",
         "meas tran supply find v(vdd) at=1n",
         "let half = supply / 2",
-        "meas tran t_sae when v(sae)=$&half rise=1",
+        f"meas tran t_sae when v(xcol0.sae)=$&half rise=1 from={edge - 1:g}n",
+        "let low = supply * 0.1",
+        "let high = supply * 0.9",
+        f"meas tran t_sae_low when v(xcol0.sae)=$&low rise=1 from={edge - 1:g}n",
+        f"meas tran t_sae_high when v(xcol0.sae)=$&high rise=1 from={edge - 1:g}n",
         f"let signal = unitvec({READ_COLUMNS})",
         f"let split_signal = unitvec({READ_COLUMNS})",
     ]
@@ -230,6 +234,8 @@ def readsignal():
         'echo "signal_mv = $&signal_mv"',
         'echo "split_signal_mv = $&split_signal_mv"',
         'echo "sae_ns = $&sae_ns"',
+        "let sae_rise_ns = (t_sae_high - t_sae_low) * 1e9",
+        'echo "sae_rise_ns = $&sae_rise_ns"',
         ".endc",
         ".end",
     ]
@@ -247,7 +253,7 @@ def model_column():
         "Xdelayload aq aout hold vdd vdd 0 sg13g2_dllrq_1",
         "",
     ]
-    saves = ["v(vdd)", "v(clk)", "v(hold)", "v(pch_n)", "v(rwl0)", "v(sae)", "v(ain)", "v(aout)",
+    saves = ["v(vdd)", "v(clk)", "v(hold)", "v(pch_n)", "v(rwl0)", "v(xcol0.sae)", "v(ain)", "v(aout)",
              "v(xcol0.rbl)", "v(xcol0.xsa.ref)", "v(xcol1.rbl)", "v(xcol1.xsa.ref)"]
     control = [
         ".control",
@@ -263,7 +269,7 @@ def model_column():
         "meas tran t_release when v(hold)=$&half fall=1 from=t_clk_fall",
         "meas tran t_pch when v(pch_n)=$&half rise=1 from=3n",
         "meas tran t_rwl when v(rwl0)=$&half rise=1 from=3n",
-        "meas tran t_sae when v(sae)=$&half rise=1 from=3n",
+        "meas tran t_sae when v(xcol0.sae)=$&half rise=1 from=3n",
         "",
         "* input delay, the slower edge",
         "meas tran t_in_rise when v(ain)=$&half rise=1",
@@ -311,6 +317,8 @@ def model_column():
 COLUMN_LOAD = {
     "read_port": ("XRPG", "nmos", 0.3, 0.13, 1),
     "write_pass": ("XPG", "nmos", 0.4, 0.13, 2),
+    "enable_pull_up": ("XSAEP", "pmos", 1.5, 0.3, 1),
+    "enable_pull_down": ("XSAEN", "nmos", 0.5, 0.13, 1),
     "tail_upper": ("XTAIL1", "nmos", 2.0, 0.13, 1),
     "tail_lower": ("XTAIL2", "nmos", 2.0, 0.13, 1),
     "reset_outputs": ("XR1, XR2", "pmos", 1.0, 0.13, 2),
@@ -327,19 +335,20 @@ COLUMN_LOAD = {
 # layout. Coupling to a node that the sense-line load keeps (the tail stack,
 # the pair's drains, RBL, REF, VREF) stays a coupling, the rest goes to VSS.
 COLUMN_WIRE_FF = {
-    "RWL": 2.07,
-    "WWL": 2.32,
-    ("SAE", "VSS"): 7.87,
-    ("SAE", "X"): 3.95,
-    ("SAE", "TAIL"): 1.78,
-    ("SAE", "T1"): 1.16,
-    ("PCH_N", "VSS"): 0.70,
-    ("PCH_N", "VREF"): 2.51,
-    ("PCH_N", "REF"): 0.96,
-    ("PCH_N", "RBL"): 0.96,
-    ("VREF", "VSS"): 2.47,
-    ("RBL", "VSS"): 14.60,
-    ("REF", "VSS"): 14.78,
+    "RWL": 1.21,
+    "WWL": 1.5,
+    ("SAEN", "VSS"): 1.32,
+    ("SAE", "VSS"): 3.64,
+    ("SAE", "T1"): 0.14,
+    ("SAE", "TAIL"): 0.06,
+    ("SAE", "X"): 0.11,
+    ("PCH_N", "VSS"): 0.65,
+    ("PCH_N", "VREF"): 0.35,
+    ("PCH_N", "RBL"): 0.12,
+    ("PCH_N", "REF"): 0.27,
+    ("VREF", "VSS"): 0.74,
+    ("RBL", "VSS"): 21.74,
+    ("REF", "VSS"): 21.66,
 }
 
 CONTACTED_UM = 0.29
@@ -424,12 +433,14 @@ def rowload():
     lines += [
         ".ends erdcell_wordload",
         "",
-        ".subckt erdcell_senseload PCH_N SAE VREF VDD VSS columns=14",
-        "* The tails and input pairs are kept as a stack, because the tail node",
-        "* held up by the pair sets how much charge the stacked tail gates take",
-        "* from SAE. The pair's drains stand for X1 and X2, and the latch behind",
-        "* them is left out.",
-        "* sense enable: stacked tails, input pairs, reset gates, wire",
+        ".subckt erdcell_senseload PCH_N SAEN VREF VDD VSS columns=14",
+        "* The tails and input pairs are kept as a stack behind the columns' own",
+        "* enable buffers, because the tail node held up by the pair sets how much",
+        "* charge the stacked tail gates take from SAE. The pair's drains stand for",
+        "* X1 and X2, and the latch behind them is left out.",
+        "* sense enable: buffers, stacked tails, input pairs, reset gates, wire",
+        load_device("XSAEP", "SAE SAEN VDD VDD", "enable_pull_up", "columns"),
+        load_device("XSAEN", "SAE SAEN VSS VSS", "enable_pull_down", "columns"),
         load_device("XTAIL1", "TAIL SAE T1 VSS", "tail_upper", "columns"),
         load_device("XTAIL2", "T1 SAE VSS VSS", "tail_lower", "columns"),
         load_device("XIN1", "X RBL TAIL VSS", "bitline_input", "columns"),

@@ -4,17 +4,17 @@ model amplifier: decision time, kickback and output stage of the amplifier in it
 XCOL q wbl wblb
 + rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
 + wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
-+ pch_n sae vref vdd vdd vss erdcell_column
++ pch_n saen vref vdd vdd vss erdcell_column
 XQLOAD q vss cap_cmim w=2.55u l=2.55u
 
 * the other fifteen columns on the sense lines, and every write driver on HOLD and WR_EN
 .include $ROOT/benches/erdcell_rowload.sp
-XLOAD pch_n sae vref vdd vss erdcell_senseload columns=15
+XLOAD pch_n saen vref vdd vss erdcell_senseload columns=15
 XDRIVERS hold wr_en vdd vss erdcell_driverload columns=16
 
 * Guess the idle state of the load's tail stack and precharged nodes, because
 * at ss_cold the operating point fails without it.
-.nodeset v(xload.t1)=0 v(xload.tail)=0 v(xload.x)={vdd} v(xload.rbl)={vdd} v(xload.ref)={vdd}
+.nodeset v(xload.sae)=0 v(xload.t1)=0 v(xload.tail)=0 v(xload.x)={vdd} v(xload.rbl)={vdd} v(xload.ref)={vdd}
 
 * supplies and idle lines
 vsupply vdd 0 {vdd}
@@ -35,7 +35,7 @@ vclock clk_in 0 pwl(0 0 3n 0 3.1n {vdd})
 vread read_in 0 {vdd}
 XBCLK clk clk_in vbuf vss sg13g2_buf_4
 XBREAD read read_in vbuf vss sg13g2_buf_1
-XTIM clk read vss wl_en wr_en pch_n sae hold vdd vss erdcell_timer
+XTIM clk read vss wl_en wr_en pch_n saen hold vdd vss erdcell_timer
 
 * Store 1 in every word so that no read stack pulls on RBL.
 .ic v(xcol.xb0.qb)=0 v(xcol.xb1.qb)=0 v(xcol.xb2.qb)=0 v(xcol.xb3.qb)=0
@@ -56,7 +56,7 @@ XTIM clk read vss wl_en wr_en pch_n sae hold vdd vss erdcell_timer
 .csparam supply = {vdd}
 
 .control
-save v(sae) v(q) v(xcol.rbl) v(xcol.xsa.ref) v(xcol.xsa.out1) v(xcol.xsa.out2)
+save v(xcol.sae) v(q) v(xcol.rbl) v(xcol.xsa.ref) v(xcol.xsa.out1) v(xcol.xsa.out2)
 setplot const
 let half = supply / 2
 let early = supply / 10
@@ -78,7 +78,7 @@ foreach input 0.1 0.2 0.4 -0.1 -0.2 -0.4
   else
     let split = v(xcol.xsa.out1) - v(xcol.xsa.out2)
   end
-  meas tran t_sae when v(sae)=$&half rise=1
+  meas tran t_sae when v(xcol.sae)=$&half rise=1
   meas tran pre find differential at=t_sae
   meas tran t_early when split=$&early rise=1
   meas tran at_early find differential at=t_early

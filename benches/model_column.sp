@@ -29,7 +29,7 @@ VwriteSRC write_src 0 0
 XwriteBUF write write_src vbuf 0 sg13g2_buf_1
 
 * timing and decode as in erdcell_core
-Xtim clk read write wl_en wr_en pch_n sae hold vdd 0 erdcell_timer
+Xtim clk read write wl_en wr_en pch_n saen hold vdd 0 erdcell_timer
 Xdec addr0 addr1 addr2 addr3 wl_en read write
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 erdcell_decoder
@@ -38,11 +38,11 @@ Xdec addr0 addr1 addr2 addr3 wl_en read write
 Xwd0 data0 hold wr_en wbl0 wblb0 vdd 0 erdcell_writedriver
 Xcol0 q0 wbl0 wblb0
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n sae vref vdd vdda 0 erdcell_column
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n saen vref vdd vdda 0 erdcell_column
 Xwd1 data1 hold wr_en wbl1 wblb1 vdd 0 erdcell_writedriver
 Xcol1 q1 wbl1 wblb1
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n sae vref vdd vdda 0 erdcell_column
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n saen vref vdd vdda 0 erdcell_column
 
 * the other fourteen columns, half of them storing 0 in word 0
 .include $ROOT/benches/erdcell_rowload.sp
@@ -50,7 +50,7 @@ Xwordload
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vdd 0 erdcell_wordload columns=14 zeros=7
-Xsenseload pch_n sae vref vdd 0 erdcell_senseload columns=14
+Xsenseload pch_n saen vref vdd 0 erdcell_senseload columns=14
 Xdriverload hold wr_en vdd 0 erdcell_driverload columns=14
 
 * the core's own wires and reference decoupling, as in erdcell_core
@@ -109,7 +109,7 @@ Xdelay ain aout vdd 0 erdcell_indelay
 Xdelayload aq aout hold vdd vdd 0 sg13g2_dllrq_1
 
 .control
-save v(vdd) v(clk) v(hold) v(pch_n) v(rwl0) v(sae) v(ain) v(aout) v(xcol0.rbl) v(xcol0.xsa.ref) v(xcol1.rbl) v(xcol1.xsa.ref)
+save v(vdd) v(clk) v(hold) v(pch_n) v(rwl0) v(xcol0.sae) v(ain) v(aout) v(xcol0.rbl) v(xcol0.xsa.ref) v(xcol1.rbl) v(xcol1.xsa.ref)
 tran 20p 12.0n 0 0.1n uic
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
@@ -121,7 +121,7 @@ meas tran t_hold when v(hold)=$&half rise=1 from=3n
 meas tran t_release when v(hold)=$&half fall=1 from=t_clk_fall
 meas tran t_pch when v(pch_n)=$&half rise=1 from=3n
 meas tran t_rwl when v(rwl0)=$&half rise=1 from=3n
-meas tran t_sae when v(sae)=$&half rise=1 from=3n
+meas tran t_sae when v(xcol0.sae)=$&half rise=1 from=3n
 
 * input delay, the slower edge
 meas tran t_in_rise when v(ain)=$&half rise=1

@@ -4,17 +4,17 @@ Erdcell sense amplifier offset
 XCOL q wbl wblb
 + rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
 + wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
-+ pch_n sae vref vdd vdd vss erdcell_column
++ pch_n saen vref vdd vdd vss erdcell_column
 XQLOAD q vss cap_cmim w=2.55u l=2.55u
 
 * the other fifteen columns on the sense lines, and every write driver on HOLD and WR_EN
 .include $ROOT/benches/erdcell_rowload.sp
-XLOAD pch_n sae vref vdd vss erdcell_senseload columns=15
+XLOAD pch_n saen vref vdd vss erdcell_senseload columns=15
 XDRIVERS hold wr_en vdd vss erdcell_driverload columns=16
 
 * Guess the idle state of the load's tail stack and precharged nodes, because
 * at ss_cold the operating point fails without it.
-.nodeset v(xload.t1)=0 v(xload.tail)=0 v(xload.x)={vdd} v(xload.rbl)={vdd} v(xload.ref)={vdd}
+.nodeset v(xload.sae)=0 v(xload.t1)=0 v(xload.tail)=0 v(xload.x)={vdd} v(xload.rbl)={vdd} v(xload.ref)={vdd}
 
 * supplies and idle lines
 vsupply vdd 0 {vdd}
@@ -35,7 +35,7 @@ vclock clk_in 0 pwl(0 0 3n 0 3.1n {vdd})
 vread read_in 0 {vdd}
 XBCLK clk clk_in vbuf vss sg13g2_buf_4
 XBREAD read read_in vbuf vss sg13g2_buf_1
-XTIM clk read vss wl_en wr_en pch_n sae hold vdd vss erdcell_timer
+XTIM clk read vss wl_en wr_en pch_n saen hold vdd vss erdcell_timer
 
 * Store 1 in every word so that no read stack pulls on RBL.
 .ic v(xcol.xb0.qb)=0 v(xcol.xb1.qb)=0 v(xcol.xb2.qb)=0 v(xcol.xb3.qb)=0
@@ -57,7 +57,7 @@ XTIM clk read vss wl_en wr_en pch_n sae hold vdd vss erdcell_timer
 .csparam supply = {vdd}
 
 .control
-save v(sae) v(q) v(xcol.rbl) v(xcol.xsa.ref) v(xcol.xsa.out1) v(xcol.xsa.out2)
+save v(xcol.sae) v(q) v(xcol.rbl) v(xcol.xsa.ref) v(xcol.xsa.out1) v(xcol.xsa.out2)
 setplot const
 let half = supply / 2
 let worst = 0
@@ -92,7 +92,7 @@ while previous < 2
     alter vreference dc = $&middle
     tran 20p 12n 0 0.5n
     let input_differential = v(xcol.rbl) - v(xcol.xsa.ref)
-    meas tran sense_differential find input_differential when v(sae)=$&half rise=1
+    meas tran sense_differential find input_differential when v(xcol.sae)=$&half rise=1
     meas tran start_q find v(q) at=2.9n
     meas tran out1_end find v(xcol.xsa.out1) at=11.9n
     meas tran out2_end find v(xcol.xsa.out2) at=11.9n

@@ -12,10 +12,14 @@ from signoff_env import SettingError, run_settings
 NS = 1e-9
 PJ = 1e-12
 SETTLE_BAND = 0.1
+RISE_BAND = 0.1
 
 # The CLK crossing must lie within a quarter period of its nominal edge, so a
 # clock of the wrong polarity (rising half a period late) is refused.
 CLOCK_WINDOW = 0.25
+
+# Column 0's own sense enable, behind its buffer
+SAE = "xdut.xcore.xcol0.sae"
 
 
 class MeasurementError(Exception):
@@ -52,6 +56,7 @@ class Result:
     read_pj: float
     rwl_ns: float
     sae_ns: float
+    sae_rise_ns: float
     slowest_cycle: int
 
     def lines(self):
@@ -63,6 +68,7 @@ class Result:
             f"read_pj = {self.read_pj:.4f}",
             f"rwl_ns = {self.rwl_ns:.4f}",
             f"sae_ns = {self.sae_ns:.4f}",
+            f"sae_rise_ns = {self.sae_rise_ns:.4f}",
             f"slowest_cycle = {self.slowest_cycle}",
         ]
 
@@ -131,6 +137,18 @@ def settle_time(time, signal, vdd, bit, start, stop):
     last = outside[-1]
     before, after = values[last], values[last + 1]
     return times[last] + (threshold - before) * (times[last + 1] - times[last]) / (after - before)
+
+
+def rise_time(time, signal, vdd, start, stop):
+    """Return the first 10 to 90% rise of signal after start, or raise if it does not finish before stop."""
+    low = crossings_between(time, signal, RISE_BAND * vdd, start, stop, +1)
+    if low.size == 0:
+        raise MeasurementError(f"no rise through {RISE_BAND:g} VDD after {start / NS:g} ns")
+    high = crossings_between(time, signal, (1 - RISE_BAND) * vdd, low[0], stop, +1)
+    if high.size == 0:
+        raise MeasurementError(f"the rise from {low[0] / NS:g} ns never reaches {1 - RISE_BAND:g} VDD "
+                               f"before {stop / NS:g} ns")
+    return high[0] - low[0]
 
 
 def supply_energy(time, current, vdd, start, stop):
@@ -211,6 +229,9 @@ def measure_pattern(wave, vdd, sequence=None):
     if rwl.size == 0:
         raise MeasurementError(f"RWL{address} never rises in the read of cycle {slowest.cycle}")
 
+    # time the slowest read's sense enable edge until CLK falls
+    rise = rise_time(wave.time, wave.sae, vdd, slowest.clock, slowest.clock + period / 2)
+
     bits_correct = sum(read.correct for read in reads)
     return Result(
         bits_correct=bits_correct,
@@ -220,12 +241,13 @@ def measure_pattern(wave, vdd, sequence=None):
         read_pj=float(np.mean([read.energy for read in reads])) / PJ,
         rwl_ns=(rwl[0] - slowest.clock) / NS,
         sae_ns=(slowest.sae - slowest.clock) / NS,
+        sae_rise_ns=rise / NS,
         slowest_cycle=slowest.cycle,
     )
 
 
 def vector_names():
-    return (["clk", "xdut.xcore.sae"] + [f"xdut.xcore.rwl{word}" for word in range(WORDS)]
+    return (["clk", SAE] + [f"xdut.xcore.rwl{word}" for word in range(WORDS)]
             + [f"q{bit}" for bit in range(BITS)] + ["i(vvdd)", "i(vvdda)"])
 
 
@@ -238,7 +260,7 @@ def waveforms(time, vectors):
     return Waveforms(
         time=time,
         clk=vectors["clk"],
-        sae=vectors["xdut.xcore.sae"],
+        sae=vectors[SAE],
         rwl=np.array([vectors[f"xdut.xcore.rwl{word}"] for word in range(WORDS)]),
         q=np.array([vectors[f"q{bit}"] for bit in range(BITS)]),
         supply=vectors["i(vvdd)"] + vectors["i(vvdda)"],

@@ -29,7 +29,7 @@ VwriteSRC write_src 0 0
 XwriteBUF write write_src vbuf 0 sg13g2_buf_1
 
 * timing and decode as in erdcell_core
-Xtim clk read write wl_en wr_en pch_n sae hold vdd 0 erdcell_timer
+Xtim clk read write wl_en wr_en pch_n saen hold vdd 0 erdcell_timer
 Xdec addr0 addr1 addr2 addr3 wl_en read write
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 erdcell_decoder
@@ -38,11 +38,11 @@ Xdec addr0 addr1 addr2 addr3 wl_en read write
 Xwd0 data0 hold wr_en wbl0 wblb0 vdd 0 erdcell_writedriver
 Xcol0 q0 wbl0 wblb0
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n sae vref vdd vdda 0 erdcell_column
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n saen vref vdd vdda 0 erdcell_column
 Xwd1 data1 hold wr_en wbl1 wblb1 vdd 0 erdcell_writedriver
 Xcol1 q1 wbl1 wblb1
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n sae vref vdd vdda 0 erdcell_column
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n saen vref vdd vdda 0 erdcell_column
 
 * the other fourteen columns, half of them storing 0 in word 0
 .include $ROOT/benches/erdcell_rowload.sp
@@ -50,7 +50,7 @@ Xwordload
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vdd 0 erdcell_wordload columns=14 zeros=7
-Xsenseload pch_n sae vref vdd 0 erdcell_senseload columns=14
+Xsenseload pch_n saen vref vdd 0 erdcell_senseload columns=14
 Xdriverload hold wr_en vdd 0 erdcell_driverload columns=14
 
 * the core's own wires and reference decoupling, as in erdcell_core
@@ -103,11 +103,15 @@ CQ1 q1 0 10f
 .ic v(xsenseload.ref)={0.8*vdd} v(xsenseload.rbl)={vdd}
 
 .control
-save v(vdd) v(sae) v(xcol0.rbl) v(xcol0.xsa.ref) v(xcol0.xsa.out1) v(xcol0.xsa.out2) v(xcol1.rbl) v(xcol1.xsa.ref) v(xcol1.xsa.out1) v(xcol1.xsa.out2)
+save v(vdd) v(xcol0.sae) v(xcol0.rbl) v(xcol0.xsa.ref) v(xcol0.xsa.out1) v(xcol0.xsa.out2) v(xcol1.rbl) v(xcol1.xsa.ref) v(xcol1.xsa.out1) v(xcol1.xsa.out2)
 tran 20p 9.0n 0 0.1n uic
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
-meas tran t_sae when v(sae)=$&half rise=1
+meas tran t_sae when v(xcol0.sae)=$&half rise=1 from=3n
+let low = supply * 0.1
+let high = supply * 0.9
+meas tran t_sae_low when v(xcol0.sae)=$&low rise=1 from=3n
+meas tran t_sae_high when v(xcol0.sae)=$&high rise=1 from=3n
 let signal = unitvec(2)
 let split_signal = unitvec(2)
 let diff0 = v(xcol0.rbl) - v(xcol0.xsa.ref)
@@ -130,5 +134,7 @@ let sae_ns = (t_sae - 4.0e-9) * 1e9
 echo "signal_mv = $&signal_mv"
 echo "split_signal_mv = $&split_signal_mv"
 echo "sae_ns = $&sae_ns"
+let sae_rise_ns = (t_sae_high - t_sae_low) * 1e9
+echo "sae_rise_ns = $&sae_rise_ns"
 .endc
 .end

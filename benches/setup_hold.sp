@@ -62,7 +62,7 @@ Xdd0 d0 dd0 vdd 0 erdcell_indelay
 Xctrl hold rst_n ced wed ad0 ad1 ad2 ad3 addr0 addr1 addr2 addr3 read write vdd 0 erdcell_ctrl
 
 * timing and decode as in erdcell_core
-Xtim clk read write wl_en wr_en pch_n sae hold vdd 0 erdcell_timer
+Xtim clk read write wl_en wr_en pch_n saen hold vdd 0 erdcell_timer
 Xdec addr0 addr1 addr2 addr3 wl_en read write
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 erdcell_decoder
@@ -71,7 +71,7 @@ Xdec addr0 addr1 addr2 addr3 wl_en read write
 Xwd0 dd0 hold wr_en wbl0 wblb0 vdd 0 erdcell_writedriver
 Xcol0 q0 wbl0 wblb0
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n sae vref vdd vdda 0 erdcell_column
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pch_n saen vref vdd vdda 0 erdcell_column
 
 * the other fifteen columns
 .include $ROOT/benches/erdcell_rowload.sp
@@ -79,7 +79,7 @@ Xwordload
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vdd 0 erdcell_wordload columns=15 zeros=7
-Xsenseload pch_n sae vref vdd 0 erdcell_senseload columns=15
+Xsenseload pch_n saen vref vdd 0 erdcell_senseload columns=15
 Xdriverload hold wr_en vdd 0 erdcell_driverload columns=15
 
 * reference decoupling as in erdcell_core

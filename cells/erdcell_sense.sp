@@ -43,6 +43,6 @@ XMP1 LQ RESET MP1 VDD sg13_lv_pmos w=1.6u l=0.2u ad=0.464p as=0.232p pd=3.78u ps
 XMP2 MP1 LQB VDD VDD sg13_lv_pmos w=1.6u l=0.2u ad=0.232p as=0.464p pd=1.89u ps=3.78u
 
 * output buffer for 10 fF
-XQN Q LQB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XQP Q LQB VDD VDD sg13_lv_pmos w=1.2u l=0.2u ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XQN Q LQB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ the sharp SAE left time, so both leak less
+XQP Q LQB VDD VDD sg13_lv_pmos w=1.2u l=0.3u ad=0.348p as=0.348p pd=2.98u ps=2.98u
 .ends erdcell_sense

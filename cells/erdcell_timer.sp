@@ -1,5 +1,5 @@
 * erdcell timer
-.subckt erdcell_timer CLK READ WRITE WL_EN WR_EN PCH_N SAE HOLD VDD VSS
+.subckt erdcell_timer CLK READ WRITE WL_EN WR_EN PCH_N SAEN HOLD VDD VSS
 * clock buffer
 XC1N CK1 CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XC1P CK1 CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -58,31 +58,36 @@ XS1N S1 CLKB S1M VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.058p pd=1.38u ps
 XS1M S1M CLKB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.058p as=0.116p pd=0.69u ps=1.38u
 XS1P S1 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XS2N S2 S1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XS2P S2 S1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XS2P S2 S1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XS3N S3 S2 S3M VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.058p pd=1.38u ps=0.69u
 XS3M S3M S2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.058p as=0.116p pd=0.69u ps=1.38u
 XS3P S3 S2 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XS4N SAED S3 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XS4P SAED S3 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XS4P SAED S3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * sense enable, falls with CLK so a late READ can't fire it
-XF1N SAEN CLKB F1 VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.218p pd=3.58u ps=1.79u
+XF1N SAEG CLKB F1 VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.218p pd=3.58u ps=1.79u
 XF2N F1 SAED F2 VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.218p as=0.218p pd=1.79u ps=1.79u
 XF3N F2 READ VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.218p as=0.435p pd=1.79u ps=3.58u
-XF1P SAEN CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XF2P SAEN SAED VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XF3P SAEN READ VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XF4N SAE SAEN VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 16 tails and 64 reset gates
-XF4P SAE SAEN VDD VDD sg13_lv_pmos w=8u l=0.3u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long L, the largest device that is off while idle
+XF1P SAEG CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XF2P SAEG SAED VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XF3P SAEG READ VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+
+* global enable, active low, to one inverter in each column
+XF4N SAEX SAEG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XF4P SAEX SAEG VDD VDD sg13_lv_pmos w=2u l=0.2u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ off while idle
+XF5N SAEN SAEX F5 VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=0.87p pd=12.58u ps=6.29u $ two in series, off while idle
+XF5M F5 SAEX VSS VSS sg13_lv_nmos w=6u l=0.13u ad=0.87p as=1.74p pd=6.29u ps=12.58u
+XF5P SAEN SAEX VDD VDD sg13_lv_pmos w=2u l=0.2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * latch hold, released after WWL, WR_EN and SAE are low
 XH1N AD1 ACT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XH1P AD1 ACT VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XH2N ACTD AD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XH2P ACTD AD1 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XH3N IDLE SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XH3N IDLE SAEX VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XH4N IDLE ACTD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
-XH3P IDLE SAE HP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
+XH3P IDLE SAEX HP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
 XH4P HP ACTD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.145p as=0.29p pd=1.29u ps=2.58u
 XH5N HOLD CK1 H5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.29p pd=4.58u ps=2.29u $ CK1 at the top, HOLD rises two gates after CLK
 XH6N H5 IDLE VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.29p as=0.58p pd=2.29u ps=4.58u
@@ -90,7 +95,7 @@ XH5P HOLD CK1 VDD VDD sg13_lv_pmos w=5.5u l=0.2u ad=1.595p as=1.595p pd=11.58u p
 XH6P HOLD IDLE VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ only keeps HOLD high after CLK falls
 
 * wires to the latches and the first column
-XCSAE SAE VSS cparasitic c=1f
+XCSAEN SAEN VSS cparasitic c=1f
 XCPCH PCH_N VSS cparasitic c=1f
 XCWR WR_EN VSS cparasitic c=1f
 XCHOLD HOLD VSS cparasitic c=1f

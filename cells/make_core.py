@@ -20,7 +20,7 @@ def core():
         f".subckt erdcell_core CLK {names('ADDR', 4)} {names('D', BITS)}",
         f"+ READ WRITE HOLD {names('Q', BITS)} VREF VDD VDDA VSS",
         "* timing and decode",
-        "XTIM CLK READ WRITE WL_EN WR_EN PCH_N SAE HOLD VDD VSS erdcell_timer",
+        "XTIM CLK READ WRITE WL_EN WR_EN PCH_N SAEN HOLD VDD VSS erdcell_timer",
         f"XDEC {names('ADDR', 4)} WL_EN READ WRITE",
         f"+ {rwl}",
         f"+ {wwl} VDD VSS erdcell_decoder",
@@ -35,7 +35,7 @@ def core():
         lines += [
             f"XCOL{bit} Q{bit} WBL{bit} WBLB{bit}",
             f"+ {rwl}",
-            f"+ {wwl} PCH_N SAE VREF VDD VDDA VSS erdcell_column",
+            f"+ {wwl} PCH_N SAEN VREF VDD VDDA VSS erdcell_column",
         ]
     lines += [
         "",

@@ -19,6 +19,14 @@ def snap(value):
     return pdk.snap(value)
 
 
+def hline(comp, layer, x0, x1, y, width):
+    comp.box(layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+def vline(comp, layer, x, y0, y1, width):
+    comp.box(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
 class Port:
     def __init__(self, name, x, y, layer, width, edge):
         self.name, self.x, self.y = name, snap(x), snap(y)
@@ -91,8 +99,8 @@ def via(comp, x, y, bottom, top, vertical=("met2",), lines=()):
     Pads run east-west except on the metals named in vertical. On the metals named in
     lines, a wire continues from the via and the pad is kept short.
     """
-    levels = ["met1", "met2", "met3"]
-    cuts = {"met2": "via1", "met3": "via2"}
+    levels = ["met1", "met2", "met3", "met4"]
+    cuts = {"met2": "via1", "met3": "via2", "met4": "via3"}
     lower, upper = levels.index(bottom), levels.index(top)
     for level in range(lower + 1, upper + 1):
         cut = pdk.get_grule(cuts[levels[level]])["width"]

@@ -24,7 +24,10 @@ LAYERS = {
     "met3_label": (30, 25),
     "met3_pin": (30, 2),
     "nwell": (31, 0),
+    "via3": (49, 0),
     "met4": (50, 0),
+    "met4_label": (50, 25),
+    "met4_pin": (50, 2),
     "met5": (67, 0),
     "topmet2": (134, 0),
     "substrate_label": (40, 25),
@@ -32,8 +35,8 @@ LAYERS = {
 }
 
 # Generic layer name of each drawn metal level
-METALS = ["met1", "met2", "met3"]
-VIAS = {"met1": "contact", "met2": "via1", "met3": "via2"}
+METALS = ["met1", "met2", "met3", "met4"]
+VIAS = {"met1": "contact", "met2": "via1", "met3": "via2", "met4": "via3"}
 
 # Single-layer rules: (value, rule name)
 _RULES = {
@@ -94,7 +97,14 @@ _RULES = {
         "huge_run": (10.0, "M3.f"),
         "huge_separation": (0.6, "M3.f"),
     },
+    "via3": {
+        "width": (0.19, "V3.a"),
+        "min_separation": (0.22, "V3.b"),
+    },
     "met4": {
+        "min_width": (0.20, "M4.a"),
+        "min_separation": (0.21, "M4.b"),
+        "min_area": (0.144, "M4.d"),
         "wide_width": (0.39, "M4.e"),
         "wide_run": (1.0, "M4.e"),
         "wide_separation": (0.24, "M4.e"),
@@ -143,6 +153,8 @@ _PAIR_RULES = {
     ("met2", "via1"): {"min_enclosure": (0.005, "M2.c"), "min_endcap": (0.05, "M2.c1")},
     ("met2", "via2"): {"min_enclosure": (0.005, "V2.c"), "min_endcap": (0.05, "V2.c1")},
     ("met3", "via2"): {"min_enclosure": (0.005, "M3.c"), "min_endcap": (0.05, "M3.c1")},
+    ("met3", "via3"): {"min_enclosure": (0.005, "V3.c"), "min_endcap": (0.05, "V3.c1")},
+    ("met4", "via3"): {"min_enclosure": (0.005, "M4.c"), "min_endcap": (0.05, "M4.c1")},
     ("nwell", "pactive"): {"min_enclosure": (0.31, "NW.c")},
     ("nwell", "nactive"): {"min_separation": (0.31, "NW.d")},
     ("nwell", "ntap"): {"min_enclosure": (0.24, "NW.e")},

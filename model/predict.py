@@ -2,12 +2,15 @@
 """Model runs that the transistors can't make: March C- and the 64-word array"""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "erdcell_model.sv", ROOT / "rtl" / "erdcell_ctrl.sv", ROOT / "benches" / "model_run.sv"]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+import pattern_sequence as seq  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_cold_temp_125.0", "sf_hot", "fs_cold", "ff_hot")
 ONES = 0xFFFF
 
@@ -49,41 +52,24 @@ def worst_leak(words):
 
 def run_model(folder, params, words, vdd, cycles):
     """Run the model on cycles and return (reads, errors, slowest access ns, weakest signal mV)."""
-    folder = folder.resolve()
-    params = params.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    listing = folder / "cycles.txt"
-    listing.write_text("".join(f"{op} {word} {data:04x}\n" for op, word, data, _ in cycles))
-    binary = folder / "model_run.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "model_run", f"-Pmodel_run.WORDS={words}",
-                               "-o", str(binary)] + [str(source) for source in SOURCES],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise PredictionError(f"iverilog failed: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+vdd={vdd}", f"+erdcell_parameters={params}",
-                             f"+cycles={listing}"], capture_output=True, text=True, cwd=folder)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "done" not in result.stdout:
-        raise PredictionError(f"the model run failed in {folder}")
-
     expected = {index: cycle[3] for index, cycle in enumerate(cycles) if cycle[0] == "read"}
-    reads = errors = 0
+    listing = [seq.Cycle(op, word, data) for op, word, data, _ in cycles]
+    try:
+        reads = model.model_reads(folder.resolve(), params.resolve(), listing, vdd, words)
+    except model.BenchError as error:
+        raise PredictionError(f"{error} in {folder}") from error
+
+    errors = 0
     slowest, weakest = 0.0, None
-    for line in result.stdout.splitlines():
-        fields = line.split()
-        if fields[:1] != ["read"]:
-            continue
-        index, q = int(fields[1]), fields[3]
+    for index, _, q, access, signal, _ in reads:
         if index not in expected:
             raise PredictionError(f"the model read in cycle {index}, which is no read")
-        reads += 1
-        errors += 16 if "x" in q.lower() else bin(int(q, 16) ^ expected[index]).count("1")
-        slowest = max(slowest, float(fields[4]))
-        signal = float(fields[5])
+        errors += model.wrong_bits(q, expected[index])
+        slowest = max(slowest, access)
         weakest = signal if weakest is None else min(weakest, signal)
-    if reads != len(expected):
-        raise PredictionError(f"the model made {reads} of {len(expected)} reads")
-    return reads, errors, slowest, weakest
+    if len(reads) != len(expected):
+        raise PredictionError(f"the model made {len(reads)} of {len(expected)} reads")
+    return len(reads), errors, slowest, weakest
 
 
 def corner_runs(runs):

@@ -24,7 +24,8 @@ def test_small_case_sums_each_line():
     assert table[("SAE", "X")] == pytest.approx(2.0)
     assert table[("SAE", "TAIL")] == pytest.approx(0.5)
     assert table[("SAE", "T1")] == pytest.approx(0.25)
-    assert table[("SAE", "VSS")] == pytest.approx(4.0)
+    assert table[("SAE", "VSS")] == pytest.approx(4.5)
+    assert table[("SAEN", "VSS")] == pytest.approx(2.0)
     assert table[("PCH_N", "VREF")] == pytest.approx(2.0)
     assert table[("PCH_N", "RBL")] == pytest.approx(1.0)
     assert table[("PCH_N", "REF")] == pytest.approx(1.0)
@@ -39,16 +40,25 @@ def test_kept_coupling_is_counted_once():
     assert table[("REF", "VSS")] == pytest.approx(12.5)
 
 
+def test_node_total_sums_every_coupling():
+    print("summing everything on RBL and REF")
+    text = CASE.read_text()
+    assert column_wires.node_total(text, "rbl") == pytest.approx(11.75)
+    assert column_wires.node_total(text, "xsa_ref") == pytest.approx(13.5)
+    with pytest.raises(ValueError, match="xsa_out2"):
+        column_wires.node_total(text, "xsa_out2")
+
+
 def test_garbled_line_fails():
     print("feeding a capacitor line with no value")
-    text = CASE.read_text().replace("Cw4 SAE VSS 3.0e-15", "Cw4 SAE VSS")
+    text = CASE.read_text().replace("Cw4 sae VSS 3.0e-15", "Cw4 sae VSS")
     with pytest.raises(ValueError, match="unparsed"):
         column_wires.wire_table(text)
 
 
 def test_missing_line_fails():
     print("feeding a netlist with no wire on SAE")
-    text = "\n".join(line for line in CASE.read_text().splitlines() if " SAE " not in f" {line} ")
+    text = "\n".join(line for line in CASE.read_text().splitlines() if " sae " not in f" {line} ")
     with pytest.raises(ValueError, match="SAE"):
         column_wires.wire_table(text)
 
@@ -67,7 +77,21 @@ def test_fixture_follows_the_drawn_column(tmp_path):
     subprocess.run(["signoff", "extract", "signoff/column.toml", "erdcell_column", "-j", "1",
                     "--to", str(tmp_path / "extracted"), "--out", str(tmp_path / "run")],
                    cwd=ROOT, check=True)
-    table = column_wires.wire_table((tmp_path / "extracted" / "erdcell_column.spice").read_text())
+    text = (tmp_path / "extracted" / "erdcell_column.spice").read_text()
+    table = column_wires.wire_table(text)
     assert set(table) == set(make_benches.COLUMN_WIRE_FF)
     for key, value in table.items():
         assert make_benches.COLUMN_WIRE_FF[key] == pytest.approx(value, abs=0.02), key
+
+
+def test_reference_node_matches_the_bitline(tmp_path):
+    gds = ROOT / "build" / "gds" / "erdcell_column.gds"
+    assert gds.exists(), "no drawn column: run make gds"
+    print("extracting the drawn column and comparing REF's capacitance with RBL's")
+    subprocess.run(["signoff", "extract", "signoff/column.toml", "erdcell_column", "-j", "1",
+                    "--to", str(tmp_path / "extracted"), "--out", str(tmp_path / "run")],
+                   cwd=ROOT, check=True)
+    text = (tmp_path / "extracted" / "erdcell_column.spice").read_text()
+    rbl, ref = column_wires.node_total(text, "rbl"), column_wires.node_total(text, "xsa_ref")
+    print(f"RBL {rbl:.2f} fF, REF {ref:.2f} fF")
+    assert abs(ref - rbl) <= 0.05 * rbl

@@ -171,11 +171,11 @@ def test_readsignal_keeps_the_cores_own_loads():
 
 
 def test_offset_keeps_the_cores_sense_line_wires():
-    print("checking the offset bench's SAE, PCH_N and VREF wires against erdcell_core")
+    print("checking the offset bench's SAEN, PCH_N and VREF wires against erdcell_core")
     core = {line.split()[1]: line.split()[-1] for line in make_core.core().splitlines()
             if line.startswith("XC") and "cparasitic" in line}
     offset = (ROOT / "benches" / "offset.sp").read_text()
-    for net, bench in [("SAE", "sae"), ("PCH_N", "pch_n"), ("VREF", "vref")]:
+    for net, bench in [("SAEN", "saen"), ("PCH_N", "pch_n"), ("VREF", "vref")]:
         if net in core:
             assert f" {bench} vss cparasitic {core[net]}" in offset, net
         else:

@@ -33,7 +33,7 @@ def test_edges_are_measured():
     print("checking the edge measures of both decks")
     for deck in (load_edges.with_edges(READSIGNAL), load_edges.with_edges(load_edges.whole_core(READSIGNAL))):
         assert "meas tran t_rwl0 when v(rwl0)=$&half rise=1" in deck
-        assert "meas tran t_sae when v(sae)=$&half rise=1" in deck
+        assert "meas tran t_sae when v(xcol0.sae)=$&half rise=1 from=3n" in deck
         assert "tran 5p 9.0n uic" in deck
 
 

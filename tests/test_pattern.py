@@ -57,14 +57,18 @@ class Pwl:
 
 def stand_in(sequence, vdd=VDD, q_delay=None, sae_delay=None, rwl_delay=None, sae_inverted=(),
              output=None, q_level=None, inverted_clock=False, read_scale=None,
-             clock_delay=CLOCK_DELAY_NS):
+             clock_delay=CLOCK_DELAY_NS, sae_ramp=None, sae_level=None):
     """Return the breakpoints (ns, value) of an ideal macro running sequence.
 
     q_delay maps a cycle or (cycle, bit) to the start of the Q ramp, sae_delay
     and rwl_delay a cycle to its SAE or RWL crossing, output a cycle to the word driven in place of
     the expected one, q_level a (cycle, bit) to the fraction of the rail
-    that the bit reaches, and read_scale a cycle to a factor on its read pulses.
+    that the bit reaches, read_scale a cycle to a factor on its read pulses,
+    and sae_ramp and sae_level a cycle to its SAE ramp (ns) and the fraction
+    of the rail that SAE reaches.
     """
+    sae_ramp = sae_ramp or {}
+    sae_level = sae_level or {}
     q_delay = q_delay or {}
     sae_delay = sae_delay or {}
     rwl_delay = rwl_delay or {}
@@ -98,7 +102,8 @@ def stand_in(sequence, vdd=VDD, q_delay=None, sae_delay=None, rwl_delay=None, sa
             sae.ramp(edge - 4.0, EDGE_NS, vdd)
             sae.ramp(edge + SAE_NS - half, EDGE_NS, 0.0)
         else:
-            sae.ramp(edge + sae_delay.get(index, SAE_NS) - half, EDGE_NS, vdd)
+            sae.ramp(edge + sae_delay.get(index, SAE_NS) - half, sae_ramp.get(index, EDGE_NS),
+                     vdd * sae_level.get(index, 1.0))
             sae.ramp(edge + 4.0, EDGE_NS, 0.0)
         scale = read_scale.get(index, 1.0)
         vdd_current.pulse(edge + 0.5, 0.4, LEAK_VDD + scale * READ_VDD)
@@ -116,7 +121,7 @@ def stand_in(sequence, vdd=VDD, q_delay=None, sae_delay=None, rwl_delay=None, sa
             target = vdd * level if value else vdd * (1.0 - level)
             q[bit].ramp(edge + delay, Q_RAMP_NS, target)
 
-    signals = {"clk": clk, "xdut.xcore.sae": sae, "i(vvdd)": vdd_current, "i(vvdda)": vdda_current}
+    signals = {"clk": clk, pattern.SAE: sae, "i(vvdd)": vdd_current, "i(vvdda)": vdda_current}
     signals.update({f"xdut.xcore.rwl{word}": line for word, line in enumerate(rwl)})
     signals.update({f"q{bit}": line for bit, line in enumerate(q)})
     return signals
@@ -229,6 +234,20 @@ def test_ideal_macro():
     assert result.read_pj == pytest.approx(READ_PJ, rel=1e-6)
     assert result.rwl_ns == pytest.approx(RWL_NS, abs=1e-6)
     assert result.sae_ns == pytest.approx(SAE_NS, abs=1e-6)
+    assert result.sae_rise_ns == pytest.approx(0.8 * EDGE_NS, abs=1e-6)
+
+
+def test_sae_rise_of_slowest_read():
+    print("SAE rise timed on the slowest read only")
+    result = measure(q_delay={30: 2.5}, sae_ramp={30: 1.0, 60: 2.0})
+    assert result.slowest_cycle == 30
+    assert result.sae_rise_ns == pytest.approx(0.8, abs=1e-6)
+
+
+def test_sae_short_of_rail_fails():
+    print("SAE that stops at 0.85 VDD before CLK falls")
+    with pytest.raises(MeasurementError, match="never reaches"):
+        measure(q_delay={30: 2.5}, sae_level={30: 0.85})
 
 
 @pytest.mark.parametrize("slow, fast", [(30, 60), (60, 30)])
@@ -364,7 +383,7 @@ def test_post_script_on_raw(tmp_path):
     assert run.returncode == 0, run.stderr
     result = post_script.figures(run.stdout)
     assert list(result) == ["bits_correct", "bit_errors", "q_edges", "access_ns", "read_pj",
-                            "rwl_ns", "sae_ns", "slowest_cycle"]
+                            "rwl_ns", "sae_ns", "sae_rise_ns", "slowest_cycle"]
     assert result["bits_correct"] == 512
     assert result["bit_errors"] == 0
     assert result["q_edges"] == 512
@@ -448,8 +467,9 @@ def test_post_script_on_ngspice_raw(tmp_path):
     assert ngspice, "ngspice is not on the path"
     signals = stand_in(cycles(), q_delay={44: 2.4})
 
-    # place SAE and RWL inside xdut.xcore so that their names are hierarchical
-    inner = [pwl_source("vsae", "sae 0", signals["xdut.xcore.sae"])]
+    # place RWL inside xdut.xcore and SAE inside its column 0, so that their names are hierarchical
+    column = [pwl_source("vsae", "sae 0", signals[pattern.SAE])]
+    inner = ["xcol0 column"]
     inner += [pwl_source(f"vrwl{word}", f"rwl{word} 0", signals[f"xdut.xcore.rwl{word}"]) for word in range(WORDS)]
     outer = [pwl_source("vclk", "clk 0", signals["clk"])]
     outer += [pwl_source(f"vq{bit}", f"q{bit} 0", signals[f"q{bit}"]) for bit in range(BITS)]
@@ -457,9 +477,9 @@ def test_post_script_on_ngspice_raw(tmp_path):
     # draw each supply current through a current source, so ngspice gives it its own sign
     outer += ["vvdd vdd 0 1.2", pwl_source("iload", "vdd 0", signals["i(vvdd)"], -1.0)]
     outer += ["vvdda vdda 0 1.2", pwl_source("iloada", "vdda 0", signals["i(vvdda)"], -1.0)]
-    saved = ["clk", "xdut.xcore.sae"] + [f"xdut.xcore.rwl{word}" for word in range(WORDS)]
+    saved = ["clk", pattern.SAE] + [f"xdut.xcore.rwl{word}" for word in range(WORDS)]
     saved += [f"q{bit}" for bit in range(BITS)] + ["i(vvdd)", "i(vvdda)"]
-    deck = ["pattern stand-in", ".subckt core", *inner, ".ends", ".subckt standin clk", "xcore core", ".ends",
+    deck = ["pattern stand-in", ".subckt column", *column, ".ends", ".subckt core", *inner, ".ends", ".subckt standin clk", "xcore core", ".ends",
             *outer, "xdut clk standin",
             ".control", f"tran 0.1n {stop_ns():g}n 0 1n", "write pattern.raw " + " ".join(saved),
             ".endc", ".end"]

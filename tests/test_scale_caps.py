@@ -16,7 +16,7 @@ CASE = ROOT / "tests" / "cases" / "column_wires_small.spice"
 def test_every_capacitor_is_scaled():
     print(f"scaling the capacitors of {CASE.name} by 1.1")
     text, count = scale_caps.scale(CASE.read_text(), 1.1)
-    assert count == 19
+    assert count == 21
     lines = text.splitlines()
     assert "Cw0 RWL0 VSS 1.1e-15" in lines
     assert "Cw17 xsa_ref VSS 1.32e-14" in lines
