@@ -133,7 +133,7 @@ save v(vdd) v(bit) v(xcols.xc1_sae) v(xcols.xc1_rbl) v(xcols.xc1_xsa_ref) v(xcol
 tran 20p 9.0n uic
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
-meas tran t_sae when v(xcols.xc1_sae)=$&half rise=1
+meas tran t_sae when v(xcols.xc1_sae)=$&half rise=1 from=3n
 
 * middle column, stored 1
 let diff = v(xcols.xc1_rbl) - v(xcols.xc1_xsa_ref)

@@ -336,19 +336,19 @@ COLUMN_LOAD = {
 # the pair's drains, RBL, REF, VREF) stays a coupling, the rest goes to VSS.
 COLUMN_WIRE_FF = {
     "RWL": 1.21,
-    "WWL": 1.5,
-    ("SAEN", "VSS"): 1.32,
-    ("SAE", "VSS"): 3.64,
+    "WWL": 1.48,
+    ("SAEN", "VSS"): 1.33,
+    ("SAE", "VSS"): 3.72,
     ("SAE", "T1"): 0.14,
     ("SAE", "TAIL"): 0.06,
     ("SAE", "X"): 0.11,
-    ("PCH_N", "VSS"): 0.65,
+    ("PCH_N", "VSS"): 0.63,
     ("PCH_N", "VREF"): 0.35,
     ("PCH_N", "RBL"): 0.12,
-    ("PCH_N", "REF"): 0.27,
-    ("VREF", "VSS"): 0.74,
-    ("RBL", "VSS"): 21.74,
-    ("REF", "VSS"): 21.66,
+    ("PCH_N", "REF"): 0.32,
+    ("VREF", "VSS"): 0.63,
+    ("RBL", "VSS"): 16.84,
+    ("REF", "VSS"): 16.62,
 }
 
 CONTACTED_UM = 0.29

@@ -15,8 +15,9 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "erdcell_column3.gds")
 
 COLUMNS = 3
 OWN_PORTS = ("Q", "WBL", "WBLB")
-# Label each column's piece of VDD and VDDA, because neither reaches a column edge
-EVERY_COLUMN = ("VDD", "VDDA")
+# Label each column's piece of VDDA, because it never crosses into the next column
+EVERY_COLUMN = ("VDDA",)
+STRAP = 0.40              # Metal3 VDD strap above the columns, as the write drivers' level would draw it
 
 
 def main():
@@ -47,6 +48,33 @@ def main():
     top = layout.create_cell("erdcell_column3")
     for i in range(COLUMNS):
         top.insert(kdb.CellInstArray(column.cell_index(), kdb.Trans(kdb.Vector(i * pitch, 0))))
+
+    # Strap VDD across the columns' Metal4 lines above the array, because their
+    # amplifiers share one n-well and would otherwise meet only through it
+    met4 = layout.find_layer(*pdk.get_glayer("met4"))
+    vdd_line = kdb.Region(column.shapes(met4)).merged().bbox()
+    dbu = layout.dbu
+    y_strap = vdd_line.top * dbu + 0.60
+    strap = layout.layer(*pdk.get_glayer("met3"))
+    top.shapes(strap).insert(kdb.DBox(0.0, y_strap - STRAP / 2, COLUMNS * pitch * dbu, y_strap + STRAP / 2))
+    for i in range(COLUMNS):
+        x = (vdd_line.center().x + i * pitch) * dbu
+        top.shapes(met4).insert(kdb.DBox(x - 0.2, vdd_line.top * dbu - 0.4, x + 0.2, y_strap + STRAP / 2))
+        top.shapes(layout.layer(*pdk.get_glayer("via3"))).insert(kdb.DBox(x - 0.095, y_strap - 0.095,
+                                                                           x + 0.095, y_strap + 0.095))
+
+    # Strap VSS below the amplifiers the same way, because each column's ground
+    # otherwise meets the next one's only through the substrate
+    met2 = layout.find_layer(*pdk.get_glayer("met2"))
+    edge_track = kdb.Region(column.shapes(met2)).merged()
+    x_vss = min(piece.bbox().center().x for piece in edge_track.each() if piece.bbox().bottom <= column.bbox().bottom)
+    y_ground = column.bbox().bottom * dbu - 0.60
+    top.shapes(strap).insert(kdb.DBox(0.0, y_ground - STRAP / 2, COLUMNS * pitch * dbu, y_ground + STRAP / 2))
+    for i in range(COLUMNS):
+        x = (x_vss + i * pitch) * dbu
+        top.shapes(met2).insert(kdb.DBox(x - 0.13, y_ground - STRAP / 2, x + 0.13, column.bbox().bottom * dbu + 0.3))
+        top.shapes(layout.layer(*pdk.get_glayer("via2"))).insert(kdb.DBox(x - 0.095, y_ground - 0.095,
+                                                                           x + 0.095, y_ground + 0.095))
 
     # label own ports on each column, shared ones on the first
     for index, name, place in labels:

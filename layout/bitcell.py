@@ -13,8 +13,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HALF = read_devices(os.path.join(ROOT, "cells", "erdcell_halfcell.sp"))
 BIT = read_devices(os.path.join(ROOT, "cells", "erdcell_bitcell.sp"))
 
-SUPPLY_TRACK = 0.26       # under the M2.e width, so abutted columns keep 0.22 um between supplies
-EDGE_TRACK_X = 0.24       # supply track centre from the cell edge
+SUPPLY_TRACK = 0.20       # abutted columns keep 0.22 um between supplies
+EDGE_TRACK_X = 0.21       # supply track centre from the cell edge
+# WBL runs the whole array beside the ground track, so it gets the cell's spare width
+WBL_GAP = 0.33
 # The pitch is kept because the amplifier's REF dummy line is matched to this RBL length
 PITCH = 3.54
 Y_RAIL = 0.24
@@ -86,7 +88,7 @@ def draw_bitcell(layout):
 
     # plan the x positions from the ground track eastwards
     x_vss = EDGE_TRACK_X
-    x_wbl = snap(x_vss + SUPPLY_TRACK / 2 + m2_space + m2_width / 2)
+    x_wbl = snap(x_vss + SUPPLY_TRACK / 2 + WBL_GAP + m2_width / 2)
     x_nstrip = x_wbl - nstrip.centres[0]
     gate_n = [x_nstrip + x for x in nstrip.gate_centres]
     col_n = [x_nstrip + x for x in nstrip.centres]

@@ -52,4 +52,5 @@ if __name__ == "__main__":
     gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "erdcell_column.gds")
     png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "column.png")
     box = [float(v) for v in sys.argv[3].split(",")] if len(sys.argv) > 3 else None
-    render(gds, png, box=box)
+    # the column is 17 times taller than wide, so a narrow picture keeps the file small
+    render(gds, png, width=200, box=box)

@@ -16,18 +16,20 @@ COLUMN = read_devices(os.path.join(ROOT, "cells", "erdcell_column.sp"))
 
 WIDTH = 5.6
 X_RBL = 4.5
-EDGE_X = 0.24             # supply track centre from its column edge
-EDGE_TRACK = 0.26
-TOP_CLEAR = 0.50          # only the through tracks within this distance of the top edge
+EDGE_X = 0.21             # supply track centre from its column edge
+EDGE_TRACK = 0.20
+EDGE_CLEAR = 0.50         # only the through tracks and Q within this distance of the top and bottom edges
 LINE = 0.21               # Metal1 wires
 RAIL = 0.28               # Metal1 rails, under the M1.e width
 WIRE = 0.20               # Metal2 and Metal3 wires
 PAD = 0.44                # Metal1 pad under a via, long enough for M1.d
 
 # The reference node carries a lumped copy of the read bitline's Metal2 wire, folded
-# into lines between ground shields at the spacing the bitline has to its neighbours
-DUMMY_LINE = 70.0         # um of Metal2 on REF
+# into lines between ground shields at the spacing the bitline has to its neighbours.
+# It sits under the devices, so the bitline's spine never runs past it.
+DUMMY_LINE = 39.8         # um of Metal2 on REF
 SHIELD_GAP = 0.35         # edge to edge, dummy line to shield
+Q_GAP = 0.30              # edge to edge, Q to the nearest shield
 
 
 def size(name):
@@ -112,6 +114,40 @@ def rail(comp, x0, x1, y):
     hline(comp, "met1", x0, x1, y, RAIL)
 
 
+def draw_dummy(amp, x_ground, x_east):
+    """Dummy lines and shields between the ground track and x_east from the bottom edge up
+
+    Returns the lines, the strap's height and the block's top.
+    """
+    pitch = snap(2 * (WIRE + SHIELD_GAP))
+    lines, shields = [], []
+    x = snap(x_ground + EDGE_TRACK / 2 + SHIELD_GAP + WIRE / 2)
+    while x + WIRE / 2 <= x_east + 1e-6:
+        (lines if len(lines) == len(shields) else shields).append(x)
+        x = snap(x + pitch / 2)
+    if len(shields) < len(lines):
+        lines.pop()
+    if not lines:
+        raise ValueError("no room for the reference dummy line")
+
+    # shields tied to ground at the bottom, lines joined at the top
+    y_start = EDGE_CLEAR
+    y_shield_strap = snap(y_start + 0.145)
+    span = snap(DUMMY_LINE / len(lines))
+    y_end = snap(y_start + span)
+    y_ref_strap = snap(y_end - 0.145)
+    for x in lines:
+        vline(amp, "met2", x, y_start, y_end, WIRE)
+        stack(amp, x, y_ref_strap, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
+    for x in shields:
+        vline(amp, "met2", x, y_start, y_end, WIRE)
+        stack(amp, x, y_shield_strap, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
+    hline(amp, "met1", x_ground - 0.145, max(shields) + 0.145, y_shield_strap, 0.30)
+    stack(amp, x_ground, y_shield_strap, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
+    hline(amp, "met1", min(lines) - 0.145, max(lines) + 0.145, y_ref_strap, 0.30)
+    return lines, y_ref_strap, snap(y_end + 0.5)
+
+
 def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     if not 5.5 - 1e-6 <= width <= 6.2 + 1e-6:
         raise ValueError(f"amplifier width {width:.2f} um is outside 5.5 to 6.2 um")
@@ -150,12 +186,16 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     refsw = Strip(layout, "amp_refsw", "pmos", [size("XREFSW")])
     pch = Strip(layout, "amp_pch", "pmos", [size("XPCH")])
 
+    # Reference dummy block under the devices, west of Q
+    x0 = snap(c - 1.68)
+    x_q = snap(snap(x0 - sr_p.centres[0]) + sr_p.centres[4] + 0.60)
+    lines, y_ref_strap, y_dummy_top = draw_dummy(amp, x_vss, x_q - WIRE / 2 - Q_GAP)
+    x_ref_riser = lines[len(lines) // 2]
+
     # SR latch PMOS and buffer, along the bottom supply rail
     #   LQB XLP1 LP1 XLP2 VDD XMP2 MP1 XMP1 LQ  |  Q XQP VDD
-    y_rail0 = 0.45
-    x0 = snap(c - 1.68)
+    y_rail0 = snap(y_dummy_top + 0.45)
     p_sr = Row(amp, sr_p, x0, snap(y_rail0 + 1.43))
-    x_q = snap(p_sr.cols[4] + 0.60)
     p_buf = Row(amp, buf_p, x_q, p_sr.y)
     rail(amp, x_vdd - 0.20, p_buf.cols[1] + LINE / 2, y_rail0)
     column(amp, p_sr, 2, y_rail0)
@@ -458,39 +498,14 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     amp.place(tap(layout, "amp_ntap_8", "ntap", 0.6), snap(c), y_rail8)
     nwells.append((snap(p_refsw.bottom - 0.31), snap(y_rail8 + 0.15 + 0.24)))
 
-    # Reference dummy line between ground shields, west of the bitline spine
-    pitch = snap(2 * (WIRE + SHIELD_GAP))
-    lines, shields = [], []
-    x = snap(x_rbl - pitch / 2)
-    while x - WIRE / 2 >= x_vss + EDGE_TRACK / 2 + 0.21 - 1e-6:
-        (shields if len(lines) == len(shields) else lines).append(x)
-        x = snap(x - pitch / 2)
-    if not lines:
-        raise ValueError("no room for the reference dummy line")
-    y_riser = snap(y_rail8 + RAIL / 2 + 0.18 + 0.145)
-    y_ref_strap = snap(y_riser + 0.50)
-    y_shield_strap = snap(y_ref_strap + 0.50)
-    span = snap(DUMMY_LINE / len(lines))
-    y_end = snap(y_ref_strap - 0.145 + span)
-    height = snap(y_end + TOP_CLEAR)
-    for x in lines:
-        vline(amp, "met2", x, y_ref_strap - 0.145, y_end, WIRE)
-        stack(amp, x, y_ref_strap, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
-    for x in shields:
-        vline(amp, "met2", x, y_shield_strap - 0.145, y_end, WIRE)
-        stack(amp, x, y_shield_strap, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
-    hline(amp, "met1", x_vss - 0.145, max(shields) + 0.145, y_shield_strap, 0.30)
-    stack(amp, x_vss, y_shield_strap, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
-
-    # join the dummy line to the switch's REF column. The riser ends on a Metal1
-    # spur below the strap, so that its via never meets a dummy line's.
-    x_riser = x_ref_column
-    y_riser_start = snap(p_refsw.y - 0.05)
-    stack(amp, x_riser, y_riser_start, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
-    vline(amp, "met2", x_riser, y_riser_start - 0.145, y_riser + 0.145, WIRE)
-    stack(amp, x_riser, y_riser, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
-    vline(amp, "met1", x_riser, y_riser, y_ref_strap, LINE)
-    hline(amp, "met1", min(lines + [x_riser]) - 0.145, max(lines) + 0.145, y_ref_strap, 0.30)
+    # REF down to the dummy block on Metal4, clear of the supply spine's pads. The
+    # riser leaves from the dummy drain column nearest to it, under the precharge row.
+    x_riser_top = min(n_refd.cols, key=lambda x: abs(x - x_ref_riser))
+    y_riser_top = snap(y_refd_bar - 0.35)
+    via(amp, x_riser_top, y_riser_top, "met1", "met4", vertical=("met1",), lines=("met1",))
+    via(amp, x_ref_riser, y_ref_strap, "met2", "met4", vertical=("met2", "met3"), lines=("met2",))
+    vline(amp, "met4", x_ref_riser, y_ref_strap, y_riser_top, WIRE)
+    height = snap(y_rail8 + 0.15 + 0.24 + EDGE_CLEAR)
 
     # Wells, full width so that abutted columns share them
     for bottom, top in nwells:
@@ -499,10 +514,9 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     # Through tracks and the supply spine
     vline(amp, "met2", x_vss, 0.0, height, EDGE_TRACK)
     vline(amp, "met2", x_vdda, 0.0, height, EDGE_TRACK)
-    vline(amp, "met2", x_vdd, 0.0, y_rail34 + 0.365, WIRE)
-    vline(amp, "met4", x_vdd, 0.0, height, 0.40)
+    vline(amp, "met4", x_vdd, y_rail0 - 0.20, height, 0.40)
     vline(amp, "met2", x_rbl, y_rbl - WIRE / 2, height, WIRE)
-    stack(amp, x_vdd, y_rail0, "met4", vertical=("met1", "met2"), lines=("met1", "met2"))
+    stack(amp, x_vdd, y_rail0, "met4", vertical=("met1", "met2"), lines=("met1",))
 
     amp.width = width
     amp.height = height
