@@ -314,3 +314,103 @@ from VDD than the offset at SAE. In the ``signoff run --release`` at 537e049
 (2026-12-26, 05:38 to 06:26 UTC), four of the 60 searches at ff_hot,
 1.32 V found the flip outside the window and failed, so the sa_offset row and
 the read_margin_mv goal had no figure. The 128 mV window is back.
+
+Idle current of the column's sense enable buffers
+-------------------------------------------------
+
+The first cut of the column's own SAE buffer had a 1.5 um PMOS of L 0.2 um,
+which is off while the macro idles. The leak bench at ff_hot (extracted
+column, run of 2026-12-26 14:40 UTC) then gave 10.10 nA a bit, over the
+limit of 10, where the design before the buffers drew 9.72. The sixteen
+buffers' PMOS took about 100 nA, more than the single global driver that
+they replace (8 um of L 0.3 um, about 19 nA). An off PMOS at ff, 1.32 V,
+125 C leaks 15.1, 4.2, 2.4 and 1.9 nA for each micron of width at L 0.13,
+0.2, 0.3 and 0.4 um (one short deck of single devices), while the SAE rise
+that the same PMOS gives grows about as fast as its leakage falls.
+
+The buffer's PMOS is now 1.5 um of L 0.3 um (3.7 nA a column), and the Q
+buffer of the amplifier, which the sharp SAE no longer needs as fast, is
+narrower (0.6 um NMOS) and longer (PMOS L 0.3 um). A copy of the leak deck
+with these sizes gave 9.70 nA a bit, and the leak bench on the redrawn column
+gave 9.70 (run of 15:06 UTC).
+
+Slow fall of the global sense enable
+------------------------------------
+
+The timer first drove SAEN, which carries the sixteen buffers' gates, through
+two 3 um NMOS in series. At ss, 1.0 V, 125 C SAEN took 321 ps from 90 to 10%
+and the column's SAE followed its slope. Two 6 um NMOS in series and a 2 um
+PMOS in the stage before them brought the fall to about 160 to 200 ps
+(readsignal decks of the extracted column, no mismatch).
+
+Sense enable taken at power-up
+------------------------------
+
+The one-word read decks start with ``uic``, so SAEN starts at 0 V and each
+column's SAE is high for the first few picoseconds. readsignal then took its
+sense instant at 0.1 ns and printed a negative stored-0 signal. Its SAE
+measures now start 1 ns before the clock edge.
+
+SAE rise in the pattern bench
+-----------------------------
+
+The pattern bench lets ngspice step up to 0.3 ns, and at the SAE edge of its
+slowest read at ss, 1.0 V, 125 C the steps were 0.18 to 0.22 ns long (run of
+14:10 UTC). Its 10 to 90% rise, read from those points, was 0.39 ns, where
+readsignal, which prints every 20 ps and steps at most 0.1 ns, gave 0.21 ns
+for the same circuit. Forcing 20 ps steps around every read's SAE would add
+about a third of the pattern's time points. The pattern bench's figure is
+therefore an upper bound, and the datasheet gives readsignal's as the edge.
+
+Stored-0 signal after the sharper SAE
+-------------------------------------
+
+With the column's own buffers SAE rose earlier and sharper, and at ss,
+1.0 V, -40 C its mid-rail crossing moved from 1.84 to 1.75 ns after CLK. The
+stored 0 then had only 110 mV of signal at the sense instant (readsignal,
+extracted column, no mismatch). The two PMOS stages of the sense delay that
+time its rising edges are now 0.5 um long instead of 0.4 um, which puts SAE at
+1.85 ns there. On the redrawn column with its shorter RBL the stored 0 then
+had 269 mV, and the stored 1, at about 205 mV, is the smaller signal at every
+corner (run of 15:06 UTC).
+
+Via1 cuts read as one array
+---------------------------
+
+The first bitcell drawn at 5.5 um put the RBL via and the RWL via stack level
+with each other, their Via1 cuts 0.22 um apart, exactly V1.b. Magic's
+extraction filled the gap between them and LVS found RBL shorted to RWL. Via1
+cuts of different nets are now kept 0.30 um apart.
+
+Abutted columns joined through the well
+---------------------------------------
+
+The amplifier's n-wells run to both column edges, so abutted columns share
+them. LVS of three abutted columns (``make abutted``) then found each outer
+column's VDD joined to the rest only through the shared well, and its VSS only
+through the substrate, because the column's VDD and VSS run along the column
+and cross no edge. The three-column layout now straps VDD on Metal3 above the
+array and VSS on Metal3 below the amplifiers, as the level above must, and
+LVS matches.
+
+Column wire over its goal
+-------------------------
+
+The column's configuration bounds its extracted wire at 90 fF. The first
+redrawn column had 155.3 fF, and 159.9 fF once the reference dummy line was
+lengthened to 70 um to match RBL's capacitance within 5%. Three attempts were
+made, each checked with DRC, LVS and the REF match:
+
+#. The reference dummy block moved from the top of the amplifier to its
+   bottom, so the RBL spine in the amplifier runs 6.8 um instead of 30.6 um,
+   and the dummy line shrank to 39.8 um. RBL fell from 21.9 to 17.0 fF and
+   REF with it: 150.3 fF, and the amplifier 9.5 um shorter.
+#. The edge supply tracks 0.20 um wide at 0.21 um from the edges, which
+   leaves 0.33 um between WBL and VSS instead of 0.21 um. WBL's capacitance
+   to the supplies fell from 15.0 to 9.8 fF: 144.2 fF.
+#. A second VDD line on Metal2 in the amplifier, which only doubled the
+   Metal4 line, was removed: 142.6 fF.
+
+The row lines (38.1 fF), the storage nodes (32.6 fF) and the bitlines
+(23.6 fF) of the bitcell as drawn already hold 94 fF, so the goal needs a
+different bitcell. The goal stays in ``signoff/pending`` with its best figure.
