@@ -27,7 +27,7 @@ Block diagram
    +--v---------------+         |          +--------v---------+
    | control latches  |<--------+----------| timer            |
    | (6 kit latches,  |  HOLD   |          | WL_EN, WR_EN,    |
-   |  open while HOLD |-------->|--------->| PCH_N, SAE, HOLD |
+   |  open while HOLD |-------->|--------->| PCH_N, SAEN, HOLD|
    |  is low)         |READ,WRITE          +--------+---------+
    +--+---------------+         |                   |
    ADDR|             +----------v-----------+       |
@@ -88,7 +88,8 @@ Ports
    * - VDDA
      - supply
      - Array cells. Tie it to VDD at the macro's top level. The drawn column
-       keeps the two apart and does not strap them.
+       keeps the two apart, and each column's VDD, VDDA and VSS must be
+       strapped across the columns at the top level.
    * - VSS
      - ground
      -
@@ -115,9 +116,15 @@ Operating conditions
    * - Junction temperature
      - -40 to 125 C
      -
-   * - Clock
-     - 10 ns period, 5 ns high
-     - the only clock simulated
+   * - Clock period
+     - 4.2 ns or more
+     - see the clock limits below
+   * - CLK high time
+     - 1.3 ns or more
+     -
+   * - CLK low time
+     - 2.1 ns or more
+     -
    * - Q load
      - 10 fF each
      -
@@ -125,8 +132,36 @@ Operating conditions
      - about 0.1 ns
      - the benches drive every input through a kit buffer
 
-The model schedules each Q change from the previous one, so a clock shorter
-than the access time was not modelled either.
+The clock limits come from ``make clock`` (2026-12-26, 16:05 to 17:29 UTC,
+redrawn column extracted, no mismatch). It writes two words, reads them with
+every Q bit toggling and reads the first again, and bisects one clock time at
+a time to 20 ps, with the other time held at 5 ns, or both equal for the
+period. A trial passes when every read returns every bit after its own SAE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Limit
+     - ss, 1.0 V, 125 C
+     - ff, 1.32 V, -40 C
+   * - CLK high time
+     - 1.28 ns
+     - 0.50 ns
+   * - CLK low time
+     - 2.09 ns
+     - 0.75 ns
+   * - Period, 50% duty cycle
+     - 4.15 ns
+     - 1.44 ns
+
+Each limit is the shortest passing time. The next trial, 20 ps shorter, read
+8 or 16 bits of the later reads wrong.
+
+The pattern and every other macro-level bench run a 10 ns period with 5 ns
+high. Keep a margin on these limits, because they come from one corner pair
+without mismatch. The model schedules each Q change from the previous one, so
+a clock shorter than the access time was not modelled.
 
 Operation
 ---------
@@ -138,9 +173,10 @@ edge the timer raises HOLD, which closes the latches, turns the precharge and
 reference switches off and raises the selected wordline.
 
 In a read, an RBL whose cell stores 0 discharges through the read stack, and
-the RBL of a stored 1 stays near VDD. The SAE chain fires every amplifier at a
-fixed delay after the edge. Each amplifier compares its RBL with its reference
-node, and its SR latch drives Q. In a write, each write driver pulls WBL or WBLB
+the RBL of a stored 1 stays near VDD. The timer's sense delay, gated by READ,
+pulls the global enable SAEN low at a fixed delay after the edge, and each
+column's own buffer turns it into a sharp SAE for its amplifier. Each amplifier
+compares its RBL with its reference node, and its SR latch drives Q. In a write, each write driver pulls WBL or WBLB
 low while the write wordline is high. When CLK falls, SAE and the wordlines
 fall, the precharge resumes, and HOLD falls once the wordline, write enable
 and SAE are low, which opens the latches for the next cycle.
@@ -179,8 +215,10 @@ hold time is negative and an input may change at the rising edge or later. The
 window in which an input must be stable lies before the edge. The times below
 are the worst of both input edges, between 50% crossings at the pins, from
 ``make setup-hold``, run on 2026-12-26 (transistors, schematic blocks with one drawn column
-extracted and the other columns' row-line load, no mismatch). A negative value
-lies on the other side of the edge.
+extracted and the other columns' row-line load, no mismatch) on the design
+before the column was redrawn. The input delays, the latches and the path
+that raises HOLD are unchanged since, and the run was not repeated. A
+negative value lies on the other side of the edge.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +271,10 @@ Access time, read energy and idle current
 
 The pattern bench writes the checkerboard, then reads each word and writes its
 inverse ascending, and reads the inverse descending, 32 counted reads with
-every Q bit toggling. The figures below come from the ``signoff run --release`` of 34abbe5 (2026-12-26, 06:40 to 07:15 UTC). Every corner read
-all 512 counted bits correctly.
+every Q bit toggling. The figures below come from the ``signoff run --release``
+named in the README (24f1219, 2026-12-26, 15:13 to 17:31 UTC). Every corner
+read all 512 counted bits
+correctly.
 
 .. list-table::
    :header-rows: 1
@@ -246,47 +286,48 @@ all 512 counted bits correctly.
      - Idle current a bit
      - Model access time
    * - tt, 1.2 V, 27 C
-     - 2.38 ns
-     - 4.19 pJ
-     - 0.077 nA
-     - 2.39 ns
+     - 1.69 ns
+     - 2.95 pJ
+     - 0.070 nA
+     - 1.62 ns
    * - tt, 0.9 V, 27 C
-     - 4.79 ns
-     - 2.30 pJ
+     - 3.29 ns
+     - 1.58 pJ
      - not run
      - not run
    * - ss, 1.0 V, -40 C
-     - 4.40 ns
-     - 2.79 pJ
-     - 0.012 nA
-     - 4.39 ns
+     - 2.97 ns
+     - 1.89 pJ
+     - 0.006 nA
+     - 2.85 ns
    * - ss, 1.0 V, 125 C
-     - 4.57 ns
-     - 2.87 pJ
+     - 3.15 ns
+     - 1.98 pJ
      - not run
-     - 4.52 ns
+     - 3.02 ns
    * - sf, 1.0 V, 125 C
-     - 3.74 ns
-     - 2.93 pJ
-     - 1.90 nA
-     - 3.71 ns
+     - 2.65 ns
+     - 2.07 pJ
+     - 2.04 nA
+     - 2.53 ns
    * - fs, 1.0 V, -40 C
-     - 3.45 ns
-     - 2.83 pJ
-     - 0.023 nA
-     - 3.49 ns
+     - 2.35 ns
+     - 1.96 pJ
+     - 0.018 nA
+     - 2.27 ns
    * - ff, 1.32 V, 125 C
-     - 1.94 ns
-     - 5.53 pJ
-     - 9.72 nA
-     - 1.93 ns
+     - 1.44 ns
+     - 4.08 pJ
+     - 9.70 nA
+     - 1.37 ns
 
 The specification's limits are 5 ns for the access time, 5 pJ for the read
 energy at tt and 10 nA a bit of idle current at ff, 125 C. The read energy
 exceeds 5 pJ at ff, 1.32 V, 125 C, where the specification does not judge it.
 The idle current at ff_hot is from the same run and the other corners from
-``make plots``. The model's access times are from the model bench of the same
-run, and at ss, 1.0 V, 125 C from ``make model-runs``.
+the leak runs of ``make plots`` (2026-12-26, 15:22 to 15:40 UTC, redrawn
+column). The model's access times are from the model bench runs of
+``make model-runs`` on the redrawn column (15:14 to 15:21 UTC).
 
 The access time is from CLK crossing half the supply to the last Q bit of the
 slowest read within 10% of its rail, with Q on 10 fF. The read energy is the
@@ -297,21 +338,34 @@ low and the worse of two stored patterns (all zeros and the checkerboard).
 
 .. image:: idle.png
 
-The idle current rises about tenfold every 60 C. It stays under 2 nA a bit at
-every locked corner but ff_hot, where the macro draws 9.72 nA a bit, 2.27 nA of
-it in the cells (VDDA). The other corners gave 0.077 nA a bit at tt, 0.012 at
-ss_cold, 1.90 at sf_hot and 0.023 at fs_cold (``make plots``, leak bench with
-the column extracted, no mismatch). The plot is the leak bench at ff, 1.32 V,
-from -40 to 125 C.
+The idle current rises about tenfold every 60 C. It stays near 2 nA a bit or
+less at every locked corner but ff_hot, where the macro draws 9.70 nA a bit,
+2.24 nA of it in the cells (VDDA). The other corners gave 0.070 nA a bit at tt,
+0.006 at ss_cold, 2.04 at sf_hot and 0.018 at fs_cold (``make plots``, leak
+bench with the column extracted, no mismatch). The plot is the leak bench at
+ff, 1.32 V, from -40 to 125 C.
 
 .. image:: access.png
 
 The access time against supply at the typical process, from the model bench at
-nine points (``make plots``). The solid lines are the transistor read of the
-whole macro and the dashed ones the model, which agree within 1.1% at every
-point. The access time grows by 1.5 to 1.7 ns from 1.32 to 1.0 V and only by
-0.2 to 0.4 ns from -40 to 125 C, because it is set by the gate delays of the
-timer and the amplifier rather than by the cell's current.
+nine points (``make plots``, redrawn column). The solid lines are the
+transistor read of the whole macro and the dashed ones the model, which agree
+within 4.8% at every point. The access time grows by about 1 ns from 1.32 to
+1.0 V and only by 0.2 to 0.3 ns from -40 to 125 C, because it is set by the
+gate delays of the timer and the amplifier rather than by the cell's current.
+
+Sense enable
+------------
+
+Each column's SAE buffer drives its own amplifier over a few microns, so SAE
+is an edge rather than a ramp. The readsignal bench, which prints every
+20 ps, gives the 10 to 90% rise of column 0's SAE as 0.242 ns at ss, 1.0 V,
+125 C and 0.195 ns at ss, 1.0 V, -40 C (extracted column, no mismatch, run of
+2026-12-26 15:06 UTC). The pattern bench prints the same rise for its slowest
+read, but its time step at that edge is up to 0.2 ns, so its figures (0.18 to
+0.36 ns over the corners of the release run) are upper bounds. SAE crosses
+mid-rail 0.85 to 1.81 ns after CLK, and reaches VDD long before CLK falls at
+every corner.
 
 VREF
 ----
@@ -329,10 +383,11 @@ Margins with mismatch
 
 The read and offset rows run 30 mismatch samples at each of their corners and
 supplies, and the hold and write rows 30 samples at each of the five corners
-at 1.0 V, all in the ``signoff run --release`` of 34abbe5 (2026-12-26, 06:40 to 07:15 UTC). The read signal is the RBL less the reference
-node at the SAE crossing, for the worse data value with 15 cells leaking
-against it. The offset is the input at which the amplifier's decision flips,
-searched to 1 mV after either previous Q.
+at 1.0 V, all in the ``signoff run --release`` of 24f1219 (2026-12-26, 15:13
+to 17:31 UTC). The read signal is the RBL less the reference node at the SAE
+crossing, for the worse data value with 15 cells leaking against it. The
+offset is the input at which the amplifier's decision flips, searched to 1 mV
+after either previous Q.
 
 .. list-table::
    :header-rows: 1
@@ -344,39 +399,39 @@ searched to 1 mV after either previous Q.
      - Where
    * - Read signal, ff, 125 C, 1.0 and 1.32 V
      - 50 mV
-     - 179.4 mV
-     - 1.0 V, sample 9
+     - 200.7 mV
+     - 1.0 V, sample 27
    * - Read signal, sf, 1.0 V, 125 C
      - 50 mV
-     - 187.3 mV
-     - sample 9
+     - 203.3 mV
+     - sample 27
    * - Read signal, ss, 1.0 V, -40 and 125 C
      - 50 mV
-     - 94.3 mV
-     - -40 C, sample 5
+     - 163.6 mV
+     - -40 C, sample 9
    * - Offset, ff, 125 C (stretch)
      - 25 mV
-     - 33.7 mV, missed
-     - 1.0 V, sample 23
+     - 70.0 mV, missed
+     - 1.32 V, sample 26
    * - Offset, sf, 1.0 V, 125 C (stretch)
      - 25 mV
-     - 34.4 mV, missed
-     - sample 23
+     - 57.0 mV, missed
+     - sample 26
    * - Offset, ss, 1.0 V, -40 and 125 C (stretch)
      - 25 mV
-     - 34.2 mV, missed
-     - 125 C, sample 23
+     - 56.5 mV, missed
+     - 125 C, sample 26
    * - Read signal less offset, ff
      - 50 mV
-     - 145.7 mV
+     - 130.7 mV
      -
    * - Read signal less offset, sf
      - 50 mV
-     - 152.9 mV
+     - 146.3 mV
      -
    * - Read signal less offset, ss
      - 50 mV
-     - 60.1 mV
+     - 107.1 mV
      -
    * - Hold static noise margin, 1.0 V
      - 80 mV
@@ -387,11 +442,56 @@ searched to 1 mV after either previous Q.
      - 260.4 mV
      - ss_cold, sample 10
 
-The offset misses its stretch limit of 25 mV at every corner, because the
-latch devices still decide while the input pair is in triode. The read signal
-covers it with at least 60 mV to spare, which meets the specification's 50 mV
-beyond the worst offset. The smallest margin is the stored 0 at ss, -40 C,
-whose read current is weakest against a sense delay that follows the gates.
+The offset misses its stretch limit of 25 mV at every corner. The read signal
+covers it with at least 107 mV to spare, which meets the specification's
+50 mV beyond the worst offset. The stored 1, whose signal is VDD less VREF,
+is the smaller signal at every corner but ss, -40 C, where the stored 0 is.
+
+The offset samples of the same run have the mean and spread below
+(``make mismatch``, signed offset of each sample). The last column is the
+weakest read signal less the mean offset and four sigma, a figure of the
+spread and not a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Setting
+     - Mean offset
+     - Sigma
+     - Weakest signal
+     - Signal less mean and 4 sigma
+   * - ff, 1.0 V, 125 C
+     - 27.9 mV
+     - 13.4 mV
+     - 200.7 mV
+     - 119.2 mV
+   * - ff, 1.32 V, 125 C
+     - 36.3 mV
+     - 14.5 mV
+     - 262.8 mV
+     - 168.7 mV
+   * - sf, 1.0 V, 125 C
+     - 28.7 mV
+     - 12.0 mV
+     - 203.3 mV
+     - 126.5 mV
+   * - ss, 1.0 V, -40 C
+     - 21.2 mV
+     - 10.5 mV
+     - 163.6 mV
+     - 100.4 mV
+   * - ss, 1.0 V, 125 C
+     - 28.2 mV
+     - 11.7 mV
+     - 205.1 mV
+     - 130.1 mV
+
+The mean, which every sample shares, is most of the offset. The redrawn
+amplifier has two known asymmetries that can set it: REF couples about
+0.1 fF more to SAE than RBL does, and X1 carries 0.26 fF more wire than X2.
+No run has separated their shares yet. The spread of 10.5 to 14.5 mV sigma
+includes the latch devices as well as the input pair.
 
 .. image:: samples.png
 
@@ -405,17 +505,27 @@ The drawn column
 
 .. image:: column.png
 
-The column holds the sixteen cells, the RBL precharge, the reference node and
-the sense amplifier with its output stage. It is 19.78 um wide and 99.20 um
-tall (1964.9 um2), so sixteen abutted columns span 316.5 um. The bitcell pitch
-is 3.54 um. RBL, WBL and WBLB run on Metal2, and the row lines cross on Metal3
-from edge to edge. The kit's DRC and LVS (Magic and netgen) pass on it, and its
-capacitance-only extraction is what every macro-level run simulates. VDD and
-VDDA run on Metal2 inside the column and do not reach its edges, so the
-macro's top level must strap them across the columns. Three abutted columns
-(``make abutted``) passed DRC and LVS, and a stored 1 read 197.0 mV between two
-neighbours reading 0 against 197.2 mV between two reading 1 (ss, 1.0 V,
-125 C, extracted).
+The column holds the sixteen cells and, below them, the RBL precharge, the
+reference node, the SAE buffer and the sense amplifier with its output stage,
+all within the bitcell's width. It is 5.525 um wide and 96.08 um tall
+(530.92 um2), so sixteen abutted columns span 88.4 um, 33.2 um2 a bit. The
+bitcell is 5.525 um by 3.54 um (19.56 um2) and the amplifier slice 38.66 um
+tall. RBL, WBL and WBLB run on Metal2, VSS and VDDA on Metal2 at the column
+edges and VDD on Metal4 over the array, and the row lines cross on Metal3 from
+edge to edge. The kit's DRC and LVS (Magic and netgen) pass on it, and its
+capacitance-only extraction is what every macro-level run simulates.
+
+The extraction holds 142.6 fF of wire. X1, X2, OUT1 and OUT2 carry 2.0, 1.8,
+2.7 and 2.7 fF, and the local SAE 4.0 fF. The reference node's dummy line
+brings REF to 16.94 fF against RBL's 16.96 fF, so the kickback at SAE stays
+common mode at every metal corner.
+
+VSS, VDDA and VDD reach the column's top and bottom edges but cross no column
+edge, and abutted amplifiers share their n-wells, so the macro's top level
+must strap VDD and VSS across the columns and tie VDDA to VDD. Three abutted
+columns with such straps (``make abutted``) passed DRC and LVS, and a stored 1
+read 206.99 mV between two neighbours reading 0 against 207.31 mV between two
+reading 1 (ss, 1.0 V, 125 C, extracted, no mismatch).
 
 The model and the 64-word prediction
 ------------------------------------
@@ -444,36 +554,39 @@ whole macro as the reference.
      - Transistor read
      - Difference
    * - tt, 1.2 V, 27 C
-     - 2.385 ns
-     - 2.395 ns
-     - 0.39%
+     - 1.622 ns
+     - 1.680 ns
+     - 3.42%
    * - ss, 1.0 V, -40 C
-     - 4.388 ns
-     - 4.417 ns
-     - 0.67%
+     - 2.851 ns
+     - 2.998 ns
+     - 4.91%
    * - sf, 1.0 V, 125 C
-     - 3.715 ns
-     - 3.758 ns
-     - 1.15%
+     - 2.528 ns
+     - 2.643 ns
+     - 4.34%
    * - fs, 1.0 V, -40 C
-     - 3.490 ns
-     - 3.464 ns
-     - 0.74%
+     - 2.272 ns
+     - 2.383 ns
+     - 4.63%
    * - ff, 1.32 V, 125 C
-     - 1.925 ns
-     - 1.938 ns
-     - 0.65%
+     - 1.368 ns
+     - 1.431 ns
+     - 4.36%
 
-The table is the model bench in the ``signoff run --release`` of 34abbe5 (2026-12-26, 06:40 to 07:15 UTC), against the specification's 15%.
-The transistor read is one read of the whole macro with the drawn column
-extracted. It and the pattern bench agree within 0.02 ns at every corner.
+The table is the model bench in the ``signoff run --release`` of 24f1219
+(2026-12-26, 15:13 to 17:31 UTC), against the specification's 15%. The
+transistor read is one read of the whole macro with the drawn column
+extracted. The model reads 3 to 5% early at every corner. Part of that is
+its sense instant, which it takes from the one-column deck with the other
+columns' load, 30 to 60 ps earlier than the whole macro's.
 
 ``make march`` runs March C- (w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0;
 r0) on the 16 words in the model at the five corners and at ss, 1.0 V, 125 C,
 once with all-0 and all-1 words and once with the checkerboard and its
-inverse. All 160 reads at each corner returned every bit, with the same
-slowest access as the pattern (model, parameters from ``make model-runs`` of
-2026-12-26 05:29 to 05:31 UTC).
+inverse. All 80 reads of each run returned every bit, with the same slowest
+access as the pattern (model, parameters from the model bench runs of
+2026-12-26 15:14 to 15:21 UTC on the redrawn column).
 
 ``make words64`` puts the same column into a 64-word array in the model: 63
 cells leak on an RBL with 48 more cells' capacitance, read with the 16-word
@@ -489,34 +602,35 @@ C- on 64 words (same runs).
      - Weakest signal, 64 words
      - Wrong bits, 64-word March C-
    * - tt, 1.2 V, 27 C
-     - 230.8 mV
-     - 118.0 mV
+     - 246.3 mV
+     - 52.5 mV
      - 0 of 5120
    * - ss, 1.0 V, -40 C
-     - 174.9 mV
-     - -82.8 mV
+     - 209.0 mV
+     - -66.9 mV
      - 2560 of 5120
    * - ss, 1.0 V, 125 C
-     - 197.1 mV
-     - 12.0 mV
+     - 206.0 mV
+     - -14.0 mV
      - 2560 of 5120
    * - sf, 1.0 V, 125 C
-     - 189.1 mV
-     - 36.6 mV
-     - 0 of 5120
+     - 204.4 mV
+     - -4.9 mV
+     - 2560 of 5120
    * - fs, 1.0 V, -40 C
-     - 202.9 mV
-     - -0.4 mV
+     - 207.7 mV
+     - -4.9 mV
      - 2560 of 5120
    * - ff, 1.32 V, 125 C
-     - 207.0 mV
-     - 206.7 mV
+     - 264.2 mV
+     - 127.1 mV
      - 0 of 5120
 
-The 64-word array fails at the slow NMOS corners, where a stored 0 no longer
-pulls the four times heavier RBL below REF by SAE, and at sf_hot it passes with
-1.6 mV above the offset. A 64-word array with this column would need a later
-SAE or a lower VREF, which this model has not been run with.
+The 64-word array fails at every corner at 1.0 V, where a stored 0 no longer
+pulls the four times heavier RBL below REF by SAE. With the previous column it
+passed at sf, 1.0 V, 125 C by 1.6 mV, and that corner now fails too. A 64-word
+array with this column needs an SAE delay set for its own RBL, which this
+model has not been run with.
 
 Control logic
 -------------
@@ -555,24 +669,30 @@ extracted in all sixteen columns and every other block from its schematic, the
 model bench, the logic bench, the reset test and the flow, and the three
 planted faults of the macro, each of which its row caught. The drawn column's
 own configuration runs the kit's DRC, LVS and extraction and the column's read
-bench, and catches the planted layout fault.
+bench, and catches the planted layout fault. Its release run ended
+``SIGNOFF FAIL`` on its wire goal alone, as below.
 
 These were not run or not met:
 
 - The offset misses its stretch limit of 25 mV, as above.
+- The column's extracted wire is 142.6 fF against its goal of 90 fF, after
+  three attempts. Its area, 530.9 um2, meets its goal of 700 um2.
 - The kit's passive corners do not scale the extracted wire, which is plain
   capacitance, so every corner simulates nominal drawn wire. With every
   extracted capacitor 10% larger, the pattern at ss, 1.0 V, 125 C read all 512
-  bits in 4.78 ns (``make wire-corner``).
+  bits in 3.17 ns (``make wire-corner``).
 - Only the column is drawn. The decoder, timer, write drivers, input delays
   and control latches are simulated from their schematics with estimated wire
   loads, and the macro has no layout of its own.
 - Mismatch was run on the read path, the amplifier and the bitcell only. The
-  pattern, the access times, the setup and hold times and the model have no
-  mismatch.
+  pattern, the access times, the setup and hold times, the clock limits and
+  the model have no mismatch.
+- The setup and hold times come from the design before the column was
+  redrawn, as above.
 - Transient noise was not simulated. ngspice's devices are silent in a
   transient, and the read signal's margin over the offset is the only guard.
-- The macro was simulated at a 10 ns clock with 5 ns high, at VREF = 0.8 x VDD
-  and with 10 fF on each Q only.
+- The macro's benches run at a 10 ns clock with 5 ns high, at VREF = 0.8 x VDD
+  and with 10 fF on each Q only. The clock limits come from one short
+  sequence at two corners.
 - The current that VREF supplies during reads was not measured.
 - The 64-word array exists only in the model.

@@ -28,9 +28,9 @@ Findings of the plan's review
        common mode.
      - readsignal prints the signal at the SAE crossing and again when OUT1
        and OUT2 have split. The offset bench drives the amplifier through a
-       whole column. In the whole ``signoff run`` the worst signal was
-       181.4 mV (ff_hot, 1.0 V, sample 29) and the margin after the worst
-       offset 115.7 mV.
+       whole column. In the ``signoff run --release`` of 24f1219 the worst
+       signal at ff, 125 C was 200.7 mV (1.0 V, sample 27) and the margin
+       after the worst offset 130.7 mV.
    * - 2
      - SAE fires before the wordline at 1.0 V once flip-flops and decode
        delay the wordline.
@@ -40,56 +40,58 @@ Findings of the plan's review
        crossing, and access is timed from the CLK pin.
      - pattern at ss_cold with temp = 125 (rows bit_errors_slow_hot and
        access_time_slow_hot) prints rwl_ns and sae_ns for the slowest read.
-       In the whole ``signoff run`` RWL crossed at 1.03 ns and SAE at 2.16 ns
-       there, and all 512 bits were right.
+       In the ``signoff run --release`` of 24f1219 RWL crossed at 0.99 ns and
+       SAE at 1.81 ns there, and all 512 bits were right.
    * - 3
      - The CPU time of the pattern run and of CI.
      - high
      - Pattern rows come first, the pattern bench saves only the vectors it
        measures, and its time was measured on an 8-cycle cut before the full
        run.
-     - The 8-cycle cut took 136 s at ss_cold. In the whole ``signoff run``
-       each pattern run took 18 to 22 minutes of analysis time, and the run
-       took 42 minutes on 8 cores. The whole ``.ci/run`` on a clean clone
-       took 49 minutes, over the aim of 30 and the budget of 45, so the CI
-       time stays pending.
+     - The 8-cycle cut took 136 s at ss_cold. In the ``signoff run
+       --release`` of 24f1219, with two simulations at once while other
+       work shared the machine, each pattern run took 986 to 1228 s of
+       analysis time and the whole run 250.2 CPU minutes, over the plan's
+       190, so the whole run's CPU time stands in ``signoff/pending``.
    * - 4
      - Slow process at 125 C is slower than any locked corner, and the read
        signal was taken at 1.32 V only.
      - medium
      - Rows on ss_cold with ``at = {temp = 125}``. read_signal and sa_offset
        run at 1.0 and 1.32 V.
-     - Those rows run in every ``signoff run``. At ss, 125 C, access was
-       3.11 ns, the slowest of all corners. At ff_hot the read signal was
-       smaller at 1.0 V (181.4 mV) than at 1.32 V.
+     - Those rows run in every ``signoff run``. In the release run of
+       24f1219, access at ss, 125 C was 3.15 ns, the slowest of all corners,
+       and at ff_hot the read signal was smaller at 1.0 V (200.7 mV) than at
+       1.32 V.
    * - 5
      - The pattern can score a read that never happened.
      - medium
      - One uncounted read sets Q first, every counted read toggles all 16
        bits, and a bit counts only if Q crossed mid-rail after that read's
        SAE.
-     - pattern prints q_edges, which was 512 at every corner of the whole
-       ``signoff run``.
+     - pattern prints q_edges, which was 512 at every corner of the release
+       run of 24f1219.
    * - 6
      - The write bench judges one side only.
      - medium
      - Both sides are swept in each run and the smaller margin is printed.
      - write prints margin_q_mv and margin_qb_mv. The worst margin was
-       247.9 mV (ss_cold, sample 18).
+       260.4 mV (ss_cold, sample 10) in the release run of 24f1219.
    * - 7
      - The write bench's start state is undefined.
      - medium
      - Each sweep starts from a short write, and the run fails if the high
        node is below 0.9 VDD before the sweep.
      - write at every corner and sample prints a margin or fails. All 150
-       runs of the whole ``signoff run`` gave a margin.
+       runs of the release run of 24f1219 gave a margin.
    * - 8
      - The leakage budget and the idle state.
      - medium
      - The leak bench writes all zeros by ``.ic``, parks CLK low, feeds VREF
        from its own source and measures VDD and VDDA apart.
-     - leak at ff_hot prints cell_na and periphery_na, 3.8 and 17.8 nA a
-       bit, so the row is missed (see Leakage measurements below).
+     - leak at ff_hot prints cell_na and periphery_na. The first cut drew
+       3.8 and 17.8 nA a bit (see Leakage measurements below); the release
+       run of 24f1219 gave 2.24 and 7.45 nA a bit, 9.70 in all.
 
 Cases from the second review
 ----------------------------
@@ -167,14 +169,13 @@ Findings of the plan's second version
      - A supply track on Metal2 at each column edge (VSS on one side, VDDA
        on the other), so no floating line lies between two RBLs.
      - ``make abutted`` places three drawn columns side by side
-       (``layout/abutted.py``), runs DRC and LVS on them (no error, 471
-       devices matched), extracts them together and reads a stored 1 in
-       the middle column at ss, 1.0 V, 125 C (``benches/abutted_read.sp``,
-       no mismatch). Magic found no capacitance from the middle RBL to either
-       neighbour's RBL, WBL or WBLB, within its 8 um side halo. The stored-1
-       signal was 197.01 mV with both neighbours reading 0 and 197.15 mV with
-       both reading 1. VDD and VDDA join only through the level above, so
-       the macro's top level must strap them across the columns.
+       (``layout/abutted.py``), runs DRC and LVS on them, extracts them
+       together and reads a stored 1 in the middle column at ss, 1.0 V,
+       125 C (``benches/abutted_read.sp``, no mismatch). On the redrawn
+       column (2026-12-26 14:49 UTC) DRC and LVS passed with VDD and VSS
+       strapped as the level above must, the middle RBL coupled 0.004 fF to
+       each neighbour's RBL, and the stored-1 signal was 206.99 mV with both
+       neighbours reading 0 and 207.31 mV with both reading 1.
    * - 11
      - One-column benches drive a sixteenth of each row line's load.
      - medium
@@ -191,13 +192,12 @@ Findings of the plan's second version
    * - 12
      - A reference line beside the RBL follows a stored 0's fall.
      - high
-     - The reference dummy drains and a 36.6 um dummy line are drawn at the
-       amplifier between VSS shields. The extracted REF couples 0.09 fF to
-       RBL.
-     - readsignal at ss, 1.0 V, 125 C on the extracted column, without
-       mismatch, after the SAE chain was shortened by two stages: the
-       stored 0 was 0.44 V below its reference at SAE and the stored 1
-       0.20 V above it.
+     - The reference dummy drains and a dummy line (39.8 um on the redrawn
+       column) are drawn at the amplifier between VSS shields. The extracted
+       REF couples 0.22 fF to RBL on the redrawn column.
+     - readsignal at ss, 1.0 V, 125 C on the redrawn, extracted column,
+       without mismatch (2026-12-26 15:06 UTC): the stored 0 was 0.41 V below
+       its reference at SAE and the stored 1 0.21 V above it.
    * - 13
      - The control latches miss their hold or removal time after HOLD
        rises, or the address reaches the predecoder after the next CLK
@@ -217,6 +217,85 @@ Findings of the plan's second version
        (RST_N and A[3:0]) behind its own clock tree, which the macro's
        netlist from ``rtl/synth.tcl`` does not contain. A pytest case
        checks the reading of the flow's reports.
+
+Findings of the third version
+-----------------------------
+
+The third version redraws the column at its bitcell's pitch and gives every
+column its own SAE buffer. Rows 14 and 15 belong to the later steps, the rest
+of the macro drawn around the column and the 64-word array, and are not
+covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 14
+     - Kit cells for the timer and input delays would break the leakage
+       row.
+     - high
+     - For the later step that draws the rest of the macro: only the six
+       control latches stay kit cells, and each drawn block gets its own
+       line in the idle-current table.
+     - Not covered yet, because the timer and input delays are not drawn.
+       The leak bench on the redrawn column, with the sixteen new SAE
+       buffers, gave 9.70 nA a bit at ff_hot in the ``signoff run --release`` of
+       24f1219.
+   * - 15
+     - 64-word rows in CI would break the CPU budget.
+     - high
+     - For the later 64-word step: one 64-cell column with the other rows'
+       load, at its bounding corners only.
+     - Not covered yet. ``make words64`` runs the 64-word array in the model
+       only, outside CI.
+   * - 16
+     - A smaller bitline node makes the kickback cancellation fragile.
+     - medium
+     - The reference node's dummy line is drawn on Metal2, 0.20 um wide like
+       RBL, folded between VSS shields 0.35 um away and lumped under the
+       amplifier. Its length (39.8 um) is set so that REF's extracted
+       capacitance equals RBL's.
+     - The extraction gives RBL 16.96 fF and REF 16.94 fF, and a pytest
+       case holds them within 5%. In the ``signoff run --release`` of 24f1219
+       the read signal at ff, 125 C was 200.7 mV and the margin after the
+       worst offset 130.7 mV, against the plan's 110 mV target.
+   * - 17
+     - A two-pitch amplifier slot couples one column into the other.
+     - medium
+     - No shared slot: each amplifier, its reference node and its
+       precharge are drawn inside the column's own 5.525 um.
+     - ``make abutted`` on the redrawn column (three columns, VDD and VSS
+       strapped as the level above must): DRC and LVS pass, the middle RBL
+       couples 0.004 fF to each neighbour's RBL, and a stored 1 read
+       206.99 mV with both neighbours reading 0 and 207.31 mV with both
+       reading 1 (ss, 1.0 V, 125 C, extracted, no mismatch).
+   * - 18
+     - The area targets contradicted the column budget.
+     - medium
+     - Targets from a per-block table. The column is held to 700 um2 and
+       90 fF of wire as goals of ``signoff/column.toml``.
+     - The column is 530.92 um2 (33.2 um2 a bit for sixteen columns), within
+       its goal. Its wire is 142.58 fF after three attempts, over its goal,
+       which stays pending (design failures, "Column wire over its goal").
+       The whole macro's area belongs to the step that draws it.
+   * - 19
+     - SAE is a ramp, not an edge.
+     - high
+     - Each column has its own SAE buffer (1.5 um PMOS of L 0.3 um), driven
+       from the timer's gated SAEN, which now falls through two 6 um NMOS in
+       series. The sense delay was placed again for the sharp edge.
+     - readsignal, which prints every 20 ps, prints the 10 to 90% rise of
+       column 0's SAE: 0.242 ns at ss, 1.0 V, 125 C and 0.195 ns at ss,
+       -40 C (extracted, no mismatch, run of 2026-12-26 15:06 UTC). The pattern
+       bench prints it for its slowest read, 0.36 ns at ss, 125 C in the
+       release run, read on time steps of up to 0.2 ns, so an upper bound
+       (design failures, "SAE rise in the pattern bench"). Access at the
+       worst corner fell from 4.57 to 3.15 ns.
 
 Control logic cases
 -------------------

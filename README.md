@@ -11,7 +11,7 @@ reference node sampled from VREF. Nothing is trimmed.
    A[3:0] WE CE RST_N          D[15:0]             CLK
       |                          |                  |
  +----v--------------+           |         +--------v---------+
- | erdcell_ctrl      |<----------+---------| erdcell_timer    |  WL_EN, WR_EN, PCH_N, SAE
+ | erdcell_ctrl      |<----------+---------| erdcell_timer    |  WL_EN, WR_EN, PCH_N, SAEN
  | 6 kit latches,    |   HOLD    |         | delay chains,    |-------------------------+
  | open while HOLD   |---------->|-------->| HOLD             |                         |
  | is low            | READ,WRITE|         +------------------+                         |
@@ -24,7 +24,7 @@ ADDR|            +---------------v--------------+                               
  | RWL, WWL  |   +---------------v--------------------------------------------+         |
  | drivers   |-->| erdcell_column x16 (drawn, simulated extracted)            |<--------+
  +-----------+   |   erdcell_bitcell x16 on RBL, WBL, WBLB (array supply VDDA)|
-  RWL[15:0]      |   RBL precharge PMOS                                       |<-- VREF (0.8 x VDD)
+  RWL[15:0]      |   RBL precharge PMOS, SAE buffer from SAEN                 |<-- VREF (0.8 x VDD)
   WWL[15:0]      |   erdcell_sense: reference node, StrongArm, SR latch, Q    |--> Q (10 fF)
                  +------------------------------------------------------------+
 ```
@@ -32,10 +32,13 @@ ADDR|            +---------------v--------------+                               
 ## Results
 
 The tables below come from `signoff run --release` on a clean clone of this
-repository at commit 34abbe5 on 2026-12-26 (06:40 to 07:15 UTC, seven
-simulations at once). It ended `SIGNOFF PASS` for `signoff/erdcell.toml`, and
+repository at commit 24f1219 on 2026-12-26 (15:13 to 17:31 UTC, two
+simulations at once). It ended `SIGNOFF PASS` for `signoff/erdcell.toml`.
 `signoff run --release signoff/column.toml` on the same clone ended
-`SIGNOFF PASS` too. Every row of the specification passed, and the three
+`SIGNOFF FAIL`, because the column's wire goal of 90 fF, which stands in
+`signoff/pending` after three attempts, is missed (142.58 fF); its DRC, LVS,
+extraction, read bench and planted fault passed, and its area goal (700 um2)
+was met at 530.92 um2. Every row of the specification passed, and the three
 offset rows, which are stretch rows and gate nothing, missed their stretch
 limit. In every macro-level bench the sixteen columns are the drawn column's
 capacitance-only extraction, and every other block is simulated from its
@@ -50,15 +53,15 @@ corner, supply, temperature or mismatch sample that gave it.
 | function_typical | checkerboard and inverse, bits read back correctly, typical corner | at least 512 bits | 512 bits | tt | met, column extracted |
 | function | checkerboard and inverse, bits read back correctly, every corner | at least 512 bits | 512 bits | every corner | met, column extracted |
 | bit_errors | checkerboard and inverse written and read, drawn column extracted | at most 0 bits | 0 bits | every corner | met, column extracted |
-| access_time | clock edge to valid output driving 10 fF, drawn column extracted | at most 5 ns | 4.4028 ns | ss_cold | met, column extracted |
+| access_time | clock edge to valid output driving 10 fF, drawn column extracted | at most 5 ns | 2.9675 ns | ss_cold | met, column extracted |
 | bit_errors_slow_hot | checkerboard and inverse at the slow process, 1.0 V and 125 C | at most 0 bits | 0 bits | ss_cold temp=125 | met, column extracted |
-| access_time_slow_hot | access time at the slow process, 1.0 V and 125 C | at most 5 ns | 4.574 ns | ss_cold temp=125 | met, column extracted |
-| read_energy | supply energy of one word read | at most 5 pJ | 4.1944 pJ | tt | met, column extracted |
+| access_time_slow_hot | access time at the slow process, 1.0 V and 125 C | at most 5 ns | 3.1485 ns | ss_cold temp=125 | met, column extracted |
+| read_energy | supply energy of one word read | at most 5 pJ | 2.9485 pJ | tt | met, column extracted |
 | low_supply | checkerboard and inverse at 0.9 V | at least 512 bits | 512 bits | tt vdd=0.9 | met, column extracted (stretch) |
-| leakage | idle supply current of the macro for each bit | at most 10 nA | 9.7161 nA | ff_hot | met, column extracted |
-| model_agreement | real-number model against the transistors, access time | at most 15 % | 1.15 % | sf_hot | met, model against the macro with the column extracted |
-| read_signal | read bitline against reference at the sense instant, worse data value, 15 cells leaking | at least 50 mV | 179.37 mV | ff_hot vdd=1.0 sample 9 | met, column extracted |
-| sa_offset | worst sense amplifier offset | at most 25 mV | 33.700 mV | ff_hot vdd=1.0 sample 23 | missed, column extracted (stretch) |
+| leakage | idle supply current of the macro for each bit | at most 10 nA | 9.6963 nA | ff_hot | met, column extracted |
+| model_agreement | real-number model against the transistors, access time | at most 15 % | 4.91 % | ss_cold | met, model against the macro with the column extracted |
+| read_signal | read bitline against reference at the sense instant, worse data value, 15 cells leaking | at least 50 mV | 200.70 mV | ff_hot vdd=1.0 sample 27 | met, column extracted |
+| sa_offset | worst sense amplifier offset | at most 25 mV | 69.959 mV | ff_hot vdd=1.32 sample 26 | missed, column extracted (stretch) |
 | hold_snm | hold static noise margin at 1.0 V | at least 80 mV | 306.23 mV | ff_hot sample 6 | met, schematic |
 | write_margin | write margin at 1.0 V | at least 100 mV | 260.37 mV | ss_cold sample 10 | met, schematic |
 | logic_bench | self-checking bench of the control logic around the model | at most 0 | 0 | 5000 seeded cycles | met, model |
@@ -67,82 +70,82 @@ corner, supply, temperature or mismatch sample that gave it.
 | flow_hold | worst hold slack of the routed control logic, slow and fast corners, 5% derate | at least 0 ns | 0.1677 ns | slow | met, routed logic |
 | flow_violations | routing violations of the control logic | at most 0 | 0 | | met, routed logic |
 | model_read_slow | the pattern's slowest read, read once by the macro on transistors in the model bench | at most 0 bits | 0 bits | ss_cold | met, column extracted |
-| read_signal_sf_hot | read signal, slow NMOS at 125 C | at least 50 mV | 187.30 mV | sf_hot sample 9 | met, column extracted |
-| read_signal_slow | read signal, slow process at both temperatures | at least 50 mV | 94.258 mV | ss_cold (-40 C) sample 5 | met, column extracted |
-| sa_offset_sf_hot | worst offset, slow NMOS at 125 C | at most 25 mV | 34.403 mV | sf_hot sample 23 | missed, column extracted (stretch) |
-| sa_offset_slow | worst offset, slow process at both temperatures | at most 25 mV | 34.177 mV | ss_cold temp=125 sample 23 | missed, column extracted (stretch) |
+| read_signal_sf_hot | read signal, slow NMOS at 125 C | at least 50 mV | 203.33 mV | sf_hot sample 27 | met, column extracted |
+| read_signal_slow | read signal, slow process at both temperatures | at least 50 mV | 163.60 mV | ss_cold (-40 C) sample 9 | met, column extracted |
+| sa_offset_sf_hot | worst offset, slow NMOS at 125 C | at most 25 mV | 56.989 mV | sf_hot sample 26 | missed, column extracted (stretch) |
+| sa_offset_slow | worst offset, slow process at both temperatures | at most 25 mV | 56.471 mV | ss_cold temp=125 sample 26 | missed, column extracted (stretch) |
 
 The goals of the same run, read signal less worst offset:
 
 | Goal | Limit | Value |
 |---|---|---|
-| read_margin_mv (ff_hot, 1.0 and 1.32 V) | at least 50 mV | 145.67 mV |
-| read_margin_sf_hot_mv | at least 50 mV | 152.90 mV |
-| read_margin_slow_mv (ss, -40 and 125 C) | at least 50 mV | 60.08 mV |
+| read_margin_mv (ff_hot, 1.0 and 1.32 V) | at least 50 mV | 130.74 mV |
+| read_margin_sf_hot_mv | at least 50 mV | 146.34 mV |
+| read_margin_slow_mv (ss, -40 and 125 C) | at least 50 mV | 107.13 mV |
 
-The slow goal is met with little room. Its read signal is the stored 0 at
-ss, -40 C, which the SAE chain samples two stages earlier than its first cut,
-to meet the access time on the drawn column (see the design failures, "Access
-time on the drawn column").
+The redrawn column's sharp SAE and its smaller bitline left room to place the
+sense delay later, so the slow margin grew from 60.1 to 107.1 mV while the
+access time at the worst corner fell from 4.57 to 3.15 ns. The worst offset
+grew from 34 to 70 mV, mostly as a systematic part: its mean over the samples
+is 21 to 36 mV at the five settings (`make mismatch`, datasheet).
 
 The planted faults of both configurations were caught in the same runs:
 
 | Fault | Caught by |
 |---|---|
 | `fault_bitcell_ratio`, the half-cell pull-up drawn like a logic PMOS | write_margin, 48.06 mV at sf_hot, 1.0 V, sample 18 |
-| `fault_sae_chain`, two stages dropped from the SAE chain | model_read_slow, 8 wrong bits at ss_cold. The model's sense instant moved from 1.72 to 1.33 ns and it read all 256 stored-0 bits of the pattern wrong. |
+| `fault_sae_chain`, two stages dropped from the sense delay | model_read_slow, 8 wrong bits at ss_cold. On a patched copy the model's sense instant moved from 1.66 to 1.22 ns and it read all 256 stored-0 bits of the pattern wrong. |
 | `fault_we_polarity`, WE's polarity slipped in the control logic | logic_bench, 5179 failures |
-| `fault_layout` (column) | LVS of the drawn column |
+| `fault_layout` (column), the bitcell's WBLB via left out | LVS of the drawn column |
 
 The pattern bench at each corner of the same run (column extracted, slowest
-of the 32 counted reads), each with 512 q_edges and no bit error:
+of the 32 counted reads), each with 512 q_edges and no bit error. SAE is
+column 0's own enable, and its rise is read on the pattern's time step, which
+is up to 0.2 ns at that edge, so it is an upper bound (the datasheet gives the
+edge from the finer readsignal deck).
 
-| Corner | Bits correct | Access | RWL from CLK | SAE from CLK | Read energy |
+| Corner | Access | RWL from CLK | SAE from CLK | SAE rise, 10 to 90% | Read energy |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 512 | 2.38 ns | 0.58 ns | 1.10 ns | 4.19 pJ |
-| tt, 0.9 V, 27 C | 512 | 4.79 ns | 1.16 ns | 2.04 ns | 2.30 pJ |
-| ss, 1.0 V, -40 C | 512 | 4.40 ns | 1.09 ns | 1.78 ns | 2.79 pJ |
-| ss, 1.0 V, 125 C | 512 | 4.57 ns | 1.07 ns | 1.96 ns | 2.87 pJ |
-| sf, 1.0 V, 125 C | 512 | 3.74 ns | 0.86 ns | 1.66 ns | 2.93 pJ |
-| fs, 1.0 V, -40 C | 512 | 3.45 ns | 0.88 ns | 1.50 ns | 2.83 pJ |
-| ff, 1.32 V, 125 C | 512 | 1.94 ns | 0.45 ns | 0.98 ns | 5.53 pJ |
+| tt, 1.2 V, 27 C | 1.69 ns | 0.53 ns | 1.00 ns | 0.20 ns | 2.95 pJ |
+| tt, 0.9 V, 27 C | 3.29 ns | 1.08 ns | 1.90 ns | 0.36 ns | 1.58 pJ |
+| ss, 1.0 V, -40 C | 2.97 ns | 1.00 ns | 1.67 ns | 0.27 ns | 1.89 pJ |
+| ss, 1.0 V, 125 C | 3.15 ns | 0.99 ns | 1.81 ns | 0.36 ns | 1.98 pJ |
+| sf, 1.0 V, 125 C | 2.65 ns | 0.80 ns | 1.53 ns | 0.29 ns | 2.07 pJ |
+| fs, 1.0 V, -40 C | 2.35 ns | 0.80 ns | 1.38 ns | 0.25 ns | 1.96 pJ |
+| ff, 1.32 V, 125 C | 1.44 ns | 0.42 ns | 0.85 ns | 0.18 ns | 4.08 pJ |
 
-The leak bench of the same run gave 9.72 nA a bit at ff_hot with all zeros
-stored (cells 2.27, periphery 7.45, VREF 0.001 nA a bit). The read energy has
-grown from 2.27 pJ on the first cut's schematic, because the drawn row lines
-and SAE carry their extracted wire across sixteen 19.8 um columns. The
-datasheet gives the figures by corner, the margins, the model and the
-control logic for an integrator, with the run behind each.
-
-Two earlier release runs on the way to this one do not count. The one at
-537e049 (05:38 to 06:26 UTC) ended `SIGNOFF FAIL` because a narrower offset
-search window, since undone, left four offset searches without a figure (see
-the design failures, "Offset search window"). The next was stopped when the
-one-word read decks' time step changed.
+The leak bench of the same run gave 9.70 nA a bit at ff_hot with all zeros
+stored (cells 2.24, periphery 7.45, VREF 0.001 nA a bit), within the 9.72 nA
+of the column before it was redrawn. The read energy at tt fell from 4.19 to
+2.95 pJ, because the row lines and SAE now cross sixteen 5.5 um columns
+instead of 19.8 um ones. `make wire-corner` on the same design (2026-12-26
+15:14 UTC, every extracted capacitor 1.1 times larger) read all 512 bits at
+ss, 1.0 V, 125 C in 3.17 ns. The datasheet gives the figures by corner, the
+margins, the model, the clock limits and the control logic for an
+integrator, with the run behind each.
 
 ### Run time
 
-`make signoff` runs two simulations at once, as a 2-core machine would, and
-prints the CPU time of each `signoff run`. The `.ci/run` of 7669047 on a clean
-clone with an empty HOME (2026-12-26, 07:55 to 09:01 UTC, three simulations at
-once, `SIGNOFF_JOBS=3`) ended `SIGNOFF PASS` for both configurations with the
-figures above. Its `signoff run` of the macro took 186.5 CPU minutes (11,085 s
-user and 102 s system) and 65 minutes of wall time, and the whole `.ci/run`
-187.9 CPU minutes, against the plan's budget of 190 for the whole run. The
-release run above took 224.3 CPU minutes with seven simulations at once, where
-the macro's runs slow each other down, and a `.ci/run` stopped after two
-pattern runs with two at once saw the same decks take about 15% longer than
-at 00bd473, for a reason not known. The budget is met with little room.
+`make signoff` runs as many simulations at once as the machine has cores and
+prints the CPU time of each `signoff run`. The release run above used two at
+once, as a 2-core machine would, but shared the machine with other work: for
+most of its first 90 minutes two to ten more simulations ran beside it. It
+took 250.2 CPU minutes (14,856 s user and 158 s system) and 137 minutes of
+wall time for the macro, and 1.0 CPU minute for the column. That is over the
+plan's budget of 190 CPU minutes, and a quiet run with two at once has not
+been made on this design, so the item stands in `signoff/pending`. Its
+pattern runs took 986 to 1228 s of analysis time each, against 829 to 955 s
+in the `.ci/run` of 7669047 on the column before it was redrawn.
 
-| Pattern run | Three at once (7669047) | Two at once (00bd473) |
+| Pattern run | This release (24f1219) | Three at once (7669047) |
 |---|---|---|
-| tt, 1.2 V, 27 C | 924.3 s | 917.9 s |
-| ff, 1.32 V, 125 C | 955.0 s | 900.0 s |
-| fs, 1.0 V, -40 C | 953.1 s | 897.3 s |
-| ss, 1.0 V, -40 C | 885.5 s | 873.8 s |
-| sf, 1.0 V, 125 C | 828.9 s | 832.1 s |
-| ss, 1.0 V, 125 C | 868.5 s | 814.4 s |
-| tt, 0.9 V, 27 C | 832.7 s | 782.4 s |
+| tt, 1.2 V, 27 C | 1228.3 s | 924.3 s |
+| ff, 1.32 V, 125 C | 1015.7 s | 955.0 s |
+| fs, 1.0 V, -40 C | 997.9 s | 953.1 s |
+| ss, 1.0 V, -40 C | 1176.6 s | 885.5 s |
+| sf, 1.0 V, 125 C | 985.8 s | 828.9 s |
+| ss, 1.0 V, 125 C | 1021.9 s | 868.5 s |
+| tt, 0.9 V, 27 C | 1207.1 s | 832.7 s |
 
 The typical run is over the plan's 15 minutes for one pattern run. That item
 stands in `signoff/pending` with the attempts in the design failures ("Run time
@@ -155,45 +158,54 @@ Python module, on a rule and layer map written in the style of a mapped-PDK
 API (layers and rules looked up by generic name, after "Human Language to
 Analog Layout Using GLayout Layout Automation Framework", section 2.1). Every
 value in the map names the kit rule it comes from, and a test compares each
-value with the kit's own DRC deck. The script reads the device sizes from the
-cell files, so a size change in `cells/` redraws the column.
+value with the kit's own DRC deck. `layout/bitcell.py` draws the 8T cell and
+`layout/sense.py` the amplifier slice below the cells. Both read the device
+sizes from the cell files, so a size change in `cells/` redraws the column.
 
 ![Drawn column](doc/column.png)
 
+The column is drawn at its bitcell's pitch. The figures come from
+`signoff run signoff/column.toml` on the drawn column (LVS area and
+capacitance-only extraction).
+
 | Item | Value |
 |---|---|
-| Size | 19.78 um by 99.20 um (1964.9 um2 in `signoff run signoff/column.toml`) |
-| Bitcell pitch | 3.54 um, every other word mirrored so that pairs share wells, ties and rails |
-| Amplifier | 41.58 um tall, drawn as a mirror image about the column's centre line |
-| Bitlines | RBL, WBL and WBLB on Metal2, with VSS and VDDA tracks on Metal2 at the column edges |
-| Row lines | RWL0 to RWL15, WWL0 to WWL15, PCH_N, SAE and VREF on Metal3 from edge to edge, so columns abut |
-| Input pair | ABBA with dummy gates at both ends |
-| Reference node | zero-Vds dummy drains and a 36.6 um dummy line at the amplifier, between VSS shields |
+| Column | 5.525 um by 96.08 um, 530.92 um2 |
+| Sixteen columns | 88.4 um wide, 33.2 um2 a bit |
+| Bitcell | 5.525 um by 3.54 um (19.56 um2), every other word mirrored so that pairs share wells, ties and rails |
+| Amplifier slice | 38.66 um tall: the reference dummy block, then the SR latch and Q driver, the output inverters with the SAE buffer, the latch, the input pair, the tail, the reference drains and the precharge and reference switch |
+| Extracted wire | 142.58 fF in all; X1 2.04, X2 1.78, OUT1 2.72, OUT2 2.68, SAE 4.03 fF |
+| RBL and REF | 16.96 and 16.94 fF of extracted capacitance (REF 0.1% below RBL) |
+| Tracks | RBL, WBL and WBLB on Metal2, VSS and VDDA on Metal2 at the column edges, VDD on Metal4 over the array |
+| Row lines | RWL0 to RWL15, WWL0 to WWL15, PCH_N, SAEN and VREF on Metal3 from edge to edge, so columns abut |
+| Input pair | ABBA in one strip, X1 on the outer drains |
+| Reference node | zero-Vds dummy drains and a 39.8 um dummy line folded between VSS shields under the amplifier |
 
 `signoff/column.toml` runs the kit's DRC, LVS by Magic and netgen, the
 capacitance-only extraction and the column's own read bench at tt, ss_cold
-and ff_hot. The macro's configuration simulates all sixteen columns as that
-extracted netlist. `layout/rule_check.py` measures LU.b and the wide-metal
-spacing rules on the built GDS, and `make test` runs it through pytest.
+and ff_hot, and holds the column to two goals: 700 um2 of area, which it
+meets, and 90 fF of wire, which it misses (see the design failures, "Column
+wire over its goal"). The macro's configuration simulates all sixteen
+columns as the extracted netlist. `layout/rule_check.py` measures LU.b and
+the wide-metal spacing rules on the built GDS, and `make test` runs it
+through pytest. A pytest case extracts the column and checks that REF's
+capacitance lies within 5% of RBL's.
 
-Columns abut on their Metal3 row lines. VDD and VDDA run on Metal2 inside
-each column and do not reach its edges, so the macro's top level must strap
-them across the sixteen columns. `make abutted` checked three abutted
-columns: DRC and LVS passed, the joint extraction showed no capacitance from
-one column's RBL to a neighbour's bitlines, and a stored 1 read 197.0 mV
-with both neighbours reading 0 against 197.2 mV with both reading 1 (ss,
-1.0 V, 125 C, extracted, no mismatch).
+VSS, VDDA and VDD reach the column's top and bottom edges, but run along the
+column and cross no column edge, and the amplifiers of abutted columns share
+their n-wells. The macro's top level must therefore strap VDD and VSS across
+the columns, and tie VDDA to VDD. `make abutted` places three drawn columns
+side by side with such straps (VDD on Metal3 above the array, VSS on Metal3
+below the amplifiers). DRC and LVS passed, the joint extraction gave the
+middle column's RBL 0.004 fF to each neighbour's RBL, and a stored 1 read
+206.99 mV with both neighbours reading 0 against 207.31 mV with both reading
+1 (ss, 1.0 V, 125 C, extracted, no mismatch, run of 2026-12-26 14:49 UTC).
 
 The extracted wire is a set of plain capacitors, which the kit's passive
 corners do not scale, so every corner simulates the drawn wire at its
 nominal value (a `tool:` row in `signoff/pending`). `make wire-corner`
 scales it to the worst passive corner's 1.1 and runs the pattern at ss,
-1.0 V, 125 C, where it read all 512 bits with an access time of 4.78 ns
-(4.57 ns at the nominal wire in the run above), run once at b9ee5c4.
-
-The column is wider than its bitcells need, because the amplifier sets the
-width. A narrower, taller amplifier would shorten the row lines, which cross
-316 um over sixteen columns.
+1.0 V, 125 C (see Results).
 
 ## Model
 
@@ -215,7 +227,8 @@ access time, the reference and their difference, which model_agreement holds to
 15%, and the reference read's wrong bits, which model_read_slow holds to 0 at
 ss_cold. `make march` and `make words64` run March C- and the 64-word array in
 the model; the datasheet records their results, failures too. The 64-word
-array with this column reads wrong at the slow NMOS corners.
+array with this column and the 16-word timer reads wrong at every 1.0 V
+corner (model, redrawn column).
 
 ## Control logic
 
@@ -245,8 +258,8 @@ kit folder that holds `ihp-sg13g2`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds everything from source (the control latches through Yosys, the typed-out netlists and decks) and runs the pattern bench at the typical corner, printing its figures. |
-| `make test` | Runs the pytest tests, then `signoff run` whole on every configuration in `signoff/`. This is the test command that CI calls. |
+| `make` | Builds everything from source (the control latches through Yosys, the typed-out netlists and decks, the column's GDS) and runs the pattern bench once at tt, 1.2 V, 27 C, printing its figures. The pattern run takes 15 to 20 minutes on one core. |
+| `make test` | Runs the pytest tests, then `signoff run` whole on every configuration in `signoff/`, with as many simulations at once as the machine has cores (`SIGNOFF_JOBS` sets another count). This is the test command that CI calls. |
 | `make leak-clocked` | Outside CI: the macro's supply current at ff_hot with the clock running and no access. |
 | `make gds` | Draws the column into `build/gds/erdcell_column.gds` (part of `make build`). |
 | `make picture` | Draws `doc/column.png` from the built column. |
@@ -261,6 +274,8 @@ kit folder that holds `ihp-sg13g2`.
 | `make logic` | The control logic's self-checking bench and its reset test in Icarus. |
 | `make flow` | The control logic through the kit's stock OpenROAD flow, into `build/flow`. |
 | `make plots` | Outside CI: the datasheet's plots, from their own runs and from the mismatch samples of the last `make signoff`. |
+| `make mismatch` | Outside CI: the offset's mean and sigma and the read signal less four sigma at each mismatch setting of the last `make signoff`. |
+| `make clock` | Outside CI: the shortest CLK high time, low time and period at ss, 1.0 V, 125 C and ff, 1.32 V, -40 C. |
 
 ## Tools
 
@@ -303,9 +318,10 @@ each reference node is charged to VREF and all wordlines are low. The write
 drivers release both write bitlines, which no cell disturbs while its write
 wordline is low, and each driver's data latch follows its D input. On the rising edge the latches close, the precharge and
 reference switches open, WL_EN rises and the selected wordline follows. In a read,
-an RBL whose cell stores 0 discharges through the read stack, and the SAE chain,
-started by CLK and gated by READ, fires every amplifier. Its SR latch then drives
-Q. In a write, WR_EN lets each write driver pull WBL or WBLB low and hold the
+an RBL whose cell stores 0 discharges through the read stack, and the sense
+delay, started by CLK and gated by READ, pulls the global enable SAEN low. Each
+column's own buffer turns SAEN into a sharp SAE for its amplifier, whose SR
+latch then drives Q. In a write, WR_EN lets each write driver pull WBL or WBLB low and hold the
 other high while the write wordline is high. When CLK falls, SAE falls through a short gate path rather
 than the sense delay chain, the wordlines follow, and the precharge resumes once
 they are low. The latches open again only after the write
@@ -366,7 +382,9 @@ data bits, because each bit passes the same input delay into the same latch
 and load. CE is characterised in a read and in a write, because it reaches
 READ and WRITE through different gates.
 
-The figures below come from one run of `make setup-hold` on 2026-12-26: 440
+The figures below come from one run of `make setup-hold` on 2026-12-26, on the
+design before the column was redrawn and SAE buffered in each column, and were
+not run again since: 440
 simulations, 5,189 s of CPU time and 43 minutes of wall time with two
 simulations at once. Every block is simulated from its schematic except the
 column, which is the drawn column's capacitance-only extraction. The corners
@@ -396,7 +414,7 @@ The script writes this table with the check that bounded each figure to
 |---|---|
 | `cells/` | One SPICE subcircuit a file. `erdcell_core.sp` is typed out by `make_core.py`. |
 | `rtl/` | The control latches and the real-number model in SystemVerilog, the latches' Yosys script and the script that types the synthesised netlist into SPICE. |
-| `layout/` | The SG13G2 rule and layer map, the parameterised transistor, contact, via and tap cells, the column script, the rule check and the picture script. |
+| `layout/` | The SG13G2 rule and layer map, the parameterised transistor, contact, via and tap cells, the bitcell and amplifier scripts, the column script, the three-column script, the rule check and the picture script. |
 | `benches/` | ngspice decks and their Python measurements, the model bench and the logic benches. `make_benches.py` types out the macro-level decks, the model's column deck and the row-line load fixture, whose wires `column_wires.py` sums from the drawn column's extraction. |
 | `signoff/` | The macro's configuration, the drawn column's configuration, the locked limits and the pending list. |
 | `tests/` | pytest tests, their inputs and the planted faults. |
