@@ -3,8 +3,6 @@
 
 import argparse
 import hashlib
-import math
-import re
 import resource
 import shutil
 import subprocess
@@ -20,7 +18,7 @@ import make_benches
 from pattern import SAE, MeasurementError, Waveforms, crossings, measure_read
 from pattern_sequence import BITS, CHECKERBOARD, FIRST_EDGE_NS, INPUT_DELAY_NS, WORDS, Cycle
 from rawfile import RawFileError, read_transient
-from setup_hold import BracketError, RunError, search, step_count
+from setup_hold import BracketError, RunError, parse_figures, search, step_count
 from signoff_env import SettingError, run_settings
 
 HERE = Path(__file__).resolve().parent
@@ -52,7 +50,6 @@ MAX_STEP_NS = make_benches.READ_MAX_STEP_NS
 FIRST_WORD, SECOND_WORD = 0, WORDS - 1
 BOARD = CHECKERBOARD[0]
 INVERSE = BOARD ^ (2**BITS - 1)
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 FIGURES = ("bits_correct", "bit_errors", "q_edges", "high_ns", "low_ns", "period_ns")
 
 
@@ -246,20 +243,7 @@ def judge():
 
 def read_figures(text):
     """Return the figures printed as 'name = number', each once, and refuse a short list."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        if name in figures:
-            raise RunError(f"{name} is printed twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise RunError(f"{name} is not a number: {value!r}") from None
-        if not math.isfinite(figures[name]):
-            raise RunError(f"{name} is not finite: {value!r}")
+    figures = parse_figures(text)
     counted = [index for index, cycle in enumerate(sequence()) if cycle.counted]
     wanted = list(FIGURES) + [f"read{index}_{figure}" for index in counted for figure in ("bits", "edges")]
     missing = [name for name in wanted if name not in figures]

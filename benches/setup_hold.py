@@ -69,8 +69,8 @@ def search(passes, passing, failing, resolution):
     return passing, failing
 
 
-def read_figures(text):
-    """Return the figures that the deck echoed as 'name = number', each once."""
+def parse_figures(text):
+    """Return every figure echoed as 'name = number', each once, all finite."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line.strip())
@@ -85,6 +85,12 @@ def read_figures(text):
             raise RunError(f"{name} is not a number: {value!r}") from None
         if not math.isfinite(figures[name]):
             raise RunError(f"{name} is not finite: {value!r}")
+    return figures
+
+
+def read_figures(text):
+    """Return the figures that the deck echoed as 'name = number', each once."""
+    figures = parse_figures(text)
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise RunError("missing figures: " + ", ".join(missing))
