@@ -86,8 +86,9 @@ The goals of the same run, read signal less worst offset:
 The redrawn column's sharp SAE and its smaller bitline left room to place the
 sense delay later, so the slow margin grew from 60.1 to 107.1 mV while the
 access time at the worst corner fell from 4.57 to 3.15 ns. The worst offset
-grew from 34 to 70 mV, mostly as a systematic part: its mean over the samples
-is 21 to 36 mV at the five settings (`make mismatch`, datasheet).
+grew from 34 to 70 mV. Its mean over the samples is 21 to 36 mV at the five
+settings and its sigma 10.5 to 14.5 mV (`make mismatch`, datasheet), so most
+of it is shared by every sample.
 
 The planted faults of both configurations were caught in the same runs:
 
