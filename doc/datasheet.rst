@@ -116,15 +116,10 @@ Operating conditions
    * - Junction temperature
      - -40 to 125 C
      -
-   * - Clock period
-     - 4.2 ns or more
-     - see the clock limits below
-   * - CLK high time
-     - 1.3 ns or more
-     -
-   * - CLK low time
-     - 2.1 ns or more
-     -
+   * - Clock
+     - 10 ns period, 5 ns high
+     - the clock of every bench but ``make clock``; see the clock limits
+       below
    * - Q load
      - 10 fF each
      -
@@ -155,8 +150,16 @@ period. A trial passes when every read returns every bit after its own SAE.
      - 4.15 ns
      - 1.44 ns
 
-Each limit is the shortest passing time. The next trial, 20 ps shorter, read
-8 or 16 bits of the later reads wrong.
+Each limit is the shortest passing time, between 50% crossings at the CLK
+pin. The next trial, 20 ps shorter, read 8 or 16 bits of the later reads
+wrong. Below the high-time limit a read leaves Q unchanged although SAE still
+rises, because SAE falls with CLK. Below the low-time limit a column that read
+1 in the previous read returns 1 again where the word holds 0. Each limit was
+found with the other half of the clock at 5 ns, or with both halves equal for
+the period, and a clock at two limits at once was not simulated. At ff the
+shortest period is a little shorter than twice the low-time limit, so the low
+time you need depends on the high time. Meet the limits with a margin,
+because mismatch and clock jitter were not simulated.
 
 The pattern and every other macro-level bench run a 10 ns period with 5 ns
 high. Keep a margin on these limits, because they come from one corner pair
