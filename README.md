@@ -136,7 +136,12 @@ wall time for the macro, and 1.0 CPU minute for the column. That is over the
 plan's budget of 190 CPU minutes, and a quiet run with two at once has not
 been made on this design, so the item stands in `signoff/pending`. Its
 pattern runs took 986 to 1228 s of analysis time each, against 829 to 955 s
-in the `.ci/run` of 7669047 on the column before it was redrawn.
+in the `.ci/run` of 7669047 on the column before it was redrawn. A
+`.ci/run` of 3a83064 on a clean clone with an empty HOME and the default of
+eight simulations at once (2026-12-26, 17:33 to 18:11 UTC) exited 0 and ended
+`SIGNOFF PASS` for the macro and `SIGNOFF OPEN` for the column, with the
+figures above. It took 38 minutes of wall time, and its `signoff run` of the
+macro 271.5 CPU minutes.
 
 | Pattern run | This release (24f1219) | Three at once (7669047) |
 |---|---|---|
