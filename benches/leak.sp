@@ -1,4 +1,5 @@
 leak: idle supply current of the macro holding all zeros, and of a twin holding the checkerboard
+* Typed out by benches/make_benches.py: change the script, not this file.
 * bench drivers on their own source
 VBUF vbuf 0 {vdd}
 

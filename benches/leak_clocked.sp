@@ -1,4 +1,5 @@
 leak_clocked: supply current with the clock running and no access, both stored patterns
+* Typed out by benches/make_benches.py: change the script, not this file.
 * bench drivers on their own source
 VBUF vbuf 0 {vdd}
 

@@ -644,13 +644,21 @@ def leak(clocked=False):
     return "\n".join(lines + control) + "\n"
 
 
+def typed(make):
+    """Return make with a line after its title that names this script."""
+    def deck():
+        title, rest = make().split("\n", 1)
+        return f"{title}\n* Typed out by benches/make_benches.py: change the script, not this file.\n{rest}"
+    return deck
+
+
 DECKS = {
     "erdcell_rowload.sp": rowload,
-    "readsignal.sp": readsignal,
-    "model_column.sp": model_column,
-    "pattern.sp": pattern,
-    "leak.sp": leak,
-    "leak_clocked.sp": lambda: leak(clocked=True),
+    "readsignal.sp": typed(readsignal),
+    "model_column.sp": typed(model_column),
+    "pattern.sp": typed(pattern),
+    "leak.sp": typed(leak),
+    "leak_clocked.sp": typed(lambda: leak(clocked=True)),
 }
 
 

@@ -1,4 +1,5 @@
 model column: timer, decoder and two drawn columns for the model's parameters
+* Typed out by benches/make_benches.py: change the script, not this file.
 * supplies, the bench drivers on their own source
 VVDD vdd 0 {vdd}
 VVDDA vdda 0 {vdd}

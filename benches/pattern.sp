@@ -1,4 +1,5 @@
 pattern: checkerboard march over 67 cycles
+* Typed out by benches/make_benches.py: change the script, not this file.
 * supplies, the bench drivers on their own source
 VVDD vdd 0 {vdd}
 VVDDA vdda 0 {vdd}

@@ -1,4 +1,5 @@
 readsignal: read signal at the sense instant, 15 cells leaking against it
+* Typed out by benches/make_benches.py: change the script, not this file.
 * supplies, the bench drivers on their own source
 VVDD vdd 0 {vdd}
 VVDDA vdda 0 {vdd}
