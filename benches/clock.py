@@ -3,13 +3,10 @@
 
 import argparse
 import hashlib
-import resource
 import shutil
 import subprocess
 import sys
 import threading
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +15,7 @@ import make_benches
 from pattern import SAE, MeasurementError, Waveforms, crossings, measure_read
 from pattern_sequence import BITS, CHECKERBOARD, FIRST_EDGE_NS, INPUT_DELAY_NS, WORDS, Cycle
 from rawfile import RawFileError, read_transient
-from setup_hold import BracketError, RunError, parse_figures, search, step_count
+from setup_hold import BracketError, RunError, parse_figures, run_searches, search, step_count
 from signoff_env import SettingError, run_settings
 
 HERE = Path(__file__).resolve().parent
@@ -408,24 +405,9 @@ def run_search(args):
         print(f"clock:   {LABELS[kind]} from {SEARCHES[kind][0]:g} to {SEARCHES[kind][1]:g} ns,"
               f" 2 ends and {steps[kind]} steps", flush=True)
 
-    # Run two searches at once, each one simulation at a time
-    start = time.time()
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        list(pool.map(Item.run, items))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    runs = sum(len(item.runs) for item in items)
-
-    # Write and print the table
-    text = table(items)
-    summary = (f"{runs} runs, {time.time() - start:.0f} s of wall time, "
-               f"{used.ru_utime + used.ru_stime:.0f} s of CPU time in the simulations, "
-               f"cell netlists {cells.digest[:12] if cells.digest else 'none'} (SHA-256)")
-    (folder / "table.md").write_text(text + "\n" + summary + "\n")
-    print(text)
-    print(f"clock: {summary}")
-    errors = [item for item in items if item.result is None]
-    if errors:
-        sys.exit(f"clock: {len(errors)} searches ended without a figure")
+    # Run the searches, then write and print the table
+    run_searches("clock", items, args.jobs, folder, table,
+                 lambda: f", cell netlists {cells.digest[:12] if cells.digest else 'none'} (SHA-256)")
 
 
 def main():

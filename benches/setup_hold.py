@@ -258,23 +258,27 @@ def main():
     for corner in corners:
         print(f"setup_hold:   {corner} ({CORNERS[corner]})", flush=True)
 
-    # Run two searches at once, each one simulation at a time
+    run_searches("setup_hold", items, args.jobs, folder, table)
+
+
+def run_searches(name, items, jobs, folder, table, more=lambda: ""):
+    """Run the searches, jobs at once and each one simulation at a time, then
+    write and print their table with the run count and time; more() adds to
+    that line. Exit with an error if any search ended without a figure."""
     start = time.time()
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        list(pool.map(Item.run, items))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(lambda item: item.run(), items))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     runs = sum(len(item.runs) for item in items)
-
-    # Write and print the table
     text = table(items)
     summary = (f"{runs} runs, {time.time() - start:.0f} s of wall time, "
-               f"{used.ru_utime + used.ru_stime:.0f} s of CPU time in the simulations")
+               f"{used.ru_utime + used.ru_stime:.0f} s of CPU time in the simulations{more()}")
     (folder / "table.md").write_text(text + "\n" + summary + "\n")
     print(text)
-    print(f"setup_hold: {summary}")
+    print(f"{name}: {summary}")
     errors = [item for item in items if item.result is None]
     if errors:
-        sys.exit(f"setup_hold: {len(errors)} searches ended without a figure")
+        sys.exit(f"{name}: {len(errors)} searches ended without a figure")
 
 
 if __name__ == "__main__":
