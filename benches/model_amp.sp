@@ -16,20 +16,6 @@ XDRIVERS hold wr_en vdd vss erdcell_driverload columns=16
 * at ss_cold the operating point fails without it.
 .nodeset v(xload.sae)=0 v(xload.t1)=0 v(xload.tail)=0 v(xload.x)={vdd} v(xload.rbl)={vdd} v(xload.ref)={vdd}
 
-* Guess the idle state of the timer's stages and of the amplifier, CLK low and
-* SAE low. Without it every operating point fails its plain Newton iteration
-* at 100 iterations and ends in gmin stepping, about 300 iterations in all;
-* with it, about 40. The guesses only start the iteration; .ic sets the states.
-.nodeset v(xtim.ck1)={vdd} v(xtim.clkb)=0 v(xtim.e1)={vdd} v(wl_en)=0
-.nodeset v(xtim.d1)={vdd} v(xtim.d2)=0 v(xtim.d3)={vdd} v(xtim.d4)=0 v(xtim.d5)={vdd}
-.nodeset v(xtim.actn)={vdd} v(xtim.act)=0 v(xtim.wrn)={vdd} v(wr_en)=0 v(xtim.pchx)={vdd} v(pch_n)=0
-.nodeset v(xtim.s1)={vdd} v(xtim.s2)=0 v(xtim.s3)={vdd} v(xtim.saed)=0
-.nodeset v(xtim.saeg)={vdd} v(xtim.saex)=0 v(saen)={vdd}
-.nodeset v(xtim.ad1)={vdd} v(xtim.actd)=0 v(xtim.idle)={vdd} v(hold)=0
-.nodeset v(xcol.sae)=0 v(xcol.xsa.tail)={vdd} v(xcol.xsa.t1)=0
-.nodeset v(xcol.xsa.out1)={vdd} v(xcol.xsa.out2)={vdd} v(xcol.xsa.x1)={vdd} v(xcol.xsa.x2)={vdd}
-.nodeset v(xcol.xsa.set)=0 v(xcol.xsa.reset)=0
-
 * supplies and idle lines
 vsupply vdd 0 {vdd}
 vground vss 0 0

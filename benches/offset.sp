@@ -20,6 +20,8 @@ XDRIVERS hold wr_en vdd vss erdcell_driverload columns=16
 * SAE low. Without it every operating point fails its plain Newton iteration
 * at 100 iterations and ends in gmin stepping, about 300 iterations in all;
 * with it, about 40. The guesses only start the iteration; .ic sets the states.
+* They name the timer's own nodes, so a change to its stages must change them:
+* ngspice stops on a nodeset of a node that does not exist.
 .nodeset v(xtim.ck1)={vdd} v(xtim.clkb)=0 v(xtim.e1)={vdd} v(wl_en)=0
 .nodeset v(xtim.d1)={vdd} v(xtim.d2)=0 v(xtim.d3)={vdd} v(xtim.d4)=0 v(xtim.d5)={vdd}
 .nodeset v(xtim.actn)={vdd} v(xtim.act)=0 v(xtim.wrn)={vdd} v(wr_en)=0 v(xtim.pchx)={vdd} v(pch_n)=0
