@@ -275,7 +275,7 @@ Access time, read energy and idle current
 The pattern bench writes the checkerboard, then reads each word and writes its
 inverse ascending, and reads the inverse descending, 32 counted reads with
 every Q bit toggling. The figures below come from the ``signoff run --release``
-named in the README (24f1219, 2026-12-26, 15:13 to 17:31 UTC). Every corner
+named in the README (aca3f86, 2026-12-26, 21:43 to 22:19 UTC). Every corner
 read all 512 counted bits
 correctly.
 
@@ -370,6 +370,16 @@ read, but its time step at that edge is up to 0.2 ns, so its figures (0.18 to
 mid-rail 0.85 to 1.81 ns after CLK, and reaches VDD long before CLK falls at
 every corner.
 
+The waveforms of the release run's pattern at ss, 1.0 V, 125 C give the order
+of events (read at the 64th clock edge; the reads beside it differ by less
+than 30 ps): RWL crosses mid-rail 1.01 ns after CLK, column 0's SAE 1.83 ns
+after it, and the sixteen Q outputs 2.86 to 3.01 ns after it.
+SAE falls 1.73 ns after CLK falls in each of the 33 reads there, and RWL
+1.14 ns after it. The stages that make the falling edge are small, because
+only the rising edge is timed: a 0.5 um NMOS pulls down the gates of the
+global driver, and a 2 um PMOS of L 0.2 um lifts SAEN and the sixteen column
+buffers' gates. The CLK low time of the clock limits includes this edge.
+
 VREF
 ----
 
@@ -386,8 +396,8 @@ Margins with mismatch
 
 The read and offset rows run 30 mismatch samples at each of their corners and
 supplies, and the hold and write rows 30 samples at each of the five corners
-at 1.0 V, all in the ``signoff run --release`` of 24f1219 (2026-12-26, 15:13
-to 17:31 UTC). The read signal is the RBL less the reference node at the SAE
+at 1.0 V, all in the ``signoff run --release`` of aca3f86 (2026-12-26, 21:43
+to 22:19 UTC). The read signal is the RBL less the reference node at the SAE
 crossing, for the worse data value with 15 cells leaking against it. The
 offset is the input at which the amplifier's decision flips, searched to 1 mV
 after either previous Q.
@@ -577,8 +587,8 @@ whole macro as the reference.
      - 1.431 ns
      - 4.36%
 
-The table is the model bench in the ``signoff run --release`` of 24f1219
-(2026-12-26, 15:13 to 17:31 UTC), against the specification's 15%. The
+The table is the model bench in the ``signoff run --release`` of aca3f86
+(2026-12-26, 21:43 to 22:19 UTC), against the specification's 15%. The
 transistor read is one read of the whole macro with the drawn column
 extracted. The model reads 3 to 5% early at every corner. Part of that is
 its sense instant, which it takes from the one-column deck with the other

@@ -28,9 +28,14 @@ Findings of the plan's review
        common mode.
      - readsignal prints the signal at the SAE crossing and again when OUT1
        and OUT2 have split. The offset bench drives the amplifier through a
-       whole column. In the ``signoff run --release`` of 24f1219 the worst
+       whole column. In the ``signoff run --release`` of aca3f86 the worst
        signal at ff, 125 C was 200.7 mV (1.0 V, sample 27) and the margin
-       after the worst offset 130.7 mV.
+       after the worst offset 130.7 mV. The waveforms of one readsignal run
+       of the same deck outside signoff (ss, 1.0 V, 125 C, sample 1,
+       2026-12-26 19:23 UTC) show the kick: once SAE rose, the stored-1
+       column's RBL fell from 1.035 to 0.798 V and its reference node from
+       0.829 to 0.660 V, and the 206 mV at SAE was 151 mV when OUT1 and OUT2
+       had split.
    * - 2
      - SAE fires before the wordline at 1.0 V once flip-flops and decode
        delay the wordline.
@@ -40,7 +45,7 @@ Findings of the plan's review
        crossing, and access is timed from the CLK pin.
      - pattern at ss_cold with temp = 125 (rows bit_errors_slow_hot and
        access_time_slow_hot) prints rwl_ns and sae_ns for the slowest read.
-       In the ``signoff run --release`` of 24f1219 RWL crossed at 0.99 ns and
+       In the ``signoff run --release`` of aca3f86 RWL crossed at 0.99 ns and
        SAE at 1.81 ns there, and all 512 bits were right.
    * - 3
      - The CPU time of the pattern run and of CI.
@@ -48,11 +53,13 @@ Findings of the plan's review
      - Pattern rows come first, the pattern bench saves only the vectors it
        measures, and its time was measured on an 8-cycle cut before the full
        run.
-     - The 8-cycle cut took 136 s at ss_cold. In the ``signoff run
-       --release`` of 24f1219, with two simulations at once while other
-       work shared the machine, each pattern run took 986 to 1228 s of
-       analysis time and the whole run 250.2 CPU minutes, over the plan's
-       190, so the whole run's CPU time stands in ``signoff/pending``.
+     - The 8-cycle cut took 136 s at ss_cold. In a quiet ``signoff run
+       --release`` of 4d320a2 with two simulations at once, each pattern run
+       took 1160 to 1610 s of analysis time and the whole run 269.9 CPU
+       minutes, over the plan's 190, so the whole run's CPU time stands in
+       ``signoff/pending`` after three attempts. The pattern's work is the
+       same as before the column was redrawn; the machine ran the same deck
+       in 1228 s and 1575 s three hours apart.
    * - 4
      - Slow process at 125 C is slower than any locked corner, and the read
        signal was taken at 1.32 V only.
@@ -60,7 +67,7 @@ Findings of the plan's review
      - Rows on ss_cold with ``at = {temp = 125}``. read_signal and sa_offset
        run at 1.0 and 1.32 V.
      - Those rows run in every ``signoff run``. In the release run of
-       24f1219, access at ss, 125 C was 3.15 ns, the slowest of all corners,
+       aca3f86, access at ss, 125 C was 3.15 ns, the slowest of all corners,
        and at ff_hot the read signal was smaller at 1.0 V (200.7 mV) than at
        1.32 V.
    * - 5
@@ -70,20 +77,20 @@ Findings of the plan's review
        bits, and a bit counts only if Q crossed mid-rail after that read's
        SAE.
      - pattern prints q_edges, which was 512 at every corner of the release
-       run of 24f1219.
+       run of aca3f86.
    * - 6
      - The write bench judges one side only.
      - medium
      - Both sides are swept in each run and the smaller margin is printed.
      - write prints margin_q_mv and margin_qb_mv. The worst margin was
-       260.4 mV (ss_cold, sample 10) in the release run of 24f1219.
+       260.4 mV (ss_cold, sample 10) in the release run of aca3f86.
    * - 7
      - The write bench's start state is undefined.
      - medium
      - Each sweep starts from a short write, and the run fails if the high
        node is below 0.9 VDD before the sweep.
      - write at every corner and sample prints a margin or fails. All 150
-       runs of the release run of 24f1219 gave a margin.
+       runs of the release run of aca3f86 gave a margin.
    * - 8
      - The leakage budget and the idle state.
      - medium
@@ -91,7 +98,7 @@ Findings of the plan's review
        from its own source and measures VDD and VDDA apart.
      - leak at ff_hot prints cell_na and periphery_na. The first cut drew
        3.8 and 17.8 nA a bit (see Leakage measurements below); the release
-       run of 24f1219 gave 2.24 and 7.45 nA a bit, 9.70 in all.
+       run of aca3f86 gave 2.24 and 7.45 nA a bit, 9.70 in all.
 
 Cases from the second review
 ----------------------------
@@ -245,7 +252,7 @@ covered yet.
      - Not covered yet, because the timer and input delays are not drawn.
        The leak bench on the redrawn column, with the sixteen new SAE
        buffers, gave 9.70 nA a bit at ff_hot in the ``signoff run --release`` of
-       24f1219.
+       aca3f86.
    * - 15
      - 64-word rows in CI would break the CPU budget.
      - high
@@ -261,7 +268,7 @@ covered yet.
        amplifier. Its length (39.8 um) is set so that REF's extracted
        capacitance equals RBL's.
      - The extraction gives RBL 16.96 fF and REF 16.94 fF, and a pytest
-       case holds them within 5%. In the ``signoff run --release`` of 24f1219
+       case holds them within 5%. In the ``signoff run --release`` of aca3f86
        the read signal at ff, 125 C was 200.7 mV and the margin after the
        worst offset 130.7 mV, against the plan's 110 mV target.
    * - 17

@@ -414,3 +414,60 @@ made, each checked with DRC, LVS and the REF match:
 The row lines (38.1 fF), the storage nodes (32.6 fF) and the bitlines
 (23.6 fF) of the bitcell as drawn already hold 94 fF, so the goal needs a
 different bitcell. The goal stays in ``signoff/pending`` with its best figure.
+
+Whole run over the CPU budget on the redrawn column
+---------------------------------------------------
+
+The ``signoff run --release`` of 24f1219 with two simulations at once took
+250.2 CPU minutes, while other simulations shared the machine. A quiet one
+was made on 4d320a2 (2026-12-26, 19:21 to 21:40 UTC, two at once, nothing
+else running but one 27 s readsignal run and the first seconds of a
+stopped pattern run). It took 269.9 CPU minutes (16,033 s
+user and 164 s system) and 139 minutes of wall time, against the plan's 190.
+Its seven pattern runs took 1160 to 1610 s of ngspice analysis time each,
+155.5 minutes in all. The offset samples took about 17 s each, the readsignal
+samples about 9 s and the leak run 384 s (CPU time read from ``/proc``
+while the run went).
+
+The pattern's work did not grow with the redraw. The first 160 ns of the tt
+pattern deck took 8,513 Newton iterations at 1,837 time points on the column of
+7669047 and 8,445 iterations at 1,850 time points on the redrawn one, and the
+same CPU time side by side. The tt pattern deck of the release, with the same
+7,235 time points, took 1228 s at 24f1219 (15:13 UTC) and 1575 s at 4d320a2
+(19:21 UTC) on the same machine. The CPU time of a run therefore moves by a
+third with the machine's state, and 7669047's 186.5 CPU minutes were made on
+the same work.
+
+Three attempts were made to cut the run's work, each counted in Newton
+iterations, which do not depend on the machine:
+
+#. Every transient of the offset search started from an operating point that
+   failed its plain Newton iteration after 100 iterations and ended in gmin
+   stepping, about 300 iterations in all. The timer's stages and the
+   amplifier's nodes now have ``.nodeset`` guesses at their idle state, and
+   the operating point takes about 40. A search at ss, 1.0 V, 125 C (sample
+   2) fell from 13,534 to 10,107 iterations, and the offsets of six samples
+   at ss_cold were the same to the last printed digit. Kept.
+#. The offset transient ends at 9 ns instead of 12 ns, since within a
+   millivolt of the flip point OUT1 and OUT2 split at most 1.4 ns after SAE.
+   It saved about 6 of 214 to 239 time points a transient, because the
+   settled tail takes 0.5 ns steps. Not kept.
+#. The readsignal deck with its clock edge at 2.5 or 3 ns instead of 4 ns
+   took 1,146 and 1,128 iterations instead of 1,158, and moved the signal by
+   up to 1.05 mV; ending it at 8 ns instead of 9 ns saved 1.7%. Not kept.
+
+The pattern runs hold 58% of the run's CPU time, and their sequence and time
+step were the subject of the attempts in "Run time over the CPU budget", so
+the budget is out of reach on this machine as it is now. The item stays in ``signoff/pending``.
+
+Operating-point guesses in the model's amplifier deck
+-----------------------------------------------------
+
+The idle-state guesses of the offset deck were first put into the model's
+amplifier deck as well. The planted fault ``fault_sae_chain`` removes two of
+the timer's stages, and ngspice stops on a ``.nodeset`` of a node that does
+not exist, so in the ``signoff run --release`` of 4d320a2 the patched model
+bench had no figure and the fault was not caught. The model's amplifier deck
+has no guesses again: it runs six transients a corner, so they saved little.
+The patched copy's model bench at ss_cold then read 8 bits wrong, as before.
+The offset deck keeps its guesses and says that they name the timer's nodes.

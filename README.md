@@ -32,8 +32,11 @@ ADDR|            +---------------v--------------+                               
 ## Results
 
 The tables below come from `signoff run --release` on a clean clone of this
-repository at commit 24f1219 on 2026-12-26 (15:13 to 17:31 UTC, two
-simulations at once). It ended `SIGNOFF PASS` for `signoff/erdcell.toml`.
+repository at commit aca3f86 on 2026-12-26 (21:43 to 22:19 UTC, eight
+simulations at once). It ended `SIGNOFF PASS` for `signoff/erdcell.toml`, with
+233.2 CPU minutes (13,858 s user and 136 s system) and 33 minutes of wall
+time. Every figure is the same, to the last digit, as in the release runs of
+24f1219 and 4d320a2 (see Run time).
 `signoff run --release signoff/column.toml` on the same clone ended
 `SIGNOFF FAIL`, because the column's wire goal of 90 fF, which stands in
 `signoff/pending` after three attempts, is missed (142.58 fF); its DRC, LVS,
@@ -128,34 +131,40 @@ integrator, with the run behind each.
 ### Run time
 
 `make signoff` runs as many simulations at once as the machine has cores and
-prints the CPU time of each `signoff run`. The release run above used two at
-once, as a 2-core machine would, but shared the machine with other work: for
-most of its first 90 minutes two to ten more simulations ran beside it. It
-took 250.2 CPU minutes (14,856 s user and 158 s system) and 137 minutes of
-wall time for the macro, and 1.0 CPU minute for the column. That is over the
-plan's budget of 190 CPU minutes, and a quiet run with two at once has not
-been made on this design, so the item stands in `signoff/pending`. Its
-pattern runs took 986 to 1228 s of analysis time each, against 829 to 955 s
-in the `.ci/run` of 7669047 on the column before it was redrawn. A
-`.ci/run` of 3a83064 on a clean clone with an empty HOME and the default of
+prints the CPU time of each `signoff run`. A quiet `signoff run --release`
+with two simulations at once, as a 2-core machine would run, was made on a
+clean clone at 4d320a2 (2026-12-26, 19:21 to 21:40 UTC, nothing else running
+but one 27 s readsignal run). Its figures are the same as those of the
+release run above, to the last digit, but the model's amplifier deck of that
+commit stopped on the patched timer of `fault_sae_chain`, so that run ended
+`SIGNOFF FAIL` on its faults (design failures, "Operating-point guesses in the
+model's amplifier deck"). It took 269.9 CPU minutes (16,033 s user and 164 s
+system) and 139 minutes of wall time for the macro, and 1.0 CPU minute for the
+column. That is over the plan's budget of 190 CPU minutes, and the item stands
+in `signoff/pending` after three attempts ("Whole run over the CPU budget on
+the redrawn column"). The pattern runs took 58% of it. They simulate the same
+work as before the column was redrawn, but this machine ran the same tt deck
+in 1228 s at 15:13 UTC and in 1575 s at 19:21 UTC.
+
+| Pattern run | Quiet, two at once (4d320a2) | Release 24f1219, two at once, shared | Three at once (7669047) |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | 1574.8 s | 1228.3 s | 924.3 s |
+| ff, 1.32 V, 125 C | 1188.7 s | 1015.7 s | 955.0 s |
+| fs, 1.0 V, -40 C | 1316.0 s | 997.9 s | 953.1 s |
+| ss, 1.0 V, -40 C | 1610.3 s | 1176.6 s | 885.5 s |
+| sf, 1.0 V, 125 C | 1303.4 s | 985.8 s | 828.9 s |
+| ss, 1.0 V, 125 C | 1160.3 s | 1021.9 s | 868.5 s |
+| tt, 0.9 V, 27 C | 1174.2 s | 1207.1 s | 832.7 s |
+
+Each pattern run is over the plan's 15 minutes for one pattern run. That item
+stands in `signoff/pending` with the attempts in the design failures ("Run time
+over the CPU budget").
+
+A `.ci/run` of 3a83064 on a clean clone with an empty HOME and the default of
 eight simulations at once (2026-12-26, 17:33 to 18:11 UTC) exited 0 and ended
 `SIGNOFF PASS` for the macro and `SIGNOFF OPEN` for the column, with the
 figures above. It took 38 minutes of wall time, and its `signoff run` of the
 macro 271.5 CPU minutes.
-
-| Pattern run | This release (24f1219) | Three at once (7669047) |
-|---|---|---|
-| tt, 1.2 V, 27 C | 1228.3 s | 924.3 s |
-| ff, 1.32 V, 125 C | 1015.7 s | 955.0 s |
-| fs, 1.0 V, -40 C | 997.9 s | 953.1 s |
-| ss, 1.0 V, -40 C | 1176.6 s | 885.5 s |
-| sf, 1.0 V, 125 C | 985.8 s | 828.9 s |
-| ss, 1.0 V, 125 C | 1021.9 s | 868.5 s |
-| tt, 0.9 V, 27 C | 1207.1 s | 832.7 s |
-
-The typical run is over the plan's 15 minutes for one pattern run. That item
-stands in `signoff/pending` with the attempts in the design failures ("Run time
-over the CPU budget").
 
 ## Layout
 
