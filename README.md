@@ -160,11 +160,13 @@ Each pattern run is over the plan's 15 minutes for one pattern run. That item
 stands in `signoff/pending` with the attempts in the design failures ("Run time
 over the CPU budget").
 
-A `.ci/run` of 3a83064 on a clean clone with an empty HOME and the default of
-eight simulations at once (2026-12-26, 17:33 to 18:11 UTC) exited 0 and ended
-`SIGNOFF PASS` for the macro and `SIGNOFF OPEN` for the column, with the
-figures above. It took 38 minutes of wall time, and its `signoff run` of the
-macro 271.5 CPU minutes.
+A `.ci/run` of abf3c3c on a clean clone with an empty HOME and the default of
+eight simulations at once (2026-12-26, 22:20 to 22:54 UTC) exited 0: 346
+pytest cases passed, and it ended `SIGNOFF PASS` for the macro and
+`SIGNOFF OPEN` for the column, with the figures above. It took 34 minutes of
+wall time (2036 s) and 241.2 CPU minutes in all; its `signoff run` of the
+macro took 239.2 CPU minutes (14,210 s user and 144 s system) and 1987 s of
+wall time, and that of the column 0.9 CPU minutes.
 
 ## Layout
 
