@@ -370,8 +370,8 @@ read, but its time step at that edge is up to 0.2 ns, so its figures (0.18 to
 mid-rail 0.85 to 1.81 ns after CLK, and reaches VDD long before CLK falls at
 every corner.
 
-The waveforms of the release run's pattern at ss, 1.0 V, 125 C give the order
-of events (read at the 64th clock edge; the reads beside it differ by less
+The waveforms of the release run's pattern at ss, 1.0 V, 125 C (column
+extracted, every other block from its schematic) give the order of events (read at the 64th clock edge; the reads beside it differ by less
 than 30 ps): RWL crosses mid-rail 1.01 ns after CLK, column 0's SAE 1.83 ns
 after it, and the sixteen Q outputs 2.86 to 3.01 ns after it.
 SAE falls 1.73 ns after CLK falls in each of the 33 reads there, and RWL

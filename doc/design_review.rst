@@ -31,8 +31,8 @@ Findings of the plan's review
        whole column. In the ``signoff run --release`` of aca3f86 the worst
        signal at ff, 125 C was 200.7 mV (1.0 V, sample 27) and the margin
        after the worst offset 130.7 mV. The waveforms of one readsignal run
-       of the same deck outside signoff (ss, 1.0 V, 125 C, sample 1,
-       2026-12-26 19:23 UTC) show the kick: once SAE rose, the stored-1
+       of the same deck outside signoff (column extracted, ss, 1.0 V, 125 C,
+       sample 1, 2026-12-26 19:23 UTC) show the kick: once SAE rose, the stored-1
        column's RBL fell from 1.035 to 0.798 V and its reference node from
        0.829 to 0.660 V, and the 206 mV at SAE was 151 mV when OUT1 and OUT2
        had split.

@@ -421,8 +421,8 @@ Whole run over the CPU budget on the redrawn column
 The ``signoff run --release`` of 24f1219 with two simulations at once took
 250.2 CPU minutes, while other simulations shared the machine. A quiet one
 was made on 4d320a2 (2026-12-26, 19:21 to 21:40 UTC, two at once, nothing
-else running but one 27 s readsignal run and the first seconds of a
-stopped pattern run). It took 269.9 CPU minutes (16,033 s
+else running but one 27 s readsignal run, the first seconds of a stopped
+pattern run and short Python checks). It took 269.9 CPU minutes (16,033 s
 user and 164 s system) and 139 minutes of wall time, against the plan's 190.
 Its seven pattern runs took 1160 to 1610 s of ngspice analysis time each,
 155.5 minutes in all. The offset samples took about 17 s each, the readsignal

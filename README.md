@@ -134,7 +134,8 @@ integrator, with the run behind each.
 prints the CPU time of each `signoff run`. A quiet `signoff run --release`
 with two simulations at once, as a 2-core machine would run, was made on a
 clean clone at 4d320a2 (2026-12-26, 19:21 to 21:40 UTC, nothing else running
-but one 27 s readsignal run). Its figures are the same as those of the
+but one 27 s readsignal run, the first seconds of a stopped pattern run and
+short Python checks). Its figures are the same as those of the
 release run above, to the last digit, but the model's amplifier deck of that
 commit stopped on the patched timer of `fault_sae_chain`, so that run ended
 `SIGNOFF FAIL` on its faults (design failures, "Operating-point guesses in the
