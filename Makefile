@@ -43,7 +43,7 @@ picture: gds
 # Main job: the pattern bench once, at the typical corner
 pattern: build
 	@echo "make: one pattern run (67 cycles of the whole macro on transistors, column extracted)"
-	@echo "make: at tt, 1.2 V, 27 C, about 15 minutes on one core; its log is in build/signoff/erdcell/spec/pattern"
+	@echo "make: at tt, 1.2 V, 27 C, about 15 minutes on one core; its deck and log are in build/signoff/erdcell.sim.pattern/spec/pattern"
 	$(SIGNOFF) sim signoff/erdcell.toml pattern --corner tt --at vdd=1.2 --at temp=27 --samples 0 -j 1
 
 # Control logic bench and reset test in Icarus, around the model

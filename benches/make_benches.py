@@ -534,7 +534,7 @@ def pattern(count=None):
         "save " + " ".join(saves),
         f"tran {PRINT_STEP_NS:g}n {stop:g}n 0 {MAX_STEP_NS:g}n uic",
         "write pattern.raw",
-        "rusage time",
+        "rusage time traniter tranpoints",
         ".endc",
         ".end",
     ]

@@ -7,6 +7,7 @@ import numpy as np
 
 from pattern_sequence import BITS, PERIOD_NS, WORDS, cycles, edge_ns
 from rawfile import RawFileError, read_transient
+from run_cost import RunCostError, run_cost
 from signoff_env import SettingError, run_settings
 
 NS = 1e-9
@@ -275,12 +276,15 @@ def main():
         print(f"pattern: {wave.time.size} points to {wave.time[-1] / NS:g} ns from {path}",
               file=sys.stderr)
         result = measure_pattern(wave, vdd)
-    except (RawFileError, MeasurementError, SettingError) as error:
+        cost = run_cost((folder / "run.log").read_text())
+    except (RawFileError, MeasurementError, SettingError, RunCostError, OSError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
 
     for line in result.lines():
         print(line)
+    for name, count in cost.items():
+        print(f"{name} = {count}")
     return 0
 
 if __name__ == "__main__":

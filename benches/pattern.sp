@@ -94,6 +94,6 @@ CQ15 q15 0 10f
 save v(clk) v(xdut.xcore.xcol0.sae) v(xdut.xcore.rwl0) v(xdut.xcore.rwl1) v(xdut.xcore.rwl2) v(xdut.xcore.rwl3) v(xdut.xcore.rwl4) v(xdut.xcore.rwl5) v(xdut.xcore.rwl6) v(xdut.xcore.rwl7) v(xdut.xcore.rwl8) v(xdut.xcore.rwl9) v(xdut.xcore.rwl10) v(xdut.xcore.rwl11) v(xdut.xcore.rwl12) v(xdut.xcore.rwl13) v(xdut.xcore.rwl14) v(xdut.xcore.rwl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvdd) i(vvdda)
 tran 0.1n 680n 0 0.3n uic
 write pattern.raw
-rusage time
+rusage time traniter tranpoints
 .endc
 .end

@@ -165,7 +165,13 @@ def write_raw(path, time, vectors):
     Path(path).write_bytes(("\n".join(lines) + "\n").encode("ascii") + data.tobytes())
 
 
-def run_post(directory, vdd="1.2"):
+# ngspice's closing lines of a pattern run, as `rusage time traniter tranpoints` prints them
+RUN_LOG = "Total analysis time (seconds) = 1.5\n\nTransient iterations = 8445\n\nTransient timepoints = 1850\n"
+
+
+def run_post(directory, vdd="1.2", log=RUN_LOG):
+    if log is not None:
+        (Path(directory) / "run.log").write_text(log)
     return post_script.run(ROOT / "benches" / "pattern.py", directory, vdd)
 
 
@@ -383,12 +389,23 @@ def test_post_script_on_raw(tmp_path):
     assert run.returncode == 0, run.stderr
     result = post_script.figures(run.stdout)
     assert list(result) == ["bits_correct", "bit_errors", "q_edges", "access_ns", "read_pj",
-                            "rwl_ns", "sae_ns", "sae_rise_ns", "slowest_cycle"]
+                            "rwl_ns", "sae_ns", "sae_rise_ns", "slowest_cycle", "time_points",
+                            "newton_iterations"]
     assert result["bits_correct"] == 512
     assert result["bit_errors"] == 0
     assert result["q_edges"] == 512
     assert result["access_ns"] == pytest.approx(ACCESS_NS, abs=1e-4)
     assert result["read_pj"] == pytest.approx(READ_PJ, abs=1e-4)
+    assert result["time_points"] == 1850
+    assert result["newton_iterations"] == 8445
+
+
+def test_post_script_without_run_log(tmp_path):
+    print("raw file with no simulator log beside it")
+    write_raw(tmp_path / "pattern.raw", *sample(stand_in(cycles()), stop_ns()))
+    run = run_post(tmp_path, log=None)
+    assert run.returncode != 0
+    assert "run.log" in run.stderr
 
 
 def test_post_script_supply_currents_add(tmp_path):
