@@ -16,6 +16,15 @@ KEPT = {"SAE": ("X", "TAIL", "T1"), "PCH_N": ("VREF", "REF", "RBL")}
 LINES = ("RWL0", "WWL0", "SAEN", "sae", "PCH_N", "VREF", "rbl", "xsa_ref")
 TABLE_NAME = {"RWL0": "RWL", "WWL0": "WWL", "sae": "SAE", "rbl": "RBL", "xsa_ref": "REF"}
 
+# Amplifier inputs and the nets they are compared against, by extracted name
+INPUTS = {"RBL": "rbl", "REF": "xsa_ref"}
+NEIGHBOURS = {"PCH_N": "PCH_N", "sae": "SAE", "SAEN": "SAEN", "xsa_x1": "X1", "xsa_x2": "X2",
+              "xsa_tail": "TAIL", "xsa_t1": "T1", "xsa_out1": "OUT1", "xsa_out2": "OUT2",
+              "WBL": "WBL", "WBLB": "WBLB", "VREF": "VREF", "VSS": "VSS", "VDD": "VDD", "VDDA": "VDDA"}
+ROW_NAMES = ("PCH_N", "SAE", "SAEN", "X1", "X2", "TAIL", "T1", "OUT1", "OUT2", "RWL", "WWL", "WBL", "WBLB",
+             "VREF", "VSS", "VDD", "VDDA", "cells", "other")
+INTERNAL = {"X1": "xsa_x1", "X2": "xsa_x2", "OUT1": "xsa_out1", "OUT2": "xsa_out2", "SAE": "sae"}
+
 
 def capacitor_fields(line):
     """Return the words of a C element's line, or None for any other line."""
@@ -74,14 +83,66 @@ def node_total(text, net):
     return total
 
 
-def main(path):
+def neighbour_name(net):
+    """Return the coupling table's row for an extracted net."""
+    if net in NEIGHBOURS:
+        return NEIGHBOURS[net]
+    for line in ("RWL", "WWL"):
+        if net.startswith(line) and net[len(line):].isdigit():
+            return line
+    if net.startswith("xb") and "_" in net:
+        return "cells"
+    return "other"
+
+
+def coupling_table(text):
+    """Return {row: {"RBL": fF, "REF": fF}} of what each input couples to, with their totals."""
+    caps = capacitors(text)
+    table = {row: {name: 0.0 for name in INPUTS} for row in ROW_NAMES}
+
+    # sort each input's couplings into rows
+    for name, net in INPUTS.items():
+        seen = False
+        for pair, value in caps.items():
+            if net not in pair or pair[0] == pair[1]:
+                continue
+            other = pair[0] if pair[1] == net else pair[1]
+            row = "REF" if other == INPUTS["REF"] else "RBL" if other == INPUTS["RBL"] else neighbour_name(other)
+            table.setdefault(row, {key: 0.0 for key in INPUTS})[name] += value
+            seen = True
+        if not seen:
+            raise ValueError(f"no capacitor on {name} ({net}) in the extracted netlist")
+
+    table["total"] = {name: node_total(text, net) for name, net in INPUTS.items()}
+    return table
+
+
+def internal_wires(text):
+    """Return the whole extracted capacitance (fF) of X1, X2, OUT1, OUT2 and SAE."""
+    return {name: node_total(text, net) for name, net in INTERNAL.items()}
+
+
+def print_couplings(text):
+    table = coupling_table(text)
+    print(f"{'Net':8} {'RBL fF':>8} {'REF fF':>8}")
+    for row, values in table.items():
+        print(f"{row:8} {values['RBL']:8.3f} {values['REF']:8.3f}")
+    for name, value in internal_wires(text).items():
+        print(f"wire on {name}: {value:.2f} fF")
+    print(f"whole column: {sum(capacitors(text).values()):.2f} fF")
+
+
+def main(path, couplings=False):
     print(f"summing the wires of {path}")
     text = Path(path).read_text()
     for key, value in wire_table(text).items():
         print(f"    {key!r}: {value},")
     rbl, ref = node_total(text, "rbl"), node_total(text, "xsa_ref")
     print(f"RBL {rbl:.2f} fF, REF {ref:.2f} fF, REF {100 * (ref - rbl) / rbl:+.1f} % against RBL")
+    if couplings:
+        print_couplings(text)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/erdcell_column.spice")
+    arguments = [word for word in sys.argv[1:] if word != "--couplings"]
+    main(arguments[0] if arguments else "build/extracted/erdcell_column.spice", "--couplings" in sys.argv)

@@ -26,10 +26,12 @@ PAD = 0.44                # Metal1 pad under a via, long enough for M1.d
 
 # The reference node carries a lumped copy of the read bitline's Metal2 wire, folded
 # into lines between ground shields at the spacing the bitline has to its neighbours.
-# It sits under the devices, so the bitline's spine never runs past it.
-DUMMY_LINE = 39.8         # um of Metal2 on REF
+# It sits above the devices, where only the bitline's spine and the edge tracks run.
+DUMMY_LINE = 56.0         # um of Metal2 on REF
 SHIELD_GAP = 0.35         # edge to edge, dummy line to shield
-Q_GAP = 0.30              # edge to edge, Q to the nearest shield
+RBL_CLEAR = 0.75          # edge to edge, the bitline to the nearest shield
+PAIR_GAP = 0.21           # Activ between the input pair's two strips
+PAIR_SHIFT = 0.175        # input pair's centre east of the column's
 
 
 def size(name):
@@ -114,10 +116,10 @@ def rail(comp, x0, x1, y):
     hline(comp, "met1", x0, x1, y, RAIL)
 
 
-def draw_dummy(amp, x_ground, x_east):
-    """Dummy lines and shields between the ground track and x_east from the bottom edge up
+def draw_dummy(amp, x_ground, x_east, y_start):
+    """Dummy lines and shields between the ground track and x_east, from y_start up
 
-    Returns the lines, the strap's height and the block's top.
+    Returns the lines, the REF strap's height and the block's top.
     """
     pitch = snap(2 * (WIRE + SHIELD_GAP))
     lines, shields = [], []
@@ -130,22 +132,22 @@ def draw_dummy(amp, x_ground, x_east):
     if not lines:
         raise ValueError("no room for the reference dummy line")
 
-    # shields tied to ground at the bottom, lines joined at the top
-    y_start = EDGE_CLEAR
-    y_shield_strap = snap(y_start + 0.145)
+    # lines joined on Metal2 at the bottom, where REF comes up; shields start above
+    # that strap and are tied to ground on Metal1 at the top
+    y_ref_strap = snap(y_start + WIRE / 2)
     span = snap(DUMMY_LINE / len(lines))
     y_end = snap(y_start + span)
-    y_ref_strap = snap(y_end - 0.145)
+    y_shield_start = snap(y_ref_strap + WIRE / 2 + 0.21)
+    y_shield_strap = snap(y_end + 0.145 + 0.21)
     for x in lines:
         vline(amp, "met2", x, y_start, y_end, WIRE)
-        stack(amp, x, y_ref_strap, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
+    hline(amp, "met2", min(lines) - WIRE / 2, max(lines) + WIRE / 2, y_ref_strap, WIRE)
     for x in shields:
-        vline(amp, "met2", x, y_start, y_end, WIRE)
+        vline(amp, "met2", x, y_shield_start, y_shield_strap, WIRE)
         stack(amp, x, y_shield_strap, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
     hline(amp, "met1", x_ground - 0.145, max(shields) + 0.145, y_shield_strap, 0.30)
     stack(amp, x_ground, y_shield_strap, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
-    hline(amp, "met1", min(lines) - 0.145, max(lines) + 0.145, y_ref_strap, 0.30)
-    return lines, y_ref_strap, snap(y_end + 0.5)
+    return lines, y_ref_strap, snap(y_shield_strap + 0.15)
 
 
 def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
@@ -178,23 +180,20 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     reset_east = Strip(layout, "amp_reset_e", "pmos", [size("XR2"), size("XP2"), size("XR4")])
     latch_west = Strip(layout, "amp_latch_w", "nmos", [size("XN1")])
     latch_east = Strip(layout, "amp_latch_e", "nmos", [size("XN2")])
-    pair = Strip(layout, "amp_pair", "nmos", [fingers("XIN1", 2), fingers("XIN2", 2),
-                                              fingers("XIN2", 2), fingers("XIN1", 2)])
+    pair_west = Strip(layout, "amp_pair_w", "nmos", [fingers("XIN1", 2), fingers("XIN2", 2)])
+    pair_east = Strip(layout, "amp_pair_e", "nmos", [fingers("XIN2", 2), fingers("XIN1", 2)])
     tail = Strip(layout, "amp_tail", "nmos", [fingers("XTAIL2", 2), fingers("XTAIL1", 2),
                                               fingers("XTAIL1", 2), fingers("XTAIL2", 2)])
     refd = Strip(layout, "amp_refd", "nmos", [fingers("XREFD", 4)] * 4)
     refsw = Strip(layout, "amp_refsw", "pmos", [size("XREFSW")])
     pch = Strip(layout, "amp_pch", "pmos", [size("XPCH")])
 
-    # Reference dummy block under the devices, west of Q
     x0 = snap(c - 1.68)
     x_q = snap(snap(x0 - sr_p.centres[0]) + sr_p.centres[4] + 0.60)
-    lines, y_ref_strap, y_dummy_top = draw_dummy(amp, x_vss, x_q - WIRE / 2 - Q_GAP)
-    x_ref_riser = lines[len(lines) // 2]
 
     # SR latch PMOS and buffer, along the bottom supply rail
     #   LQB XLP1 LP1 XLP2 VDD XMP2 MP1 XMP1 LQ  |  Q XQP VDD
-    y_rail0 = snap(y_dummy_top + 0.45)
+    y_rail0 = snap(EDGE_CLEAR + 0.45)
     p_sr = Row(amp, sr_p, x0, snap(y_rail0 + 1.43))
     p_buf = Row(amp, buf_p, x_q, p_sr.y)
     rail(amp, x_vdd - 0.20, p_buf.cols[1] + LINE / 2, y_rail0)
@@ -381,44 +380,52 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
         amp.box("met2", min(x, row.cols[index]) - WIRE / 2, y_out_contact + 0.07 - 0.1,
                 max(x, row.cols[index]) + WIRE / 2, y_via + 0.145)
 
-    # Input pair, ABBA: X1 on the outer drains, X2 on the inner one
-    #   X1 XIN1 TAIL XIN2 X2 XIN2 TAIL XIN1 X1
+    # Input pair, ABBA in two strips, so that X1 and X2 each drain from two strip ends
+    #   X1 XIN1 TAIL XIN2 X2  |  X2 XIN2 TAIL XIN1 X1
     y_x2 = snap(n_west.top + 0.30)
     y_x1 = snap(y_x2 + 0.55)
     y_ref = snap(y_x1 + 0.45)
     y_pair = snap(y_ref + 0.15 + 0.18 + 0.18 + 0.5)
-    n_pair = Row(amp, pair, centred(pair, c), y_pair)
-    for index in (0, 4):
-        column(amp, n_pair, index, y_x1)
-    column(amp, n_pair, 2, y_x2)
+    half_gap = snap(PAIR_GAP / 2 + pair_west.length - pair_west.centres[-1])
+    # the pair sits a little east of the centre line, clear of the REF contact
+    x_pair = snap(c + PAIR_SHIFT)
+    n_pair_w = Row(amp, pair_west, snap(x_pair - half_gap - (pair_west.centres[-1] - pair_west.centres[0])), y_pair)
+    n_pair_e = Row(amp, pair_east, snap(x_pair + half_gap), y_pair)
+    x_pair_x1 = (n_pair_w.cols[0], n_pair_e.cols[2])
+    x_pair_x2 = (n_pair_w.cols[2], n_pair_e.cols[0])
+    for row, index in ((n_pair_w, 0), (n_pair_e, 2)):
+        column(amp, row, index, y_x1)
+    for row, index in ((n_pair_w, 2), (n_pair_e, 0)):
+        column(amp, row, index, y_x2)
     column(amp, n_west, 0, y_x1)
     column(amp, n_east, 1, y_x2)
-    for x, y in ((n_pair.cols[0], y_x1), (n_pair.cols[4], y_x1), (n_pair.cols[2], y_x2), (n_east.cols[1], y_x2)):
+    for x, y in ((x_pair_x1[0], y_x1), (x_pair_x1[1], y_x1), (x_pair, y_x2), (n_east.cols[1], y_x2)):
         stack(amp, x, y, "met2", vertical=("met1",), lines=("met1", "met2"))
+    hline(amp, "met1", x_pair_x2[0] - LINE / 2, x_pair_x2[1] + LINE / 2, y_x2, 0.30)
     # the X2 strap runs on to the X1 column so both straps cross one column of the other net
-    hline(amp, "met2", n_pair.cols[0] - 0.145, n_pair.cols[4] + 0.145, y_x1, WIRE)
-    hline(amp, "met2", n_pair.cols[0] - 0.10, n_east.cols[1] + 0.145, y_x2, WIRE)
+    hline(amp, "met2", x_pair_x1[0] - 0.145, x_pair_x1[1] + 0.145, y_x1, WIRE)
+    hline(amp, "met2", x_pair_x1[0] - 0.10, n_east.cols[1] + 0.145, y_x2, WIRE)
 
     # reference input: inner gates joined under the strip, on poly out to the REF spine,
     # which keeps REF's Metal2 away from the X straps
-    for index in (1, 2):
-        gate(amp, n_pair, index, y_ref)
-    hline(amp, "poly", x_ref - 0.15, n_pair.gates[2] + 0.15, y_ref, 0.30)
+    for row, index in ((n_pair_w, 1), (n_pair_e, 0)):
+        gate(amp, row, index, y_ref)
+    hline(amp, "poly", x_ref - 0.15, n_pair_e.gates[0] + 0.15, y_ref, 0.30)
     contact(amp, x_ref, y_ref, metal=(LINE, PAD))
     stack(amp, x_ref, y_ref, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
 
     # bitline input: outer gates joined over the strip, and the tail node
-    y_rbl = snap(n_pair.top + 0.18 + 0.18 + 0.15)
-    for index in (0, 3):
-        gate(amp, n_pair, index, y_rbl)
-    hline(amp, "poly", n_pair.gates[0] - 0.15, n_pair.gates[3] + 0.15, y_rbl, 0.30)
-    x_rbl_contact = n_pair.gates[3]
+    y_rbl = snap(n_pair_w.top + 0.18 + 0.18 + 0.15)
+    for row, index in ((n_pair_w, 0), (n_pair_e, 1)):
+        gate(amp, row, index, y_rbl)
+    hline(amp, "poly", n_pair_w.gates[0] - 0.15, n_pair_e.gates[1] + 0.15, y_rbl, 0.30)
+    x_rbl_contact = n_pair_e.gates[1]
     contact(amp, x_rbl_contact, y_rbl, metal=(LINE, PAD))
     stack(amp, x_rbl_contact, y_rbl, "met2", vertical=("met1",), lines=("met1", "met2"))
     hline(amp, "met2", x_rbl_contact, x_rbl + WIRE / 2, y_rbl, WIRE)
-    for index in (1, 3):
-        column(amp, n_pair, index, y_rbl)
-    wire(amp, "met1", [(n_pair.cols[1], y_rbl), (n_pair.cols[3], y_rbl)], LINE)
+    for row in (n_pair_w, n_pair_e):
+        column(amp, row, 1, y_rbl)
+    wire(amp, "met1", [(n_pair_w.cols[1], y_rbl), (n_pair_e.cols[1], y_rbl)], LINE)
 
     # Tail, two fingers of the series pair either side of TAIL
     #   VSS XTAIL2 T1 XTAIL1 TAIL XTAIL1 T1 XTAIL2 VSS
@@ -487,8 +494,9 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     column(amp, p_refsw, 1, y_vref + 0.145)
     stack(amp, p_refsw.cols[1], y_vref, "met3", vertical=("met1", "met2"), lines=("met1", "met3"))
     hline(amp, "met3", 0.0, width, y_vref, WIRE)
-    vline(amp, "met1", x_rbl, p_pch.y - 0.20, p_pch.y + 0.25, LINE)
-    stack(amp, x_rbl, p_pch.y, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
+    for x in (x_rbl, x_ref_column):
+        vline(amp, "met1", x, p_pch.y - 0.20, p_pch.y + 0.25, LINE)
+        stack(amp, x, p_pch.y, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
 
     # top supply rail and well tie
     y_rail8 = snap(y_vref + 0.145 + 0.18 + RAIL / 2)
@@ -498,14 +506,12 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     amp.place(tap(layout, "amp_ntap_8", "ntap", 0.6), snap(c), y_rail8)
     nwells.append((snap(p_refsw.bottom - 0.31), snap(y_rail8 + 0.15 + 0.24)))
 
-    # REF down to the dummy block on Metal4, clear of the supply spine's pads. The
-    # riser leaves from the dummy drain column nearest to it, under the precharge row.
-    x_riser_top = min(n_refd.cols, key=lambda x: abs(x - x_ref_riser))
-    y_riser_top = snap(y_refd_bar - 0.35)
-    via(amp, x_riser_top, y_riser_top, "met1", "met4", vertical=("met1",), lines=("met1",))
-    via(amp, x_ref_riser, y_ref_strap, "met2", "met4", vertical=("met2", "met3"), lines=("met2",))
-    vline(amp, "met4", x_ref_riser, y_ref_strap, y_riser_top, WIRE)
-    height = snap(y_rail8 + 0.15 + 0.24 + EDGE_CLEAR)
+    # Reference dummy block above the devices. REF climbs to it from its switch as
+    # the bitline's mirror image, across the same rows.
+    lines, y_ref_strap, y_dummy_top = draw_dummy(amp, x_vss, x_rbl - WIRE / 2 - RBL_CLEAR,
+                                                 snap(y_rail8 + RAIL / 2 + 0.46))
+    vline(amp, "met2", x_ref_column, p_refsw.y, y_ref_strap, WIRE)
+    height = snap(y_dummy_top + EDGE_CLEAR)
 
     # Wells, full width so that abutted columns share them
     for bottom, top in nwells:
