@@ -384,7 +384,7 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     #   X1 XIN1 TAIL XIN2 X2  |  X2 XIN2 TAIL XIN1 X1
     y_x2 = snap(n_west.top + 0.30)
     y_x1 = snap(y_x2 + 0.55)
-    y_ref = snap(y_x1 + 0.45)
+    y_ref = snap(y_x1 + 0.75)
     y_pair = snap(y_ref + 0.15 + 0.18 + 0.18 + 0.5)
     half_gap = snap(PAIR_GAP / 2 + pair_west.length - pair_west.centres[-1])
     # the pair sits a little east of the centre line, clear of the REF contact
@@ -404,7 +404,7 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     hline(amp, "met1", x_pair_x2[0] - LINE / 2, x_pair_x2[1] + LINE / 2, y_x2, 0.30)
     # the X2 strap runs on to the X1 column so both straps cross one column of the other net
     hline(amp, "met2", x_pair_x1[0] - 0.145, x_pair_x1[1] + 0.145, y_x1, WIRE)
-    hline(amp, "met2", x_pair_x1[0] - 0.10, n_east.cols[1] + 0.145, y_x2, WIRE)
+    hline(amp, "met2", x_pair_x1[0] - 0.10, x_pair_x1[1] + 0.145, y_x2, WIRE)
 
     # reference input: inner gates joined under the strip, on poly out to the REF spine,
     # which keeps REF's Metal2 away from the X straps
@@ -418,19 +418,30 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     y_rbl = snap(n_pair_w.top + 0.18 + 0.18 + 0.15)
     for row, index in ((n_pair_w, 0), (n_pair_e, 1)):
         gate(amp, row, index, y_rbl)
-    hline(amp, "poly", n_pair_w.gates[0] - 0.15, n_pair_e.gates[1] + 0.15, y_rbl, 0.30)
-    x_rbl_contact = n_pair_e.gates[1]
+    # the bitline contact sits east of its spine, away from the TAIL column
+    x_rbl_contact = snap(x_rbl + 0.20)
+    hline(amp, "poly", n_pair_w.gates[0] - 0.15, x_rbl_contact + 0.15, y_rbl, 0.30)
     contact(amp, x_rbl_contact, y_rbl, metal=(LINE, PAD))
-    stack(amp, x_rbl_contact, y_rbl, "met2", vertical=("met1",), lines=("met1", "met2"))
-    hline(amp, "met2", x_rbl_contact, x_rbl + WIRE / 2, y_rbl, WIRE)
+    stack(amp, x_rbl_contact, y_rbl, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
+
+    # TAIL leaves the pair on Metal2 just above the strip, so no TAIL Metal1 runs
+    # over or beside the bitline's poly
+    y_tail_via = snap(n_pair_w.top + 0.145)
+    y_tail_join = snap(y_rbl + 0.15 + 0.20 + LINE / 2)
     for row in (n_pair_w, n_pair_e):
-        column(amp, row, 1, y_rbl)
-    wire(amp, "met1", [(n_pair_w.cols[1], y_rbl), (n_pair_e.cols[1], y_rbl)], LINE)
+        x = row.cols[1]
+        column(amp, row, 1, y_tail_via + 0.145)
+        stack(amp, x, y_tail_via, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
+        vline(amp, "met2", x, y_tail_via, y_tail_join, WIRE)
+    hline(amp, "met2", n_pair_w.cols[1] - WIRE / 2, n_pair_e.cols[1] + WIRE / 2, y_tail_join, WIRE)
+    y_rbl_jog = snap(y_tail_join + 0.50)
+    wire(amp, "met2", [(x_rbl_contact, y_rbl), (x_rbl_contact, y_rbl_jog), (x_rbl, y_rbl_jog)], WIRE)
 
     # Tail, two fingers of the series pair either side of TAIL
     #   VSS XTAIL2 T1 XTAIL1 TAIL XTAIL1 T1 XTAIL2 VSS
-    n_tail = Row(amp, tail, centred(tail, c), snap(y_rbl + 0.15 + 0.18 + 0.18 + 0.5 + 0.02))
-    column(amp, n_tail, 2, y_rbl)
+    n_tail = Row(amp, tail, centred(tail, c), snap(y_tail_join + LINE / 2 + 0.18 + 0.47))
+    column(amp, n_tail, 2, y_tail_join)
+    stack(amp, c, y_tail_join, "met2", vertical=("met1",), lines=("met1", "met2"))
     y_t1 = snap(n_tail.top + 0.26)
     for index in (1, 3):
         column(amp, n_tail, index, y_t1)
@@ -468,7 +479,7 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     # The switch gives up the mirror place when the bitline sits far east, to keep
     # its column clear of the supply via stack.
     x_ref_column = snap(max(width - x_rbl, x_vdd + 0.41))
-    y_pch_n = snap(y_refd_bar + LINE / 2 + 0.18 + 0.15 + 0.02)
+    y_pch_n = snap(y_refd_bar + LINE / 2 + 0.18 + 0.15 + 0.32)
     y_top_band = snap(max(y_pch_n + 0.22 + 0.25, n_refd.top + 0.62 + 0.25))
     p_refsw = Row(amp, refsw, x_ref_column, y_top_band)
     p_pch = Row(amp, pch, snap(x_rbl - (pch.centres[1] - pch.centres[0])), y_top_band)
@@ -521,7 +532,7 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     vline(amp, "met2", x_vss, 0.0, height, EDGE_TRACK)
     vline(amp, "met2", x_vdda, 0.0, height, EDGE_TRACK)
     vline(amp, "met4", x_vdd, y_rail0 - 0.20, height, 0.40)
-    vline(amp, "met2", x_rbl, y_rbl - WIRE / 2, height, WIRE)
+    vline(amp, "met2", x_rbl, y_rbl_jog - WIRE / 2, height, WIRE)
     stack(amp, x_vdd, y_rail0, "met4", vertical=("met1", "met2"), lines=("met1",))
 
     amp.width = width
