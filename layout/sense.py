@@ -471,8 +471,13 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     amp.centred_box("contact", c, y_rail78, 0.16, 0.16)
     amp.centred_box("poly", c, y_rail78, 0.30, 0.30)
     y_refd_bar = snap(n_refd.top + 0.25)
-    for index in range(5):
-        column(amp, n_refd, index, y_refd_bar)
+
+    # join the dummy drains on Metal2 straight over their contacts. Magic gives a
+    # device whose source and drain are one net all of that net's Metal1 area as
+    # source junction, so REF keeps as little Metal1 as it can.
+    for x in n_refd.cols:
+        stack(amp, x, n_refd.y, "met2", vertical=("met1", "met2"), lines=("met2",))
+    hline(amp, "met2", x_ref - WIRE / 2, n_refd.cols[4] + WIRE / 2, n_refd.y, WIRE)
 
     # Reference switch and bitline precharge, mirror twins about the centre line
     #   REF XREFSW VREF  |  VDD XPCH RBL
@@ -483,10 +488,7 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     y_top_band = snap(max(y_pch_n + 0.22 + 0.25, n_refd.top + 0.62 + 0.25))
     p_refsw = Row(amp, refsw, x_ref_column, y_top_band)
     p_pch = Row(amp, pch, snap(x_rbl - (pch.centres[1] - pch.centres[0])), y_top_band)
-    wire(amp, "met1", [(x_ref, y_refd_bar), (n_refd.cols[4], y_refd_bar)], LINE)
-    column(amp, p_refsw, 0, y_refd_bar)
-    stack(amp, x_ref, y_refd_bar, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
-    vline(amp, "met2", x_ref, y_ref - WIRE / 2, y_refd_bar + 0.145, WIRE)
+    vline(amp, "met2", x_ref, y_ref - WIRE / 2, n_refd.y + WIRE / 2, WIRE)
 
     # precharge gates up to the PCH_N row
     for row, x_contact, x_via in ((p_refsw, snap(p_refsw.gates[0] + 0.145), snap(p_refsw.gates[0] + 0.345)),
@@ -521,7 +523,7 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     # the bitline's mirror image, across the same rows.
     lines, y_ref_strap, y_dummy_top = draw_dummy(amp, x_vss, x_rbl - WIRE / 2 - RBL_CLEAR,
                                                  snap(y_rail8 + RAIL / 2 + 0.46))
-    vline(amp, "met2", x_ref_column, p_refsw.y, y_ref_strap, WIRE)
+    vline(amp, "met2", x_ref_column, n_refd.y, y_ref_strap, WIRE)
     height = snap(y_dummy_top + EDGE_CLEAR)
 
     # Wells, full width so that abutted columns share them
