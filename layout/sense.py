@@ -402,7 +402,7 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     for x, y in ((x_pair_x1[0], y_x1), (x_pair_x1[1], y_x1), (x_pair, y_x2), (n_east.cols[1], y_x2)):
         stack(amp, x, y, "met2", vertical=("met1",), lines=("met1", "met2"))
     hline(amp, "met1", x_pair_x2[0] - LINE / 2, x_pair_x2[1] + LINE / 2, y_x2, 0.30)
-    # the X2 strap runs on to the X1 column so both straps cross one column of the other net
+    # the X2 strap runs as far as the X1 strap, so both carry the same wire
     hline(amp, "met2", x_pair_x1[0] - 0.145, x_pair_x1[1] + 0.145, y_x1, WIRE)
     hline(amp, "met2", x_pair_x1[0] - 0.10, x_pair_x1[1] + 0.145, y_x2, WIRE)
 
@@ -414,7 +414,7 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     contact(amp, x_ref, y_ref, metal=(LINE, PAD))
     stack(amp, x_ref, y_ref, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
 
-    # bitline input: outer gates joined over the strip, and the tail node
+    # bitline input: outer gates joined over the strip
     y_rbl = snap(n_pair_w.top + 0.18 + 0.18 + 0.15)
     for row, index in ((n_pair_w, 0), (n_pair_e, 1)):
         gate(amp, row, index, y_rbl)
@@ -470,7 +470,7 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     hline(amp, "poly", n_refd.gates[0] - 0.065, n_refd.gates[3] + 0.065, y_rail78, 0.30)
     amp.centred_box("contact", c, y_rail78, 0.16, 0.16)
     amp.centred_box("poly", c, y_rail78, 0.30, 0.30)
-    y_refd_bar = snap(n_refd.top + 0.25)
+    y_refd_top = snap(n_refd.top + 0.25)
 
     # join the dummy drains on Metal2 straight over their contacts. Magic gives a
     # device whose source and drain are one net all of that net's Metal1 area as
@@ -484,7 +484,8 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     # The switch gives up the mirror place when the bitline sits far east, to keep
     # its column clear of the supply via stack.
     x_ref_column = snap(max(width - x_rbl, x_vdd + 0.41))
-    y_pch_n = snap(y_refd_bar + LINE / 2 + 0.18 + 0.15 + 0.32)
+    # the PCH_N row keeps 0.3 um more from REF's dummy drains than the rules ask
+    y_pch_n = snap(y_refd_top + LINE / 2 + 0.18 + 0.15 + 0.32)
     y_top_band = snap(max(y_pch_n + 0.22 + 0.25, n_refd.top + 0.62 + 0.25))
     p_refsw = Row(amp, refsw, x_ref_column, y_top_band)
     p_pch = Row(amp, pch, snap(x_rbl - (pch.centres[1] - pch.centres[0])), y_top_band)
