@@ -95,3 +95,50 @@ def test_reference_node_matches_the_bitline(tmp_path):
     rbl, ref = column_wires.node_total(text, "rbl"), column_wires.node_total(text, "xsa_ref")
     print(f"RBL {rbl:.2f} fF, REF {ref:.2f} fF")
     assert abs(ref - rbl) <= 0.05 * rbl
+
+
+def test_coupling_table_sorts_each_input():
+    print(f"sorting what RBL and REF couple to in {CASE.name}")
+    table = column_wires.coupling_table(CASE.read_text())
+    assert table["PCH_N"]["RBL"] == pytest.approx(1.0)
+    assert table["PCH_N"]["REF"] == pytest.approx(1.0)
+    assert table["SAE"]["RBL"] == pytest.approx(0.25)
+    assert table["SAE"]["REF"] == pytest.approx(0.0)
+    assert table["VSS"]["RBL"] == pytest.approx(10.0)
+    assert table["VSS"]["REF"] == pytest.approx(12.0)
+    assert table["REF"]["RBL"] == pytest.approx(0.5)
+    assert table["RBL"]["REF"] == pytest.approx(0.5)
+    assert table["total"]["RBL"] == pytest.approx(11.75)
+    assert table["total"]["REF"] == pytest.approx(13.5)
+
+
+def test_coupling_table_sums_row_lines_in_either_order():
+    print("summing RBL's row-line couplings written with the nets in both orders")
+    text = "\n".join(["C1 RWL3 rbl 2e-16", "C2 rbl RWL12 1e-16", "C3 xsa_x1 xsa_ref 4e-16",
+                      "C4 xsa_ref xsa_x2 1e-16", "C5 xb3_qb rbl 3e-16"])
+    table = column_wires.coupling_table(text)
+    assert table["RWL"]["RBL"] == pytest.approx(0.3)
+    assert table["RWL"]["REF"] == pytest.approx(0.0)
+    assert table["X1"]["REF"] == pytest.approx(0.4)
+    assert table["X2"]["REF"] == pytest.approx(0.1)
+    assert table["cells"]["RBL"] == pytest.approx(0.3)
+
+
+def test_coupling_table_without_reference_fails():
+    print("feeding a netlist with nothing on REF")
+    text = "\n".join(line for line in CASE.read_text().splitlines() if "xsa_ref" not in line)
+    with pytest.raises(ValueError, match="REF"):
+        column_wires.coupling_table(text)
+
+
+def test_internal_wires_need_every_node():
+    print("summing the wire on X1, X2, OUT1, OUT2 and SAE")
+    text = CASE.read_text() + "\nCw30 xsa_out2 VSS 0.5e-15\n"
+    wires = column_wires.internal_wires(text)
+    assert wires["X1"] == pytest.approx(1.0)
+    assert wires["X2"] == pytest.approx(1.0)
+    assert wires["OUT1"] == pytest.approx(0.75)
+    assert wires["OUT2"] == pytest.approx(0.5)
+    assert wires["SAE"] == pytest.approx(7.25)
+    with pytest.raises(ValueError, match="xsa_out2"):
+        column_wires.internal_wires(CASE.read_text())
