@@ -17,6 +17,7 @@ COLUMNS = 3
 OWN_PORTS = ("Q", "WBL", "WBLB")
 # Label each column's piece of VDDA, because it never crosses into the next column
 EVERY_COLUMN = ("VDDA",)
+STUB = 0.20               # Metal2 from the VSS strap up to each ground track
 STRAP = 0.40              # Metal3 VDD strap above the columns, as the write drivers' level would draw it
 
 
@@ -70,9 +71,12 @@ def main():
     x_vss = min(piece.bbox().center().x for piece in edge_track.each() if piece.bbox().bottom <= column.bbox().bottom)
     y_ground = column.bbox().bottom * dbu - 0.60
     top.shapes(strap).insert(kdb.DBox(0.0, y_ground - STRAP / 2, COLUMNS * pitch * dbu, y_ground + STRAP / 2))
+    # Keep each stub as narrow as the ground track, because a wider one comes within
+    # M2.b of the next column's VDDA track
     for i in range(COLUMNS):
         x = (x_vss + i * pitch) * dbu
-        top.shapes(met2).insert(kdb.DBox(x - 0.13, y_ground - STRAP / 2, x + 0.13, column.bbox().bottom * dbu + 0.3))
+        y_top = column.bbox().bottom * dbu + 0.3
+        top.shapes(met2).insert(kdb.DBox(x - STUB / 2, y_ground - STRAP / 2, x + STUB / 2, y_top))
         top.shapes(layout.layer(*pdk.get_glayer("via2"))).insert(kdb.DBox(x - 0.095, y_ground - 0.095,
                                                                            x + 0.095, y_ground + 0.095))
 
