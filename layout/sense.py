@@ -27,7 +27,7 @@ PAD = 0.44                # Metal1 pad under a via, long enough for M1.d
 # The reference node carries a lumped copy of the read bitline's Metal2 wire, folded
 # into lines between ground shields at the spacing the bitline has to its neighbours.
 # It sits above the devices, where only the bitline's spine and the edge tracks run.
-DUMMY_LINE = 56.0         # um of Metal2 on REF
+DUMMY_LINE = 51.3         # um of Metal2 on REF
 SHIELD_GAP = 0.35         # edge to edge, dummy line to shield
 RBL_CLEAR = 0.75          # edge to edge, the bitline to the nearest shield
 PAIR_GAP = 0.21           # Activ between the input pair's two strips
@@ -527,6 +527,14 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     vline(amp, "met2", x_ref_column, n_refd.y, y_ref_strap, WIRE)
     height = snap(y_dummy_top + EDGE_CLEAR)
 
+    # the bitline crosses the dummy block on Metal4, where it adds less capacitance
+    # than on Metal2 and REF's dummy lines need not grow to match it
+    y_rbl_low = snap(y_ref_strap)
+    y_rbl_high = snap(y_dummy_top - 0.40)
+    for y in (y_rbl_low, y_rbl_high):
+        via(amp, x_rbl, y, "met2", "met4", vertical=("met2", "met3", "met4"), lines=("met2", "met4"))
+    vline(amp, "met4", x_rbl, y_rbl_low, y_rbl_high, WIRE)
+
     # Wells, full width so that abutted columns share them
     for bottom, top in nwells:
         amp.box("nwell", 0.0, bottom, width, top)
@@ -535,7 +543,8 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     vline(amp, "met2", x_vss, 0.0, height, EDGE_TRACK)
     vline(amp, "met2", x_vdda, 0.0, height, EDGE_TRACK)
     vline(amp, "met4", x_vdd, y_rail0 - 0.20, height, 0.40)
-    vline(amp, "met2", x_rbl, y_rbl_jog - WIRE / 2, height, WIRE)
+    vline(amp, "met2", x_rbl, y_rbl_jog - WIRE / 2, y_rbl_low, WIRE)
+    vline(amp, "met2", x_rbl, y_rbl_high, height, WIRE)
     stack(amp, x_vdd, y_rail0, "met4", vertical=("met1", "met2"), lines=("met1",))
 
     amp.width = width
