@@ -16,23 +16,23 @@ XE2P WL_EN E1 VDD VDD sg13_lv_pmos w=1.8u l=0.2u ad=0.522p as=0.522p pd=3.78u ps
 * Only the falling edges are timed, so the PMOS that are off while idle are long.
 XD1N D1 WL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XD1P D1 WL_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XD2N D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XD2N D2 D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XD2P D2 D1 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XD3N D3 D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XD3P D3 D2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XD4N D4 D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XD3P D3 D2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XD4N D4 D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XD4P D4 D3 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XD5N D5 D4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XD5P D5 D4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XD6N WLD D5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XD5P D5 D4 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+XD6N WLD D5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XD6P WLD D5 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * active window, from WL_EN rising to WLD falling
 XA1N ACTN WL_EN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XA2N ACTN WLD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XA1P ACTN WL_EN AP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
-XA2P AP WLD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.145p as=0.29p pd=1.29u ps=2.58u
-XA3N ACT ACTN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XA2P AP WLD VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.218p as=0.435p pd=1.79u ps=3.58u
+XA3N ACT ACTN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u
 XA3P ACT ACTN VDD VDD sg13_lv_pmos w=0.8u l=0.2u ad=0.232p as=0.232p pd=2.18u ps=2.18u
 
 * write enable for 16 drivers
@@ -47,8 +47,8 @@ XW3P WR_EN WRN VDD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.58u ps=1
 XP1N PCHX CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XP2N PCHX WLD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XP1P PCHX CLKB PP VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.218p pd=3.58u ps=1.79u
-XP2P PP WLD VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.218p as=0.435p pd=1.79u ps=3.58u
-XP3N PCH_N PCHX VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XP2P PP WLD VDD VDD sg13_lv_pmos w=2.5u l=0.13u ad=0.363p as=0.725p pd=2.79u ps=5.58u
+XP3N PCH_N PCHX VSS VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=5.58u ps=5.58u
 XP3P PCH_N PCHX VDD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.58u ps=10.58u
 
 * sense delay, set at the slowest crossing
@@ -74,23 +74,25 @@ XF2P SAEG SAED VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u 
 XF3P SAEG READ VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * global enable, active low, to one inverter in each column
-XF4N SAEX SAEG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XF4P SAEX SAEG VDD VDD sg13_lv_pmos w=2u l=0.2u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ off while idle
+* SAEN's rise is sized so SAE falls about 1.1 ns after CLK at ss, 1.0 V, 125 C, which
+* balances the shortest CLK high and low times. Its pull-ups are on while idle.
+XF4N SAEX SAEG VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XF4P SAEX SAEG VDD VDD sg13_lv_pmos w=2.3u l=0.2u ad=0.667p as=0.667p pd=5.18u ps=5.18u $ off while idle, wide enough to keep SAE's rise where it was
 XF5N SAEN SAEX F5 VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=0.87p pd=12.58u ps=6.29u $ two in series, off while idle
 XF5M F5 SAEX VSS VSS sg13_lv_nmos w=6u l=0.13u ad=0.87p as=1.74p pd=6.29u ps=12.58u
-XF5P SAEN SAEX VDD VDD sg13_lv_pmos w=2u l=0.2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XF5P SAEN SAEX VDD VDD sg13_lv_pmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=5.58u ps=5.58u $ short L, the gate load of the former 2u at L 0.2
 
 * latch hold, released after WWL, WR_EN and SAE are low
 XH1N AD1 ACT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XH1P AD1 ACT VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XH2N ACTD AD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XH1P AD1 ACT VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XH2N ACTD AD1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XH2P ACTD AD1 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XH3N IDLE SAEX VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XH4N IDLE ACTD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XH3P IDLE SAEX HP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
-XH4P HP ACTD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.145p as=0.29p pd=1.29u ps=2.58u
+XH4P HP ACTD VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.29p as=0.58p pd=2.29u ps=4.58u
 XH5N HOLD CK1 H5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.29p pd=4.58u ps=2.29u $ CK1 at the top, HOLD rises two gates after CLK
-XH6N H5 IDLE VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.29p as=0.58p pd=2.29u ps=4.58u
+XH6N H5 IDLE VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.435p as=0.87p pd=3.29u ps=6.58u
 XH5P HOLD CK1 VDD VDD sg13_lv_pmos w=5.5u l=0.2u ad=1.595p as=1.595p pd=11.58u ps=11.58u $ 6 latches and 16 write drivers, the hold time
 XH6P HOLD IDLE VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ only keeps HOLD high after CLK falls
 
