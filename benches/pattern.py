@@ -57,6 +57,7 @@ class Result:
     rwl_ns: float
     sae_ns: float
     sae_rise_ns: float
+    sae_fall_ns: float
     slowest_cycle: int
 
     def lines(self):
@@ -69,6 +70,7 @@ class Result:
             f"rwl_ns = {self.rwl_ns:.4f}",
             f"sae_ns = {self.sae_ns:.4f}",
             f"sae_rise_ns = {self.sae_rise_ns:.4f}",
+            f"sae_fall_ns = {self.sae_fall_ns:.4f}",
             f"slowest_cycle = {self.slowest_cycle}",
         ]
 
@@ -149,6 +151,19 @@ def rise_time(time, signal, vdd, start, stop):
         raise MeasurementError(f"the rise from {low[0] / NS:g} ns never reaches {1 - RISE_BAND:g} VDD "
                                f"before {stop / NS:g} ns")
     return high[0] - low[0]
+
+
+def fall_after_clock(wave, vdd, read, period):
+    """Return the time from CLK's falling crossing to SAE's in one read, both at vdd/2."""
+    level = vdd / 2
+    stop = read.clock + period
+    clock = crossings_between(wave.time, wave.clk, level, read.clock, stop, -1)
+    if clock.size == 0:
+        raise MeasurementError(f"CLK never falls in the read of cycle {read.cycle}")
+    sae = crossings_between(wave.time, wave.sae, level, read.sae, stop, -1)
+    if sae.size == 0:
+        raise MeasurementError(f"SAE never falls in the read of cycle {read.cycle}")
+    return sae[0] - clock[0]
 
 
 def supply_energy(time, current, vdd, start, stop):
@@ -232,6 +247,9 @@ def measure_pattern(wave, vdd, sequence=None):
     # time the slowest read's sense enable edge until CLK falls
     rise = rise_time(wave.time, wave.sae, vdd, slowest.clock, slowest.clock + period / 2)
 
+    # time its falling edge from CLK's
+    fall = fall_after_clock(wave, vdd, slowest, period)
+
     bits_correct = sum(read.correct for read in reads)
     return Result(
         bits_correct=bits_correct,
@@ -242,6 +260,7 @@ def measure_pattern(wave, vdd, sequence=None):
         rwl_ns=(rwl[0] - slowest.clock) / NS,
         sae_ns=(slowest.sae - slowest.clock) / NS,
         sae_rise_ns=rise / NS,
+        sae_fall_ns=fall / NS,
         slowest_cycle=slowest.cycle,
     )
 

@@ -27,6 +27,7 @@ RWL_NS = 0.5
 SAE_NS = 1.2
 Q_NS = 1.6
 ACCESS_NS = Q_NS + 0.9 * Q_RAMP_NS
+SAE_FALL_NS = 1.1
 
 # Supply currents in ngspice sign. A read takes 1.5 pC from VDD and 0.5 pC
 # from VDDA in its pulses and 30 fC of leakage over the period, 2.03 pC in
@@ -57,7 +58,7 @@ class Pwl:
 
 def stand_in(sequence, vdd=VDD, q_delay=None, sae_delay=None, rwl_delay=None, sae_inverted=(),
              output=None, q_level=None, inverted_clock=False, read_scale=None,
-             clock_delay=CLOCK_DELAY_NS, sae_ramp=None, sae_level=None):
+             clock_delay=CLOCK_DELAY_NS, sae_ramp=None, sae_level=None, sae_fall=None):
     """Return the breakpoints (ns, value) of an ideal macro running sequence.
 
     q_delay maps a cycle or (cycle, bit) to the start of the Q ramp, sae_delay
@@ -65,8 +66,10 @@ def stand_in(sequence, vdd=VDD, q_delay=None, sae_delay=None, rwl_delay=None, sa
     the expected one, q_level a (cycle, bit) to the fraction of the rail
     that the bit reaches, read_scale a cycle to a factor on its read pulses,
     and sae_ramp and sae_level a cycle to its SAE ramp (ns) and the fraction
-    of the rail that SAE reaches.
+    of the rail that SAE reaches, and sae_fall a cycle to SAE's fall after CLK's (None
+    leaves SAE high).
     """
+    sae_fall = sae_fall or {}
     sae_ramp = sae_ramp or {}
     sae_level = sae_level or {}
     q_delay = q_delay or {}
@@ -104,7 +107,9 @@ def stand_in(sequence, vdd=VDD, q_delay=None, sae_delay=None, rwl_delay=None, sa
         else:
             sae.ramp(edge + sae_delay.get(index, SAE_NS) - half, sae_ramp.get(index, EDGE_NS),
                      vdd * sae_level.get(index, 1.0))
-            sae.ramp(edge + 4.0, EDGE_NS, 0.0)
+            fall = sae_fall.get(index, SAE_FALL_NS)
+            if fall is not None:
+                sae.ramp(edge + PERIOD_NS / 2 + fall - half, EDGE_NS, 0.0)
         scale = read_scale.get(index, 1.0)
         vdd_current.pulse(edge + 0.5, 0.4, LEAK_VDD + scale * READ_VDD)
         vdda_current.pulse(edge + 1.0, 0.4, LEAK_VDDA + scale * READ_VDDA)
@@ -235,6 +240,7 @@ def test_ideal_macro():
     assert result.rwl_ns == pytest.approx(RWL_NS, abs=1e-6)
     assert result.sae_ns == pytest.approx(SAE_NS, abs=1e-6)
     assert result.sae_rise_ns == pytest.approx(0.8 * EDGE_NS, abs=1e-6)
+    assert result.sae_fall_ns == pytest.approx(SAE_FALL_NS, abs=1e-6)
 
 
 def test_sae_rise_of_slowest_read():
@@ -242,6 +248,26 @@ def test_sae_rise_of_slowest_read():
     result = measure(q_delay={30: 2.5}, sae_ramp={30: 1.0, 60: 2.0})
     assert result.slowest_cycle == 30
     assert result.sae_rise_ns == pytest.approx(0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow, fast", [(30, 60), (60, 30)])
+def test_sae_fall_of_slowest_read(slow, fast):
+    print(f"SAE falls 1.6 ns after CLK in cycle {slow}, the slowest read, and 0.7 ns in cycle {fast}")
+    result = measure(q_delay={slow: 2.5, fast: 2.0}, sae_fall={slow: 1.6, fast: 0.7})
+    assert result.slowest_cycle == slow
+    assert result.sae_fall_ns == pytest.approx(1.6, abs=1e-6)
+
+
+def test_sae_fall_before_clock_is_negative():
+    print("SAE that falls 0.4 ns before CLK gives a negative figure")
+    result = measure(q_delay={30: 2.5}, sae_fall={30: -0.4})
+    assert result.sae_fall_ns == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_sae_that_stays_high_fails():
+    print("SAE that never falls in the slowest read")
+    with pytest.raises(MeasurementError, match="SAE never falls"):
+        measure(q_delay={30: 2.5}, sae_fall={30: None})
 
 
 def test_sae_short_of_rail_fails():
@@ -383,7 +409,7 @@ def test_post_script_on_raw(tmp_path):
     assert run.returncode == 0, run.stderr
     result = post_script.figures(run.stdout)
     assert list(result) == ["bits_correct", "bit_errors", "q_edges", "access_ns", "read_pj",
-                            "rwl_ns", "sae_ns", "sae_rise_ns", "slowest_cycle"]
+                            "rwl_ns", "sae_ns", "sae_rise_ns", "sae_fall_ns", "slowest_cycle"]
     assert result["bits_correct"] == 512
     assert result["bit_errors"] == 0
     assert result["q_edges"] == 512
@@ -498,3 +524,4 @@ def test_post_script_on_ngspice_raw(tmp_path):
     assert result["read_pj"] == pytest.approx(READ_PJ, rel=1e-3)
     assert result["rwl_ns"] == pytest.approx(RWL_NS, abs=1e-3)
     assert result["sae_ns"] == pytest.approx(SAE_NS, abs=1e-3)
+    assert result["sae_fall_ns"] == pytest.approx(SAE_FALL_NS, abs=1e-3)
