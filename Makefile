@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 # cores at once sum more CPU time than two at once, as on a 2-core machine.
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all build ctrl generated gds picture pattern logic test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 plots mismatch flow setup-hold clock clean
+.PHONY: all build ctrl generated gds picture pattern logic test pytest signoff leak-clocked crossings abutted wire-corner load-edges model-runs march words64 plots mismatch flow setup-hold clock clock-check clean
 
 all: build pattern
 
@@ -141,10 +141,17 @@ flow:
 setup-hold: build
 	$(PYTHON) benches/setup_hold.py --jobs 2 --out build/setup_hold
 
-# Outside CI: the shortest CLK high time, low time and period at the slowest and fastest crossings
+# Outside CI: the shortest CLK high time, low time and period at the slowest and fastest crossings,
+# then another sequence at the limits with a 10% guard band
 clock: build
 	$(PYTHON) benches/clock.py deck
 	$(PYTHON) benches/clock.py search --jobs 2 --out build/clock
+	$(PYTHON) benches/clock.py check --jobs 2 --out build/clock
+
+# Outside CI: the guarded check alone, on the limits of the last search
+clock-check: build
+	$(PYTHON) benches/clock.py deck
+	$(PYTHON) benches/clock.py check --jobs 2 --out build/clock
 
 clean:
 	rm -rf build

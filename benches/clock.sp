@@ -1,4 +1,4 @@
-clock: 9 cycles of writes and reads at a set CLK high and low time
+clock: 21 cycles of writes, reads and CE-low cycles at a set CLK high and low time
 * typed out by benches/clock.py deck
 * supplies, the bench drivers on their own source
 VVDD vdd 0 {vdd}
@@ -10,59 +10,60 @@ VVREF vrefsrc 0 {0.8*vdd}
 RVREF vrefsrc vref 1k
 
 * CLK high and low time at the source (ns), between 50% crossings
+* The defaults are overridden on every run.
 .param high=5 low=5
-.csparam stop={(10 + 9*(high + low) + 0.5)*1e-9}
+.csparam stop={(10 + 21*(high + low) + 0.5)*1e-9}
 
 * clock and reset
-VclkSRC clk_src 0 pwl(0 0 {(10)*1e-9} 0 {(10 + 0.1)*1e-9} {vdd} {(10 + high)*1e-9} {vdd} {(10 + high + 0.1)*1e-9} 0 {(10 + high + low)*1e-9} 0 {(10 + high + low + 0.1)*1e-9} {vdd} {(10 + high + low + high)*1e-9} {vdd} {(10 + high + low + high + 0.1)*1e-9} 0 {(10 + 2*(high + low))*1e-9} 0 {(10 + 2*(high + low) + 0.1)*1e-9} {vdd} {(10 + 2*(high + low) + high)*1e-9} {vdd} {(10 + 2*(high + low) + high + 0.1)*1e-9} 0 {(10 + 3*(high + low))*1e-9} 0 {(10 + 3*(high + low) + 0.1)*1e-9} {vdd} {(10 + 3*(high + low) + high)*1e-9} {vdd} {(10 + 3*(high + low) + high + 0.1)*1e-9} 0 {(10 + 4*(high + low))*1e-9} 0 {(10 + 4*(high + low) + 0.1)*1e-9} {vdd} {(10 + 4*(high + low) + high)*1e-9} {vdd} {(10 + 4*(high + low) + high + 0.1)*1e-9} 0 {(10 + 5*(high + low))*1e-9} 0 {(10 + 5*(high + low) + 0.1)*1e-9} {vdd} {(10 + 5*(high + low) + high)*1e-9} {vdd} {(10 + 5*(high + low) + high + 0.1)*1e-9} 0 {(10 + 6*(high + low))*1e-9} 0 {(10 + 6*(high + low) + 0.1)*1e-9} {vdd} {(10 + 6*(high + low) + high)*1e-9} {vdd} {(10 + 6*(high + low) + high + 0.1)*1e-9} 0 {(10 + 7*(high + low))*1e-9} 0 {(10 + 7*(high + low) + 0.1)*1e-9} {vdd} {(10 + 7*(high + low) + high)*1e-9} {vdd} {(10 + 7*(high + low) + high + 0.1)*1e-9} 0 {(10 + 8*(high + low))*1e-9} 0 {(10 + 8*(high + low) + 0.1)*1e-9} {vdd} {(10 + 8*(high + low) + high)*1e-9} {vdd} {(10 + 8*(high + low) + high + 0.1)*1e-9} 0)
+VclkSRC clk_src 0 pwl(0 0 {(10)*1e-9} 0 {(10 + 0.1)*1e-9} {vdd} {(10 + high)*1e-9} {vdd} {(10 + high + 0.1)*1e-9} 0 {(10 + high + low)*1e-9} 0 {(10 + high + low + 0.1)*1e-9} {vdd} {(10 + high + low + high)*1e-9} {vdd} {(10 + high + low + high + 0.1)*1e-9} 0 {(10 + 2*(high + low))*1e-9} 0 {(10 + 2*(high + low) + 0.1)*1e-9} {vdd} {(10 + 2*(high + low) + high)*1e-9} {vdd} {(10 + 2*(high + low) + high + 0.1)*1e-9} 0 {(10 + 3*(high + low))*1e-9} 0 {(10 + 3*(high + low) + 0.1)*1e-9} {vdd} {(10 + 3*(high + low) + high)*1e-9} {vdd} {(10 + 3*(high + low) + high + 0.1)*1e-9} 0 {(10 + 4*(high + low))*1e-9} 0 {(10 + 4*(high + low) + 0.1)*1e-9} {vdd} {(10 + 4*(high + low) + high)*1e-9} {vdd} {(10 + 4*(high + low) + high + 0.1)*1e-9} 0 {(10 + 5*(high + low))*1e-9} 0 {(10 + 5*(high + low) + 0.1)*1e-9} {vdd} {(10 + 5*(high + low) + high)*1e-9} {vdd} {(10 + 5*(high + low) + high + 0.1)*1e-9} 0 {(10 + 6*(high + low))*1e-9} 0 {(10 + 6*(high + low) + 0.1)*1e-9} {vdd} {(10 + 6*(high + low) + high)*1e-9} {vdd} {(10 + 6*(high + low) + high + 0.1)*1e-9} 0 {(10 + 7*(high + low))*1e-9} 0 {(10 + 7*(high + low) + 0.1)*1e-9} {vdd} {(10 + 7*(high + low) + high)*1e-9} {vdd} {(10 + 7*(high + low) + high + 0.1)*1e-9} 0 {(10 + 8*(high + low))*1e-9} 0 {(10 + 8*(high + low) + 0.1)*1e-9} {vdd} {(10 + 8*(high + low) + high)*1e-9} {vdd} {(10 + 8*(high + low) + high + 0.1)*1e-9} 0 {(10 + 9*(high + low))*1e-9} 0 {(10 + 9*(high + low) + 0.1)*1e-9} {vdd} {(10 + 9*(high + low) + high)*1e-9} {vdd} {(10 + 9*(high + low) + high + 0.1)*1e-9} 0 {(10 + 10*(high + low))*1e-9} 0 {(10 + 10*(high + low) + 0.1)*1e-9} {vdd} {(10 + 10*(high + low) + high)*1e-9} {vdd} {(10 + 10*(high + low) + high + 0.1)*1e-9} 0 {(10 + 11*(high + low))*1e-9} 0 {(10 + 11*(high + low) + 0.1)*1e-9} {vdd} {(10 + 11*(high + low) + high)*1e-9} {vdd} {(10 + 11*(high + low) + high + 0.1)*1e-9} 0 {(10 + 12*(high + low))*1e-9} 0 {(10 + 12*(high + low) + 0.1)*1e-9} {vdd} {(10 + 12*(high + low) + high)*1e-9} {vdd} {(10 + 12*(high + low) + high + 0.1)*1e-9} 0 {(10 + 13*(high + low))*1e-9} 0 {(10 + 13*(high + low) + 0.1)*1e-9} {vdd} {(10 + 13*(high + low) + high)*1e-9} {vdd} {(10 + 13*(high + low) + high + 0.1)*1e-9} 0 {(10 + 14*(high + low))*1e-9} 0 {(10 + 14*(high + low) + 0.1)*1e-9} {vdd} {(10 + 14*(high + low) + high)*1e-9} {vdd} {(10 + 14*(high + low) + high + 0.1)*1e-9} 0 {(10 + 15*(high + low))*1e-9} 0 {(10 + 15*(high + low) + 0.1)*1e-9} {vdd} {(10 + 15*(high + low) + high)*1e-9} {vdd} {(10 + 15*(high + low) + high + 0.1)*1e-9} 0 {(10 + 16*(high + low))*1e-9} 0 {(10 + 16*(high + low) + 0.1)*1e-9} {vdd} {(10 + 16*(high + low) + high)*1e-9} {vdd} {(10 + 16*(high + low) + high + 0.1)*1e-9} 0 {(10 + 17*(high + low))*1e-9} 0 {(10 + 17*(high + low) + 0.1)*1e-9} {vdd} {(10 + 17*(high + low) + high)*1e-9} {vdd} {(10 + 17*(high + low) + high + 0.1)*1e-9} 0 {(10 + 18*(high + low))*1e-9} 0 {(10 + 18*(high + low) + 0.1)*1e-9} {vdd} {(10 + 18*(high + low) + high)*1e-9} {vdd} {(10 + 18*(high + low) + high + 0.1)*1e-9} 0 {(10 + 19*(high + low))*1e-9} 0 {(10 + 19*(high + low) + 0.1)*1e-9} {vdd} {(10 + 19*(high + low) + high)*1e-9} {vdd} {(10 + 19*(high + low) + high + 0.1)*1e-9} 0 {(10 + 20*(high + low))*1e-9} 0 {(10 + 20*(high + low) + 0.1)*1e-9} {vdd} {(10 + 20*(high + low) + high)*1e-9} {vdd} {(10 + 20*(high + low) + high + 0.1)*1e-9} 0)
 XclkBUF clk clk_src vbuf 0 sg13g2_buf_4
 Vrst_nSRC rst_n_src 0 pwl(0 0 3.000n 0 3.100n {vdd})
 Xrst_nBUF rst_n rst_n_src vbuf 0 sg13g2_buf_1
 
 * inputs change just after each rising edge
-VceSRC ce_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd})
+VceSRC ce_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + 11*(high + low) + 0.4)*1e-9} {vdd} {(10 + 11*(high + low) + 0.5)*1e-9} 0 {(10 + 14*(high + low) + 0.4)*1e-9} 0 {(10 + 14*(high + low) + 0.5)*1e-9} {vdd} {(10 + 16*(high + low) + 0.4)*1e-9} {vdd} {(10 + 16*(high + low) + 0.5)*1e-9} 0 {(10 + 18*(high + low) + 0.4)*1e-9} 0 {(10 + 18*(high + low) + 0.5)*1e-9} {vdd} {(10 + 19*(high + low) + 0.4)*1e-9} {vdd} {(10 + 19*(high + low) + 0.5)*1e-9} 0)
 XceBUF ce ce_src vbuf 0 sg13g2_buf_1
-VweSRC we_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0)
+VweSRC we_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0 {(10 + 9*(high + low) + 0.4)*1e-9} 0 {(10 + 9*(high + low) + 0.5)*1e-9} {vdd} {(10 + 10*(high + low) + 0.4)*1e-9} {vdd} {(10 + 10*(high + low) + 0.5)*1e-9} 0)
 XweBUF we we_src vbuf 0 sg13g2_buf_1
-Va0SRC a0_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0 {(10 + 6*(high + low) + 0.4)*1e-9} 0 {(10 + 6*(high + low) + 0.5)*1e-9} {vdd} {(10 + 7*(high + low) + 0.4)*1e-9} {vdd} {(10 + 7*(high + low) + 0.5)*1e-9} 0)
+Va0SRC a0_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + high + low + 0.4)*1e-9} {vdd} {(10 + high + low + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0 {(10 + 10*(high + low) + 0.4)*1e-9} 0 {(10 + 10*(high + low) + 0.5)*1e-9} {vdd} {(10 + 11*(high + low) + 0.4)*1e-9} {vdd} {(10 + 11*(high + low) + 0.5)*1e-9} 0 {(10 + 15*(high + low) + 0.4)*1e-9} 0 {(10 + 15*(high + low) + 0.5)*1e-9} {vdd} {(10 + 16*(high + low) + 0.4)*1e-9} {vdd} {(10 + 16*(high + low) + 0.5)*1e-9} 0)
 Xa0BUF a0 a0_src vbuf 0 sg13g2_buf_1
-Va1SRC a1_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0 {(10 + 6*(high + low) + 0.4)*1e-9} 0 {(10 + 6*(high + low) + 0.5)*1e-9} {vdd} {(10 + 7*(high + low) + 0.4)*1e-9} {vdd} {(10 + 7*(high + low) + 0.5)*1e-9} 0)
+Va1SRC a1_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 7*(high + low) + 0.4)*1e-9} {vdd} {(10 + 7*(high + low) + 0.5)*1e-9} 0 {(10 + 9*(high + low) + 0.4)*1e-9} 0 {(10 + 9*(high + low) + 0.5)*1e-9} {vdd} {(10 + 11*(high + low) + 0.4)*1e-9} {vdd} {(10 + 11*(high + low) + 0.5)*1e-9} 0 {(10 + 18*(high + low) + 0.4)*1e-9} 0 {(10 + 18*(high + low) + 0.5)*1e-9} {vdd} {(10 + 19*(high + low) + 0.4)*1e-9} {vdd} {(10 + 19*(high + low) + 0.5)*1e-9} 0)
 Xa1BUF a1 a1_src vbuf 0 sg13g2_buf_1
-Va2SRC a2_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0 {(10 + 6*(high + low) + 0.4)*1e-9} 0 {(10 + 6*(high + low) + 0.5)*1e-9} {vdd} {(10 + 7*(high + low) + 0.4)*1e-9} {vdd} {(10 + 7*(high + low) + 0.5)*1e-9} 0)
+Va2SRC a2_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 7*(high + low) + 0.4)*1e-9} {vdd} {(10 + 7*(high + low) + 0.5)*1e-9} 0 {(10 + 9*(high + low) + 0.4)*1e-9} 0 {(10 + 9*(high + low) + 0.5)*1e-9} {vdd} {(10 + 11*(high + low) + 0.4)*1e-9} {vdd} {(10 + 11*(high + low) + 0.5)*1e-9} 0 {(10 + 18*(high + low) + 0.4)*1e-9} 0 {(10 + 18*(high + low) + 0.5)*1e-9} {vdd} {(10 + 19*(high + low) + 0.4)*1e-9} {vdd} {(10 + 19*(high + low) + 0.5)*1e-9} 0)
 Xa2BUF a2 a2_src vbuf 0 sg13g2_buf_1
-Va3SRC a3_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0 {(10 + 6*(high + low) + 0.4)*1e-9} 0 {(10 + 6*(high + low) + 0.5)*1e-9} {vdd} {(10 + 7*(high + low) + 0.4)*1e-9} {vdd} {(10 + 7*(high + low) + 0.5)*1e-9} 0)
+Va3SRC a3_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + high + low + 0.4)*1e-9} {vdd} {(10 + high + low + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0 {(10 + 10*(high + low) + 0.4)*1e-9} 0 {(10 + 10*(high + low) + 0.5)*1e-9} {vdd} {(10 + 11*(high + low) + 0.4)*1e-9} {vdd} {(10 + 11*(high + low) + 0.5)*1e-9} 0 {(10 + 15*(high + low) + 0.4)*1e-9} 0 {(10 + 15*(high + low) + 0.5)*1e-9} {vdd} {(10 + 16*(high + low) + 0.4)*1e-9} {vdd} {(10 + 16*(high + low) + 0.5)*1e-9} 0)
 Xa3BUF a3 a3_src vbuf 0 sg13g2_buf_1
-Vd0SRC d0_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0)
+Vd0SRC d0_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd0BUF d0 d0_src vbuf 0 sg13g2_buf_1
-Vd1SRC d1_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + high + low + 0.4)*1e-9} {vdd} {(10 + high + low + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0)
+Vd1SRC d1_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd1BUF d1 d1_src vbuf 0 sg13g2_buf_1
-Vd2SRC d2_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0)
+Vd2SRC d2_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd2BUF d2 d2_src vbuf 0 sg13g2_buf_1
-Vd3SRC d3_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + high + low + 0.4)*1e-9} {vdd} {(10 + high + low + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0)
+Vd3SRC d3_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd3BUF d3 d3_src vbuf 0 sg13g2_buf_1
-Vd4SRC d4_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0)
+Vd4SRC d4_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd4BUF d4 d4_src vbuf 0 sg13g2_buf_1
-Vd5SRC d5_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + high + low + 0.4)*1e-9} {vdd} {(10 + high + low + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0)
+Vd5SRC d5_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd5BUF d5 d5_src vbuf 0 sg13g2_buf_1
-Vd6SRC d6_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0)
+Vd6SRC d6_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd6BUF d6 d6_src vbuf 0 sg13g2_buf_1
-Vd7SRC d7_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + high + low + 0.4)*1e-9} {vdd} {(10 + high + low + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0)
+Vd7SRC d7_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd7BUF d7 d7_src vbuf 0 sg13g2_buf_1
-Vd8SRC d8_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0)
+Vd8SRC d8_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd8BUF d8 d8_src vbuf 0 sg13g2_buf_1
-Vd9SRC d9_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + high + low + 0.4)*1e-9} {vdd} {(10 + high + low + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0)
+Vd9SRC d9_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd9BUF d9 d9_src vbuf 0 sg13g2_buf_1
-Vd10SRC d10_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0)
+Vd10SRC d10_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd10BUF d10 d10_src vbuf 0 sg13g2_buf_1
-Vd11SRC d11_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + high + low + 0.4)*1e-9} {vdd} {(10 + high + low + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0)
+Vd11SRC d11_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd11BUF d11 d11_src vbuf 0 sg13g2_buf_1
-Vd12SRC d12_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0)
+Vd12SRC d12_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd12BUF d12 d12_src vbuf 0 sg13g2_buf_1
-Vd13SRC d13_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + high + low + 0.4)*1e-9} {vdd} {(10 + high + low + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0)
+Vd13SRC d13_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd13BUF d13 d13_src vbuf 0 sg13g2_buf_1
-Vd14SRC d14_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 2*(high + low) + 0.4)*1e-9} {vdd} {(10 + 2*(high + low) + 0.5)*1e-9} 0 {(10 + 3*(high + low) + 0.4)*1e-9} 0 {(10 + 3*(high + low) + 0.5)*1e-9} {vdd} {(10 + 4*(high + low) + 0.4)*1e-9} {vdd} {(10 + 4*(high + low) + 0.5)*1e-9} 0)
+Vd14SRC d14_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd14BUF d14 d14_src vbuf 0 sg13g2_buf_1
-Vd15SRC d15_src 0 pwl(0 0 {(10 + 0.4)*1e-9} 0 {(10 + 0.5)*1e-9} {vdd} {(10 + high + low + 0.4)*1e-9} {vdd} {(10 + high + low + 0.5)*1e-9} 0 {(10 + 4*(high + low) + 0.4)*1e-9} 0 {(10 + 4*(high + low) + 0.5)*1e-9} {vdd} {(10 + 5*(high + low) + 0.4)*1e-9} {vdd} {(10 + 5*(high + low) + 0.5)*1e-9} 0)
+Vd15SRC d15_src 0 pwl(0 0 {(10 + high + low + 0.4)*1e-9} 0 {(10 + high + low + 0.5)*1e-9} {vdd} {(10 + 3*(high + low) + 0.4)*1e-9} {vdd} {(10 + 3*(high + low) + 0.5)*1e-9} 0 {(10 + 5*(high + low) + 0.4)*1e-9} 0 {(10 + 5*(high + low) + 0.5)*1e-9} {vdd} {(10 + 6*(high + low) + 0.4)*1e-9} {vdd} {(10 + 6*(high + low) + 0.5)*1e-9} 0 {(10 + 7*(high + low) + 0.4)*1e-9} 0 {(10 + 7*(high + low) + 0.5)*1e-9} {vdd} {(10 + 8*(high + low) + 0.4)*1e-9} {vdd} {(10 + 8*(high + low) + 0.5)*1e-9} 0)
 Xd15BUF d15 d15_src vbuf 0 sg13g2_buf_1
 
 * device under test
