@@ -47,8 +47,8 @@ XW3P WR_EN WRN VDD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.58u ps=1
 XP1N PCHX CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XP2N PCHX WLD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XP1P PCHX CLKB PP VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.218p pd=3.58u ps=1.79u
-XP2P PP WLD VDD VDD sg13_lv_pmos w=2.5u l=0.13u ad=0.363p as=0.725p pd=2.79u ps=5.58u
-XP3N PCH_N PCHX VSS VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+XP2P PP WLD VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.218p as=0.435p pd=1.79u ps=3.58u
+XP3N PCH_N PCHX VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
 XP3P PCH_N PCHX VDD VDD sg13_lv_pmos w=5u l=0.3u ad=1.45p as=1.45p pd=10.58u ps=10.58u
 
 * sense delay, set at the slowest crossing
