@@ -695,10 +695,11 @@ def check_failures(figures, cycles, target):
 
 def run_check(args):
     check_tools(["clock_check"])
-    path = Path(args.limits)
-    if not path.is_file():
-        sys.exit(f"clock: no limits at {path}, run the search first")
-    limits = json.loads(path.read_text())
+    limits = {}
+    for path in map(Path, args.limits or ["build/clock/limits.json"]):
+        if not path.is_file():
+            sys.exit(f"clock: no limits at {path}, run the search first")
+        limits.update(json.loads(path.read_text()))
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     trials = Trials(folder / "check", Cells(), args.schematic, "clock_check")
@@ -768,7 +769,7 @@ def main():
         command.add_argument("--jobs", type=int, default=2, choices=(1, 2))
         command.add_argument("--schematic", action="store_true", help="simulate the column's schematic")
     searching.add_argument("--corner", action="append", choices=sorted(CORNERS))
-    checking.add_argument("--limits", default="build/clock/limits.json")
+    checking.add_argument("--limits", action="append", help="limits.json of a search, once for each search run")
     args = parser.parse_args()
 
     if args.command == "deck":
