@@ -2,7 +2,7 @@
 .subckt erdcell_sense RBL VREF PCH_N SAE Q VDD VSS
 * reference sample, the twin of the RBL precharge so both see the same feedthrough
 XREFSW REF PCH_N VREF VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XREFD REF VSS REF VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ source and drain on REF give the junction and overlap of the 16 read-port drains with no channel to VSS, so VREF supplies no leakage
+XREFD REF VSS REF VSS sg13_lv_nmos w=2.52u l=0.13u ad=0.7308p as=0.7308p pd=5.62u ps=5.62u $ source and drain on REF, no channel to VSS, so VREF supplies no leakage. Wider than the read ports' 2.4 um to match their 16 separate drains, whose STI edge adds 0.18 fF (10 mV of offset)
 
 * input pair, 10.5 to 14.5 mV offset sigma over the mismatch samples with the latch
 XIN1 X1 RBL TAIL VSS sg13_lv_nmos w=2u l=0.45u ad=0.58p as=0.29p pd=4.58u ps=2.29u
