@@ -164,8 +164,8 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     nwells = []
 
     # Strips
-    sr_n = Strip(layout, "amp_sr_n", "nmos", [size(n) for n in ("XLN1", "XLN2", "XMN2", "XMN1")], halves=[0.30] * 4)
-    sr_p = Strip(layout, "amp_sr_p", "pmos", [size(n) for n in ("XLP1", "XLP2", "XMP2", "XMP1")], halves=[0.30] * 4)
+    sr_n = Strip(layout, "amp_sr_n", "nmos", [size(n) for n in ("XLN2", "XLN1", "XMN1", "XMN2")], halves=[0.30] * 4)
+    sr_p = Strip(layout, "amp_sr_p", "pmos", [size(n) for n in ("XLP2", "XLP1", "XMP1", "XMP2")], halves=[0.30] * 4)
     output_half = max(0.29, max(size(name)[1] for name in ("XQN", "XQP")) / 2 + 0.22)
     buf_n = Strip(layout, "amp_buffer_n", "nmos", [size("XQN")], halves=[output_half])
     buf_p = Strip(layout, "amp_buffer_p", "pmos", [size("XQP")], halves=[output_half])
@@ -192,7 +192,9 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     x_q = snap(snap(x0 - sr_p.centres[0]) + sr_p.centres[4] + 0.60)
 
     # SR latch PMOS and buffer, along the bottom supply rail
-    #   LQB XLP1 LP1 XLP2 VDD XMP2 MP1 XMP1 LQ  |  Q XQP VDD
+    #   LQB XLP2 LP1 XLP1 VDD XMP1 MP1 XMP2 LQ  |  Q XQP VDD
+    # SET and RESET take the inner gates beside the shared VDD column, which puts
+    # their devices at VDD in both stacks and keeps the two halves mirror images.
     y_rail0 = snap(EDGE_CLEAR + 0.45)
     p_sr = Row(amp, sr_p, x0, snap(y_rail0 + 1.43))
     p_buf = Row(amp, buf_p, x_q, p_sr.y)
@@ -203,39 +205,38 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     nwells.append((snap(y_rail0 - 0.39), snap(p_sr.top + 0.31)))
 
     # SR latch NMOS and buffer
-    #   VSS XLN1 LQB XLN2 VSS XMN2 LQ XMN1 VSS  |  Q XQN VSS
+    #   VSS XLN2 LQB XLN1 VSS XMN1 LQ XMN2 VSS  |  Q XQN VSS
     y_lqb = snap(max(p_sr.top + 0.22 + 0.05, max(p_sr.col_top) + 0.18 + 0.15))
     y_lq = snap(y_lqb + 0.45)
     n_sr = Row(amp, sr_n, x0, snap(y_lq + 0.45))
     n_buf = Row(amp, buf_n, x_q, n_sr.y)
-
-    # cross-couple the latch in the gap between the strips
-    x_lq_contact = snap(n_sr.cols[1] + LINE / 2 + 0.18 + 0.13)
-    gate(amp, n_sr, 1, y_lq)
-    gate(amp, p_sr, 1, y_lq)
-    contact(amp, x_lq_contact, y_lq, metal=(0.26, LINE))
-    hline(amp, "poly", n_sr.gates[1], x_lq_contact, y_lq, 0.30)
-    column(amp, n_sr, 3, y_lq)
-    column(amp, p_sr, 4, y_lq)
-    wire(amp, "met1", [(x_lq_contact, y_lq), (p_sr.cols[4], y_lq)], LINE)
-    gate(amp, n_sr, 2, y_lqb)
-    gate(amp, p_sr, 2, y_lqb)
-    contact(amp, n_sr.gates[2], y_lqb)
-    column(amp, n_sr, 1, y_lqb)
-    column(amp, p_sr, 0, y_lqb)
-    wire(amp, "met1", [(p_sr.cols[0], y_lqb), (n_sr.gates[2], y_lqb)], LINE)
-    for index in (0, 3):
+    for index in range(4):
         vline(amp, "poly", n_sr.gates[index], n_sr.gate_bottom[index] + 0.01, p_sr.gate_top[index] - 0.01,
               max(n_sr.lengths[index], p_sr.lengths[index]))
 
-    # drive the buffer from LQB, on Metal2 over the LQ column
+    # join LQB's drains on the lower row, and its gates with the buffer's on poly
+    column(amp, p_sr, 0, y_lqb)
+    column(amp, n_sr, 1, y_lqb)
+    wire(amp, "met1", [(p_sr.cols[0], y_lqb), (n_sr.cols[1], y_lqb)], LINE)
     vline(amp, "poly", n_buf.gates[0], n_buf.gate_bottom[0] + 0.01, p_buf.gate_top[0] - 0.01,
           max(n_buf.lengths[0], p_buf.lengths[0]))
+    hline(amp, "poly", n_sr.gates[3], n_buf.gates[0], y_lqb, 0.30)
     x_buf_contact = snap(n_buf.gates[0] + 0.10)
     contact(amp, x_buf_contact, y_lqb, metal=(LINE, PAD))
-    stack(amp, x_buf_contact, y_lqb, "met2", vertical=("met1",), lines=("met1", "met2"))
-    stack(amp, n_sr.gates[2], y_lqb, "met2", vertical=("met1",), lines=("met1", "met2"))
-    hline(amp, "met2", n_sr.gates[2] - 0.145, x_buf_contact + 0.145, y_lqb, WIRE)
+
+    # join LQ's drains on the upper row, and take its gate west past the strips' end
+    column(amp, p_sr, 4, y_lq)
+    column(amp, n_sr, 3, y_lq)
+    wire(amp, "met1", [(n_sr.cols[3], y_lq), (p_sr.cols[4], y_lq)], LINE)
+    x_lq_contact = snap(p_sr.cols[0] - LINE / 2 - 0.18 - LINE / 2)
+    hline(amp, "poly", x_lq_contact, n_sr.gates[0], y_lq, 0.30)
+    contact(amp, x_lq_contact, y_lq, metal=(LINE, PAD))
+
+    # cross the two nets over the SET and RESET gates on Metal2
+    for x_from, x_to, y in ((n_sr.cols[1], x_buf_contact, y_lqb), (x_lq_contact, n_sr.cols[3], y_lq)):
+        for x in (x_from, x_to):
+            stack(amp, x, y, "met2", vertical=("met1",), lines=("met1", "met2"))
+        hline(amp, "met2", x_from - 0.145, x_to + 0.145, y, WIRE)
 
     # take Q down to the bottom edge
     vline(amp, "met1", x_q, p_buf.col_top[0] - 0.01, n_buf.col_bottom[0] + 0.01, LINE)
@@ -243,18 +244,19 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     stack(amp, x_q, y_q_via, "met2", vertical=("met1", "met2"), lines=("met1", "met2"))
     vline(amp, "met2", x_q, 0.0, y_q_via + 0.145, WIRE)
 
-    # SET and RESET inputs above the NMOS strip, then the shared ground rail
+    # SET and RESET inputs above the NMOS strip, either side of the middle ground column,
+    # then the shared ground rail
     y_set = snap(n_sr.top + 0.28)
-    x_set = snap(n_sr.cols[0] + LINE / 2 + 0.18 + LINE / 2)
-    x_reset = snap(n_sr.cols[4] - LINE / 2 - 0.18 - LINE / 2)
+    x_set = snap(n_sr.cols[2] - 0.45)
+    x_reset = snap(n_sr.cols[2] + 0.45)
     y_set_via = snap(y_set + 0.10)
-    for index, x in ((0, x_set), (3, x_reset)):
+    for index, x in ((1, x_set), (2, x_reset)):
         gate(amp, n_sr, index, y_set)
         amp.centred_box("poly", x, y_set, 0.30, 0.30)
         hline(amp, "poly", n_sr.gates[index], x, y_set, 0.30)
         amp.centred_box("contact", x, y_set, 0.16, 0.16)
         # widened away from the ground column for M1.d
-        widen = 0.05 if index == 0 else -0.05
+        widen = -0.05 if index == 1 else 0.05
         amp.box("met1", x - LINE / 2 + min(widen, 0), y_set - 0.15, x + LINE / 2 + max(widen, 0), y_set_via + 0.145)
         stack(amp, x, y_set_via, "met2", vertical=("met1", "met2"), lines=("met1",))
     y_rail12 = snap(y_set_via + 0.145 + 0.18 + RAIL / 2)
@@ -263,7 +265,7 @@ def draw_sense(layout, width=WIDTH, x_rbl=X_RBL):
     for index in (0, 2, 4):
         column(amp, n_sr, index, y_rail12)
     column(amp, n_buf, 1, y_rail12)
-    amp.place(tap(layout, "amp_ptap_1", "ptap", 0.6), snap(x_set - 0.75), y_rail12)
+    amp.place(tap(layout, "amp_ptap_1", "ptap", 0.6), snap(n_sr.cols[0] - 0.36), y_rail12)
 
     # Output inverters and the sense enable buffer
     #   SET XSIN VSS XSAEN SAE XSAEN VSS XRIN RESET
