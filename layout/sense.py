@@ -27,7 +27,7 @@ PAD = 0.44                # Metal1 pad under a via, long enough for M1.d
 # The reference node carries a lumped copy of the read bitline's Metal2 wire, folded
 # into lines between ground shields at the spacing the bitline has to its neighbours.
 # It sits above the devices, where only the bitline's spine and the edge tracks run.
-DUMMY_LINE = 51.3         # um of Metal2 on REF
+DUMMY_LINE = 50.6         # um of Metal2 on REF
 SHIELD_GAP = 0.35         # edge to edge, dummy line to shield
 RBL_CLEAR = 0.75          # edge to edge, the bitline to the nearest shield
 PAIR_GAP = 0.21           # Activ between the input pair's two strips
