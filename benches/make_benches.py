@@ -326,7 +326,7 @@ COLUMN_LOAD = {
     "bitline_input": ("XIN1", "nmos", 2.0, 0.45, 1),
     "precharge": ("XPCH", "pmos", 0.5, 0.13, 1),
     "reference_switch": ("XREFSW", "pmos", 0.5, 0.13, 1),
-    "dummy_drains": ("XREFD", "nmos", 2.4, 0.13, 1),
+    "dummy_drains": ("XREFD", "nmos", 2.52, 0.13, 1),
     "reference_input": ("XIN2", "nmos", 2.0, 0.45, 1),
 }
 
@@ -336,19 +336,19 @@ COLUMN_LOAD = {
 # the pair's drains, RBL, REF, VREF) stays a coupling, the rest goes to VSS.
 COLUMN_WIRE_FF = {
     "RWL": 1.21,
-    "WWL": 1.48,
+    "WWL": 1.50,
     ("SAEN", "VSS"): 1.33,
-    ("SAE", "VSS"): 3.72,
+    ("SAE", "VSS"): 3.66,
     ("SAE", "T1"): 0.14,
-    ("SAE", "TAIL"): 0.06,
+    ("SAE", "TAIL"): 0.09,
     ("SAE", "X"): 0.11,
-    ("PCH_N", "VSS"): 0.63,
+    ("PCH_N", "VSS"): 0.65,
     ("PCH_N", "VREF"): 0.35,
     ("PCH_N", "RBL"): 0.12,
-    ("PCH_N", "REF"): 0.32,
-    ("VREF", "VSS"): 0.63,
-    ("RBL", "VSS"): 16.84,
-    ("REF", "VSS"): 16.62,
+    ("PCH_N", "REF"): 0.17,
+    ("VREF", "VSS"): 0.76,
+    ("RBL", "VSS"): 18.31,
+    ("REF", "VSS"): 17.61,
 }
 
 CONTACTED_UM = 0.29
