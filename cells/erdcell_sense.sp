@@ -35,11 +35,11 @@ XRIP RESET OUT2 VDD VDD sg13_lv_pmos w=0.6u l=0.2u ad=0.174p as=0.174p pd=1.78u 
 * SR latch holds the result while the amplifier resets
 XLN1 LQB SET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ NOR2 latch, small: it only holds what the output inverters set
 XLN2 LQB LQ VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
-XLP1 LP1 SET VDD VDD sg13_lv_pmos w=1.6u l=0.2u ad=0.232p as=0.464p pd=1.89u ps=3.78u $ wide series pair, LQB's rise sets the fall of Q; L=0.2 leaks a quarter of minimum L at 125 C
+XLP1 LP1 SET VDD VDD sg13_lv_pmos w=1.6u l=0.2u ad=0.232p as=0.232p pd=1.89u ps=1.89u $ wide series pair, LQB's rise sets the fall of Q; L=0.2 leaks a quarter of minimum L at 125 C
 XLP2 LQB LQ LP1 VDD sg13_lv_pmos w=1.6u l=0.2u ad=0.464p as=0.232p pd=3.78u ps=1.89u $ SET's device at VDD keeps its channel whatever Q holds, so OUT1's load does not follow the previous read (3 mV)
 XMN1 LQ RESET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ mirror of the LQB side
 XMN2 LQ LQB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
-XMP1 MP1 RESET VDD VDD sg13_lv_pmos w=1.6u l=0.2u ad=0.232p as=0.464p pd=1.89u ps=3.78u
+XMP1 MP1 RESET VDD VDD sg13_lv_pmos w=1.6u l=0.2u ad=0.232p as=0.232p pd=1.89u ps=1.89u $ shares its VDD column with XLP1
 XMP2 LQ LQB MP1 VDD sg13_lv_pmos w=1.6u l=0.2u ad=0.464p as=0.232p pd=3.78u ps=1.89u
 
 * output buffer for 10 fF
