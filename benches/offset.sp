@@ -70,6 +70,11 @@ XTIM clk read vss wl_en wr_en pch_n saen hold vdd vss erdcell_timer
 * KLU takes the same steps as Sparse in less time
 .option klu
 
+* Give every node a 1 TOhm path to ground. Near the flip point at ff, 1.32 V
+* one mismatch sample stopped on "timestep too small" at a bitcell's floating
+* read-stack node; the shunt draws about a picoampere.
+.option rshunt=1e12
+
 .csparam supply = {vdd}
 
 .control

@@ -471,3 +471,47 @@ bench had no figure and the fault was not caught. The model's amplifier deck
 has no guesses again: it runs six transients a corner, so they saved little.
 The patched copy's model bench at ss_cold then read 8 bits wrong, as before.
 The offset deck keeps its guesses and says that they name the timer's nodes.
+
+Systematic offset of the drawn amplifier
+----------------------------------------
+
+The first drawn amplifier decided about 30 mV off balance with no mismatch
+(offset bench, extracted column: +29.9 mV at tt, +28.2 mV at ss, 1.0 V,
+125 C and +35.5 mV at ff, 1.32 V, 125 C), and its schematic about -11 mV the
+other way. Five causes were found, each by moving one shape or device and
+running the offset bench again.
+
+- The input pair was one ABBA strip, so X1's drains sat at the strip's ends and
+  X2's in its middle, with different Metal1 and junction. This gave about
+  12 mV. The pair is now two strips whose ends drain alike.
+- Magic reports a device whose source and drain are one net with the net's
+  whole Metal1 as its junction. The reference dummy, with source and drain on
+  REF, thereby carried REF's Metal1 as extra drain area, about +9 mV. Its
+  drains are now joined on Metal2 over their contacts, and the Metal1 stays
+  small.
+- REF rose to the dummy line on a Metal4 riser, and TAIL ran over RBL's gate
+  poly. Both added coupling that the other input lacked. REF no longer uses
+  Metal4, and TAIL leaves the pair on Metal2 away from RBL's gate.
+- RBL crossed the dummy block on Metal2 and took 2.8 fF more than REF. It now
+  crosses on Metal4, and the dummy line's length (50.6 um) sets REF's total
+  within 4% of RBL's.
+- On the schematic, the reference dummy was as wide as the sixteen read ports
+  (2.4 um) but lacked the STI edge of their sixteen separate drains (0.18 fF,
+  about 10 mV). It is now 2.52 um wide. The SR latch's SET and RESET devices
+  sat between VDD's device and the output, so the amplifier's outputs saw a
+  load that followed the previous read (about 3 mV). They now sit at VDD.
+
+The offset bench with no mismatch now gives -0.2 mV at tt, +0.3 mV at ss,
+1.0 V, 125 C and +1.2 mV at ff, 1.32 V, 125 C on the extracted column, the
+same after a stored 0 and a stored 1, and +0.7, -0.8 and +0.4 mV on the
+schematic.
+
+Abutted columns' ground stubs
+-----------------------------
+
+``make abutted`` failed DRC on the column drawn at ebdb49c. The Metal2 stubs
+that take each column's ground track down to the VSS strap were 0.26 um wide,
+wider than the 0.20 um track, and came within the Metal2 spacing (M2.b) of
+the next column's VDDA track. The stubs are now 0.20 um, as wide as the track.
+The README of that commit said that the abutted check passed, which was not
+true.
