@@ -9,7 +9,7 @@ VBUF vbuf 0 {vdd}
 Vbit bit 0 {neighbour_bit}
 
 * reference from its own source through 1 kOhm
-VVREF vrefsrc 0 {0.8*vdd}
+VVREF vrefsrc 0 {0.83*vdd}
 RVREF vrefsrc vref 1k
 
 * read word 0 on one rising edge
@@ -122,10 +122,10 @@ CQ2 q2 0 10f
 .ic v(xcols.xc2_xb15_q)={(1-neighbour_bit)*vdd} v(xcols.xc2_xb15_qb)={neighbour_bit*vdd}
 
 * precharged bitlines and reference nodes
-.ic v(xcols.xc0_rbl)={vdd} v(xcols.xc0_xsa_ref)={0.8*vdd}
-.ic v(xcols.xc1_rbl)={vdd} v(xcols.xc1_xsa_ref)={0.8*vdd}
-.ic v(xcols.xc2_rbl)={vdd} v(xcols.xc2_xsa_ref)={0.8*vdd}
-.ic v(xsenseload.ref)={0.8*vdd} v(xsenseload.rbl)={vdd}
+.ic v(xcols.xc0_rbl)={vdd} v(xcols.xc0_xsa_ref)={0.83*vdd}
+.ic v(xcols.xc1_rbl)={vdd} v(xcols.xc1_xsa_ref)={0.83*vdd}
+.ic v(xcols.xc2_rbl)={vdd} v(xcols.xc2_xsa_ref)={0.83*vdd}
+.ic v(xsenseload.ref)={0.83*vdd} v(xsenseload.rbl)={vdd}
 
 .control
 save v(vdd) v(bit) v(xcols.xc1_sae) v(xcols.xc1_rbl) v(xcols.xc1_xsa_ref) v(xcols.xc1_xsa_out1) v(xcols.xc1_xsa_out2)

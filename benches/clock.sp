@@ -6,7 +6,7 @@ VVDDA vdda 0 {vdd}
 VBUF vbuf 0 {vdd}
 
 * reference from its own source through 1 kOhm
-VVREF vrefsrc 0 {0.8*vdd}
+VVREF vrefsrc 0 {0.83*vdd}
 RVREF vrefsrc vref 1k
 
 * CLK high and low time at the source (ns), between 50% crossings

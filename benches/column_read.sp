@@ -5,7 +5,7 @@ VVDDA vdda 0 {vdd}
 VBUF vbuf 0 {vdd}
 
 * reference from its own source through 1 kOhm
-VVREF vrefsrc 0 {0.8*vdd}
+VVREF vrefsrc 0 {0.83*vdd}
 RVREF vrefsrc vref 1k
 
 * write 0 into every word, then 1 into word 1

@@ -6,13 +6,13 @@ VBUF vbuf 0 {vdd}
 * supplies and reference of the macro holding all zeros
 VVDDzeros vddzeros 0 {vdd}
 VVDDAzeros vddazeros 0 {vdd}
-VVREFzeros vrefsrczeros 0 {0.8*vdd}
+VVREFzeros vrefsrczeros 0 {0.83*vdd}
 RVREFzeros vrefsrczeros vrefzeros 1k
 
 * supplies and reference of the macro holding the checkerboard
 VVDDboard vddboard 0 {vdd}
 VVDDAboard vddaboard 0 {vdd}
-VVREFboard vrefsrcboard 0 {0.8*vdd}
+VVREFboard vrefsrcboard 0 {0.83*vdd}
 RVREFboard vrefsrcboard vrefboard 1k
 
 * clock running, no access enabled

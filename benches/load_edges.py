@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+from make_benches import VREF_FRACTION
+
 HERE = Path(__file__).resolve().parent
 COLUMNS = 16
 WORDS = 16
@@ -49,7 +51,7 @@ def whole_core(deck):
         for word in range(WORDS):
             high, low = ("q", "qb") if stored(column, word) else ("qb", "q")
             states.append(f".ic v(xcol{column}.xb{word}.{high})={{vdd}} v(xcol{column}.xb{word}.{low})=0")
-        states.append(f".ic v(xcol{column}.rbl)={{vdd}} v(xcol{column}.xsa.ref)={{0.8*vdd}}")
+        states.append(f".ic v(xcol{column}.rbl)={{vdd}} v(xcol{column}.xsa.ref)={{{VREF_FRACTION}*vdd}}")
     body += ["", "Xvrefc vref 0 cap_cmim w=10u l=10u", "", ""]
     deck = deck[:start] + "\n".join(body) + deck[end:]
     start = deck.index("* stored data")

@@ -28,7 +28,7 @@ module logic_bench;
 
   erdcell_model #(.WORDS(WORDS)) macro (
     .CLK(clk), .RST_N(rst_n), .CE(ce), .WE(we), .A(a), .D(d), .Q(q),
-    .VREF(0.8 * VDD), .VDD(VDD), .VDDA(VDD), .VSS(0.0)
+    .VREF(0.83 * VDD), .VDD(VDD), .VDDA(VDD), .VSS(0.0)
   );
 
   // Operation on the pins, executed at the next edge

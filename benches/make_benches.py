@@ -17,7 +17,9 @@ HERE = Path(__file__).resolve().parent
 WORDS = seq.WORDS
 BITS = seq.BITS
 EDGE_NS = 0.1
-VREF_FRACTION = 0.8
+# VREF as a fraction of VDD. It balances the stored 1's signal, about
+# (1 - fraction) VDD, against the weakest stored 0 at ss, 1.0 V, -40 C.
+VREF_FRACTION = 0.83
 READ_COLUMNS = 2
 
 # Let the pattern's step grow to 0.3 ns between edges. That saves a twelfth

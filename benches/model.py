@@ -206,7 +206,7 @@ def model_reads(folder, params_path, cycles, vdd, words=seq.WORDS):
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+vdd={vdd}", f"+erdcell_parameters={params_path}",
+    result = subprocess.run(["vvp", "-n", str(binary), f"+vdd={vdd}", f"+vref={decks.VREF_FRACTION * vdd}", f"+erdcell_parameters={params_path}",
                              f"+cycles={cycle_file}"], capture_output=True, text=True, cwd=run)
     (run / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "done" not in result.stdout:

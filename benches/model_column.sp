@@ -6,7 +6,7 @@ VVDDA vdda 0 {vdd}
 VBUF vbuf 0 {vdd}
 
 * reference from its own source through 1 kOhm
-VVREF vrefsrc 0 {0.8*vdd}
+VVREF vrefsrc 0 {0.83*vdd}
 RVREF vrefsrc vref 1k
 
 * read word 0 on one rising edge
@@ -99,9 +99,9 @@ CQ1 q1 0 10f
 .ic v(xcol1.xb15.q)={vdd} v(xcol1.xb15.qb)=0
 
 * precharged bitlines and reference nodes
-.ic v(xcol0.rbl)={vdd} v(xcol0.xsa.ref)={0.8*vdd}
-.ic v(xcol1.rbl)={vdd} v(xcol1.xsa.ref)={0.8*vdd}
-.ic v(xsenseload.ref)={0.8*vdd} v(xsenseload.rbl)={vdd}
+.ic v(xcol0.rbl)={vdd} v(xcol0.xsa.ref)={0.83*vdd}
+.ic v(xcol1.rbl)={vdd} v(xcol1.xsa.ref)={0.83*vdd}
+.ic v(xsenseload.ref)={0.83*vdd} v(xsenseload.rbl)={vdd}
 
 * input delay cell into a control latch
 VainSRC ain_src 0 pwl(0 0 1.000n 0 1.100n {vdd} 2.500n {vdd} 2.600n 0)

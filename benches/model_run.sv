@@ -63,7 +63,7 @@ module model_run #(
     int    data;
 
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "model_run: no +vdd=");
-    vref = 0.8 * vdd;
+    if (!$value$plusargs("vref=%f", vref)) $fatal(1, "model_run: no +vref=");
     if (!$value$plusargs("cycles=%s", path)) $fatal(1, "model_run: no +cycles=");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model_run: can't open %s", path);

@@ -22,7 +22,7 @@ module reset_test;
 
   erdcell_model #(.WORDS(WORDS)) macro (
     .CLK(clk), .RST_N(rst_n), .CE(ce), .WE(we), .A(a), .D(d), .Q(q),
-    .VREF(0.8 * VDD), .VDD(VDD), .VDDA(VDD), .VSS(0.0)
+    .VREF(0.83 * VDD), .VDD(VDD), .VDDA(VDD), .VSS(0.0)
   );
 
   int seed = 1;

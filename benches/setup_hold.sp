@@ -5,7 +5,7 @@ VVDDA vdda 0 {vdd}
 VBUF vbuf 0 {vdd}
 
 * reference from its own source through 1 kOhm
-VVREF vrefsrc 0 {0.8*vdd}
+VVREF vrefsrc 0 {0.83*vdd}
 RVREF vrefsrc vref 1k
 
 * input under test (kind 0 CE in a read, 1 WE, 2 A0, 3 D0, 4 RST_N, 5 CE in a write),
@@ -108,8 +108,8 @@ CQ0 q0 0 10f
 .ic v(xcol0.xb15.qb)={vdd} v(xcol0.xb15.q)=0
 
 * precharged bitlines and reference nodes
-.ic v(xcol0.rbl)={vdd} v(xcol0.xsa.ref)={0.8*vdd}
-.ic v(xsenseload.ref)={0.8*vdd} v(xsenseload.rbl)={vdd}
+.ic v(xcol0.rbl)={vdd} v(xcol0.xsa.ref)={0.83*vdd}
+.ic v(xsenseload.ref)={0.83*vdd} v(xsenseload.rbl)={vdd}
 
 .control
 save v(vdd) v(clk) v(ce) v(we) v(a0) v(d0) v(rst_n) v(hold) v(addr0) v(read) v(write)
