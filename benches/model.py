@@ -22,9 +22,10 @@ ROOT = HERE.parent
 SOURCES = [ROOT / "rtl" / "erdcell_model.sv", ROOT / "rtl" / "erdcell_ctrl.sv", HERE / "model_run.sv"]
 
 # Worst offset of the amplifier with mismatch, from the offset rows' 30
-# samples at ff_hot, sf_hot and ss (34.4 mV at most, schematic amplifier in the
-# extracted column). The model bench has no mismatch samples of its own.
-OFFSET_MV = 35.0
+# samples at ff_hot, sf_hot and ss on the centred amplifier (31.7 mV at most,
+# at ff, 1.32 V, 125 C, column extracted). The model bench has no mismatch
+# samples of its own.
+OFFSET_MV = 32.0
 
 # The macro starts from 0 V on every node but the states set by .ic, and at
 # ss_cold it needs the first 6 ns to settle: an edge at 4 ns read 0.13 ns slower.

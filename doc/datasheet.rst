@@ -81,7 +81,7 @@ Ports
        it unchanged. Each bit drives 10 fF.
    * - VREF
      - analog in
-     - Sense reference, 0.8 x VDD.
+     - Sense reference, 0.83 x VDD.
    * - VDD
      - supply
      - Periphery and amplifiers.
@@ -108,7 +108,7 @@ Operating conditions
      - 1.0 to 1.32 V
      - 1.2 V typical; 0.9 V read and wrote correctly at tt
    * - VREF
-     - 0.8 x VDD
+     - 0.83 x VDD
      - the only value simulated
    * - VREF source
      - 1 kOhm or less
@@ -520,25 +520,136 @@ The drawn column
 
 The column holds the sixteen cells and, below them, the RBL precharge, the
 reference node, the SAE buffer and the sense amplifier with its output stage,
-all within the bitcell's width. It is 5.525 um wide and 96.08 um tall
-(530.92 um2), so sixteen abutted columns span 88.4 um, 33.2 um2 a bit. The
-bitcell is 5.525 um by 3.54 um (19.56 um2) and the amplifier slice 38.66 um
+all within the bitcell's width. It is 5.525 um wide and 100.69 um tall
+(556.4 um2), so sixteen abutted columns span 88.4 um, 34.8 um2 a bit. The
+bitcell is 5.525 um by 3.54 um (19.56 um2) and the amplifier slice 43.27 um
 tall. RBL, WBL and WBLB run on Metal2, VSS and VDDA on Metal2 at the column
 edges and VDD on Metal4 over the array, and the row lines cross on Metal3 from
 edge to edge. The kit's DRC and LVS (Magic and netgen) pass on it, and its
 capacitance-only extraction is what every macro-level run simulates.
 
-The extraction holds 142.6 fF of wire. X1, X2, OUT1 and OUT2 carry 2.0, 1.8,
-2.7 and 2.7 fF, and the local SAE 4.0 fF. The reference node's dummy line
-brings REF to 16.94 fF against RBL's 16.96 fF, so the kickback at SAE stays
-common mode at every metal corner.
+The amplifier's two input half-circuits are drawn as mirror images. The input
+pair is two strips about the column's centre, so X1 and X2 drain from equal
+strip ends, and the reference node's dummy drains (2.52 um, source and drain
+on REF) are joined on Metal2 so that REF keeps little Metal1. RBL crosses the
+dummy block on Metal4, and a 50.6 um dummy line folded between VSS shields
+above the devices brings REF to 17.78 fF against RBL's 18.43 fF. The
+extraction holds 145.6 fF of wire. X1, X2, OUT1 and OUT2 carry 2.24, 2.03,
+2.69 and 2.66 fF, and the local SAE 4.01 fF.
+
+The table gives what the extraction couples to RBL and to REF, before the
+input half-circuits were drawn as mirror images (the column of aca3f86) and
+now. The rest of each node's capacitance is to VSS, VDD, VDDA and the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Net
+     - RBL before
+     - REF before
+     - RBL now
+     - REF now
+   * - PCH_N
+     - 0.120 fF
+     - 0.318 fF
+     - 0.119 fF
+     - 0.168 fF
+   * - SAE
+     - 0.088 fF
+     - 0.177 fF
+     - 0.073 fF
+     - 0.081 fF
+   * - SAEN
+     - 0
+     - 0.040 fF
+     - 0
+     - 0
+   * - X1
+     - 0.078 fF
+     - 0.164 fF
+     - 0.073 fF
+     - 0.181 fF
+   * - X2
+     - 0.005 fF
+     - 0.099 fF
+     - 0.014 fF
+     - 0.109 fF
+   * - TAIL
+     - 0.188 fF
+     - 0.101 fF
+     - 0.165 fF
+     - 0.147 fF
+   * - T1
+     - 0.014 fF
+     - 0.012 fF
+     - 0.016 fF
+     - 0.015 fF
+   * - OUT1
+     - 0.004 fF
+     - 0.046 fF
+     - 0.002 fF
+     - 0.002 fF
+   * - OUT2
+     - 0.001 fF
+     - 0.031 fF
+     - 0
+     - 0.006 fF
+   * - VREF
+     - 0.037 fF
+     - 0.044 fF
+     - 0.046 fF
+     - 0.210 fF
+   * - Total
+     - 16.96 fF
+     - 16.94 fF
+     - 18.43 fF
+     - 17.78 fF
+
+REF still couples more than RBL to X1, X2 and PCH_N, because its switch and
+dummy sit beside the pair on one side only. The dummy line's length was set
+so that the offset bench with no mismatch flips within 2 mV of balance at tt,
+at ss, 1.0 V, 125 C and at ff, 1.32 V, 125 C, which leaves REF 3.5% below
+RBL. The design failures give the five asymmetries that the first drawn
+amplifier had, and their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Offset, no mismatch
+     - tt
+     - ss, 1.0 V, 125 C
+     - ff, 1.32 V, 125 C
+   * - Extracted column, before (aca3f86)
+     - +29.9 mV
+     - +28.2 mV
+     - +35.5 mV
+   * - Schematic, before
+     - -11.7 mV
+     - -10.6 mV
+     - -12.0 mV
+   * - Extracted column, now (29c081f)
+     - -0.2 mV
+     - +0.3 mV
+     - +1.2 mV
+   * - Schematic, now (29c081f)
+     - +0.7 mV
+     - -0.8 mV
+     - +0.4 mV
+
+Each figure is the offset bench's worse flip point after a stored 0 and after
+a stored 1, with VREF searched to 1 mV, so each carries about 0.5 mV of
+resolution. Now both flip points agree within that resolution.
 
 VSS, VDDA and VDD reach the column's top and bottom edges but cross no column
 edge, and abutted amplifiers share their n-wells, so the macro's top level
 must strap VDD and VSS across the columns and tie VDDA to VDD. Three abutted
-columns with such straps (``make abutted``) passed DRC and LVS, and a stored 1
-read 206.99 mV between two neighbours reading 0 against 207.31 mV between two
-reading 1 (ss, 1.0 V, 125 C, extracted, no mismatch).
+columns with such straps (``make abutted`` on the column of 29c081f) passed
+DRC and LVS, the middle RBL coupled 0.020 fF to each neighbour's RBL, and a
+stored 1 read 207.45 mV between two neighbours reading 0 against 208.46 mV
+between two reading 1 (ss, 1.0 V, 125 C, extracted, no mismatch, VREF then at
+0.8 VDD).
 
 The model and the 64-word prediction
 ------------------------------------
@@ -549,8 +660,8 @@ times each read from the clock edge: SAE at the timer's delay, the RBL fall of
 a stored 0 from the read current and the RBL capacitance, the leakage of the
 other cells of the column, the coupling of the row-line edges, the kickback
 residue, the StrongArm's decision time t0 + tau ln(VDD / 2 / dV) and the output
-stage. A bit whose signal at SAE is below the amplifier's worst offset (35 mV,
-from the offset rows' mismatch samples) reads wrong.
+stage. A bit whose signal at SAE is below the amplifier's worst offset (32 mV,
+from the offset rows' mismatch samples on the centred amplifier) reads wrong.
 
 The model bench (``benches/model.py``) takes the model's parameters at each
 corner from the timer, decoder and two drawn columns with the other columns'
@@ -704,7 +815,7 @@ These were not run or not met:
   redrawn, as above.
 - Transient noise was not simulated. ngspice's devices are silent in a
   transient, and the read signal's margin over the offset is the only guard.
-- The macro's benches run at a 10 ns clock with 5 ns high, at VREF = 0.8 x VDD
+- The macro's benches run at a 10 ns clock with 5 ns high, at VREF = 0.83 x VDD
   and with 10 fF on each Q only. The clock limits come from one short
   sequence at two corners.
 - The current that VREF supplies during reads was not measured.

@@ -44,7 +44,7 @@ module erdcell_model #(
   real tau_ns        = 0.08;   // amplifier regeneration time constant
   real t_rise_ns     = 0.25;   // amplifier split to Q within 10% of VDD, rising
   real t_fall_ns     = 0.25;   // the same, falling
-  real offset_mv     = 35.0;   // worst amplifier offset with mismatch
+  real offset_mv     = 32.0;   // worst amplifier offset with mismatch
 
   // Figures of the last read, for benches
   real read_access_ns;

@@ -24,7 +24,7 @@ ADDR|            +---------------v--------------+                               
  | RWL, WWL  |   +---------------v--------------------------------------------+         |
  | drivers   |-->| erdcell_column x16 (drawn, simulated extracted)            |<--------+
  +-----------+   |   erdcell_bitcell x16 on RBL, WBL, WBLB (array supply VDDA)|
-  RWL[15:0]      |   RBL precharge PMOS, SAE buffer from SAEN                 |<-- VREF (0.8 x VDD)
+  RWL[15:0]      |   RBL precharge PMOS, SAE buffer from SAEN                 |<-- VREF (0.83 x VDD)
   WWL[15:0]      |   erdcell_sense: reference node, StrongArm, SR latch, Q    |--> Q (10 fF)
                  +------------------------------------------------------------+
 ```
@@ -188,16 +188,16 @@ capacitance-only extraction).
 
 | Item | Value |
 |---|---|
-| Column | 5.525 um by 96.08 um, 530.92 um2 |
-| Sixteen columns | 88.4 um wide, 33.2 um2 a bit |
+| Column | 5.525 um by 100.69 um, 556.4 um2 |
+| Sixteen columns | 88.4 um wide, 34.8 um2 a bit |
 | Bitcell | 5.525 um by 3.54 um (19.56 um2), every other word mirrored so that pairs share wells, ties and rails |
-| Amplifier slice | 38.66 um tall: the reference dummy block, then the SR latch and Q driver, the output inverters with the SAE buffer, the latch, the input pair, the tail, the reference drains and the precharge and reference switch |
-| Extracted wire | 142.58 fF in all; X1 2.04, X2 1.78, OUT1 2.72, OUT2 2.68, SAE 4.03 fF |
-| RBL and REF | 16.96 and 16.94 fF of extracted capacitance (REF 0.1% below RBL) |
-| Tracks | RBL, WBL and WBLB on Metal2, VSS and VDDA on Metal2 at the column edges, VDD on Metal4 over the array |
+| Amplifier slice | 43.27 um tall: the SR latch and Q driver, the output inverters with the SAE buffer, the latch, the input pair in two strips, the tail, the reference drains, the precharge and reference switch, and above them the reference node's dummy line |
+| Extracted wire | 145.62 fF in all; X1 2.24, X2 2.03, OUT1 2.69, OUT2 2.66, SAE 4.01 fF |
+| RBL and REF | 18.43 and 17.78 fF of extracted capacitance (REF 3.5% below RBL) |
+| Tracks | RBL, WBL and WBLB on Metal2 (RBL on Metal4 across the dummy block), VSS and VDDA on Metal2 at the column edges, VDD on Metal4 over the array |
 | Row lines | RWL0 to RWL15, WWL0 to WWL15, PCH_N, SAEN and VREF on Metal3 from edge to edge, so columns abut |
-| Input pair | ABBA in one strip, X1 on the outer drains |
-| Reference node | zero-Vds dummy drains and a 39.8 um dummy line folded between VSS shields under the amplifier |
+| Input pair | two strips, mirror images about the column's centre, so X1 and X2 drain from equal strip ends |
+| Reference node | zero-Vds dummy drains (2.52 um) joined on Metal2, and a 50.6 um dummy line folded between VSS shields above the amplifier's devices |
 
 `signoff/column.toml` runs the kit's DRC, LVS by Magic and netgen, the
 capacitance-only extraction and the column's own read bench at tt, ss_cold
@@ -214,10 +214,13 @@ column and cross no column edge, and the amplifiers of abutted columns share
 their n-wells. The macro's top level must therefore strap VDD and VSS across
 the columns, and tie VDDA to VDD. `make abutted` places three drawn columns
 side by side with such straps (VDD on Metal3 above the array, VSS on Metal3
-below the amplifiers). DRC and LVS passed, the joint extraction gave the
-middle column's RBL 0.004 fF to each neighbour's RBL, and a stored 1 read
-206.99 mV with both neighbours reading 0 against 207.31 mV with both reading
-1 (ss, 1.0 V, 125 C, extracted, no mismatch, run of 2026-12-26 14:49 UTC).
+below the amplifiers). On the column of 29c081f, DRC and LVS passed, the
+joint extraction gave the middle column's RBL 0.020 fF to each neighbour's
+RBL, and a stored 1 read 207.45 mV with both neighbours reading 0 against
+208.46 mV with both reading 1 (ss, 1.0 V, 125 C, extracted, no mismatch,
+VREF then at 0.8 VDD). The same check failed DRC on the column of ebdb49c,
+whose README said that it passed (design failures, "Abutted columns' ground
+stubs").
 
 The extracted wire is a set of plain capacitors, which the kit's passive
 corners do not scale, so every corner simulates the drawn wire at its
@@ -324,7 +327,7 @@ missing.
 | A[3:0] | in | Word address, set up before the rising edge. |
 | D[15:0] | in | Write data, set up before the rising edge. |
 | Q[15:0] | out | Read data, held until the next read. Each bit drives 10 fF. |
-| VREF | in | Sense reference, 0.8 x VDD through a source impedance. |
+| VREF | in | Sense reference, 0.83 x VDD through a source impedance. |
 | VDD | supply | Periphery, 1.0 to 1.32 V. |
 | VDDA | supply | Array, tied to VDD outside, kept apart so that each current can be measured. |
 | VSS | supply | Ground. |
