@@ -136,12 +136,14 @@ if delay_fall > delay_rise
   let t_indelay_ns = delay_fall * 1e9
 end
 
-* column 1 reads its 0, the slope over the first 100 mV
-let upper = supply - 0.05
-let lower = supply - 0.15
+* column 1 reads its 0, the slope from 30 to 100 mV below the supply
+* Stop the slope 100 mV down, because an SAE that fires early kicks RBL
+* near 150 mV and the slope would then miss the cells' capacitance.
+let upper = supply - 0.03
+let lower = supply - 0.10
 meas tran t_upper when v(xcol1.rbl)=$&upper fall=1 from=t_rwl
 meas tran t_lower when v(xcol1.rbl)=$&lower fall=1 from=t_rwl
-let slope_v_per_ns = 0.1 / ((t_lower - t_upper) * 1e9)
+let slope_v_per_ns = 0.07 / ((t_lower - t_upper) * 1e9)
 
 * read signals at the sense instant
 let diff0 = v(xcol0.rbl) - v(xcol0.xsa.ref)
