@@ -515,3 +515,26 @@ wider than the 0.20 um track, and came within the Metal2 spacing (M2.b) of
 the next column's VDDA track. The stubs are now 0.20 um, as wide as the track.
 The README of that commit said that the abutted check passed, which was not
 true.
+
+Offset search stopped at a floating node
+----------------------------------------
+
+With the centred amplifier, one of the 30 mismatch samples of the offset row
+at ff, 1.32 V, 125 C stopped on "timestep too small" at the floating middle
+node of bitcell 7's read stack, in a transient whose VREF lay within 1 mV of
+the flip point. The row then had no figure. The offset deck now gives every
+node a 1 TOhm shunt to ground (about 1 pA), and the same sample then flipped
+at 20.27 mV, as it also did with a shorter largest time step.
+
+Planted fault missed by the model's bitline slope
+-------------------------------------------------
+
+After the amplifier was centred, the planted fault ``fault_sae_chain`` no
+longer reached its row. The model bench takes RBL's capacitance from the
+stored 0's slope over the first 100 mV below the supply, and the patched
+timer's early SAE kicks RBL near 150 mV, so the slope came out steep and the
+capacitance (20.1 fF) less than the sixteen cells' own 22.6 fF, which the
+bench refuses. The slope is now taken from 30 to 100 mV below the supply.
+The patched copy's transistor read at ss_cold then returned 8 wrong bits, as
+before, and the unpatched model agreed within 3.7 to 4.7% at the five
+corners.
