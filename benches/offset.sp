@@ -27,7 +27,7 @@ XDRIVERS hold wr_en vdd vss erdcell_driverload columns=16
 .nodeset v(xtim.actn)={vdd} v(xtim.act)=0 v(xtim.wrn)={vdd} v(wr_en)=0 v(xtim.pchx)={vdd} v(pch_n)=0
 .nodeset v(xtim.s1)={vdd} v(xtim.s2)=0 v(xtim.s3)={vdd} v(xtim.saed)=0
 .nodeset v(xtim.saeg)={vdd} v(xtim.saex)=0 v(saen)={vdd}
-.nodeset v(xtim.ad1)={vdd} v(xtim.actd)=0 v(xtim.idle)={vdd} v(hold)=0
+.nodeset v(xtim.idle)={vdd} v(hold)=0
 .nodeset v(xcol.sae)=0 v(xcol.xsa.tail)={vdd} v(xcol.xsa.t1)=0
 .nodeset v(xcol.xsa.out1)={vdd} v(xcol.xsa.out2)={vdd} v(xcol.xsa.x1)={vdd} v(xcol.xsa.x2)={vdd}
 .nodeset v(xcol.xsa.set)=0 v(xcol.xsa.reset)=0

@@ -68,29 +68,29 @@ XS4P SAED S3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.174p as=0.174p pd=1.78u ps=
 * sense enable, falls with CLK so a late READ can't fire it
 XF1N SAEG CLKB F1 VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.218p pd=3.58u ps=1.79u
 XF2N F1 SAED F2 VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.218p as=0.218p pd=1.79u ps=1.79u
-XF3N F2 READ VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.435p as=0.87p pd=3.29u ps=6.58u $ wide and, with the narrow XF2P and XF3P, keeps SAE's rise where it was against the wider XF1P and XF5P. Idle leakage is set by XF1N and XF2N above it, both off
-XF1P SAEG CLKB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
-XF2P SAEG SAED VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
-XF3P SAEG READ VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XF3N F2 READ VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.218p as=0.435p pd=1.79u ps=3.58u
+XF1P SAEG CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XF2P SAEG SAED VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XF3P SAEG READ VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * global enable, active low, to one inverter in each column
-* SAE falls about 0.9 ns after CLK at ss, 1.0 V, 125 C, which balances the shortest
-* CLK high and low times. XF1P, XF4N and XF5P pull that edge and are on while idle.
+* SAEN's rise lets SAE fall about 1.2 ns after CLK at ss, 1.0 V, 125 C. A sooner
+* fall only lengthens the shortest CLK high time, because HOLD's fall sets the low time.
 XF4N SAEX SAEG VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XF4P SAEX SAEG VDD VDD sg13_lv_pmos w=2.3u l=0.2u ad=0.667p as=0.667p pd=5.18u ps=5.18u $ off while idle, wide enough to keep SAE's rise where it was
 XF5N SAEN SAEX F5 VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=0.87p pd=12.58u ps=6.29u $ two in series, off while idle
 XF5M F5 SAEX VSS VSS sg13_lv_nmos w=6u l=0.13u ad=0.87p as=1.74p pd=6.29u ps=12.58u
-XF5P SAEN SAEX VDD VDD sg13_lv_pmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u
+XF5P SAEN SAEX VDD VDD sg13_lv_pmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=5.58u ps=5.58u $ short L, the gate load of the former 2u at L 0.2
 
-* latch hold, released after WWL, WR_EN and SAE are low
-XH1N AD1 ACT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XH1P AD1 ACT VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XH2N ACTD AD1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XH2P ACTD AD1 VDD VDD sg13_lv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* latch hold, released once WR_EN and SAE are low
+* IDLE follows ACT itself, two stages ahead of WR_EN's fall: the latches then
+* open while the wordlines still fall, which WL_EN already holds low, and a
+* new D can't reach the bitlines once WR_EN is low. That brings HOLD's fall
+* 90 ps sooner, and it sets the shortest CLK low time.
 XH3N IDLE SAEX VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
-XH4N IDLE ACTD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XH4N IDLE ACT VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XH3P IDLE SAEX HP VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.145p pd=2.58u ps=1.29u
-XH4P HP ACTD VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.29p as=0.58p pd=2.29u ps=4.58u
+XH4P HP ACT VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.29p as=0.58p pd=2.29u ps=4.58u
 XH5N HOLD CK1 H5 VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.29p pd=4.58u ps=2.29u $ CK1 at the top, HOLD rises two gates after CLK
 XH6N H5 IDLE VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.435p as=0.87p pd=3.29u ps=6.58u
 XH5P HOLD CK1 VDD VDD sg13_lv_pmos w=5.5u l=0.2u ad=1.595p as=1.595p pd=11.58u ps=11.58u $ 6 latches and 16 write drivers, the hold time
