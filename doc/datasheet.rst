@@ -127,44 +127,106 @@ Operating conditions
      - about 0.1 ns
      - the benches drive every input through a kit buffer
 
-The clock limits come from ``make clock`` (2026-12-26, 16:05 to 17:29 UTC,
-redrawn column extracted, no mismatch). It writes two words, reads them with
-every Q bit toggling and reads the first again, and bisects one clock time at
-a time to 20 ps, with the other time held at 5 ns, or both equal for the
-period. A trial passes when every read returns every bit after its own SAE.
+The clock limits come from ``make clock`` on the design of 6f4f550
+(2026-12-27, 06:00 to 06:42 UTC, column extracted, no mismatch), at ss,
+1.0 V, 125 C and at ff, 1.32 V, -40 C with the worst and best passives. The
+search sequence writes four words, each with both data values before it is
+read, reads a stored 0
+in every column whose previous read returned 1 just after a write of ones to
+another word, and reads twice after three CE-low cycles, with every Q bit
+toggling in each counted read. It bisects the CLK high time with the low
+time held at 3 ns (2 ns at ff), then the low time the same way, to 40 ps,
+and then the period at the duty cycle of the two limits. A trial passes when
+every counted read returns every bit after its own SAE, before the next
+rising edge.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 33 33
 
-   * - Limit
+   * - Limit, between 50% crossings at the CLK pin
      - ss, 1.0 V, 125 C
      - ff, 1.32 V, -40 C
-   * - CLK high time
-     - 1.28 ns
-     - 0.50 ns
-   * - CLK low time
-     - 2.09 ns
-     - 0.75 ns
-   * - Period, 50% duty cycle
-     - 4.15 ns
-     - 1.44 ns
+   * - CLK high time, found
+     - 1.328 ns
+     - 0.532 ns
+   * - CLK low time, found
+     - 1.703 ns
+     - 0.598 ns
+   * - Period, found
+     - 3.069 ns
+     - 1.131 ns
+   * - CLK high time, with 10% guard band
+     - 1.461 ns
+     - 0.585 ns
+   * - CLK low time, with 10% guard band
+     - 1.873 ns
+     - 0.658 ns
+   * - Period, with 10% guard band
+     - 3.376 ns
+     - 1.244 ns
 
-Each limit is the shortest passing time, between 50% crossings at the CLK
-pin. The next trial, 20 ps shorter, read 8 or 16 bits of the later reads
-wrong. Below the high-time limit a read leaves Q unchanged although SAE still
-rises, because SAE falls with CLK. Below the low-time limit a column that read
-1 in the previous read returns 1 again where the word holds 0. Each limit was
-found with the other half of the clock at 5 ns, or with both halves equal for
-the period, and a clock at two limits at once was not simulated. At ff the
-shortest period is a little shorter than twice the low-time limit, so the low
-time you need depends on the high time. Meet the limits with a margin,
-because mismatch and clock jitter were not simulated.
+Use the guarded figures. The period must also be at least the guarded high
+and low times together, so at ss, 1.0 V, 125 C a 3.38 ns period needs a duty
+cycle of 43 to 45%, a 50% duty cycle needs 3.75 ns or more, and a 5 ns period
+holds from 29 to 62% duty. At ff, 1.32 V, -40 C a 5 ns period holds from 12
+to 87%. The bench's 10 ns clock holds from 15 to 81% at the slow corner.
+
+Below the high-time limit the amplifier has not decided when SAE falls with
+CLK, so Q keeps the previous read. Below the low-time limit the control
+latches, which open when HOLD falls about 1.3 ns after CLK falls at ss,
+125 C, pass the next address too late and the next read returns its 16 bits
+wrong. Below the period limit the slowest read is not valid by the next
+rising edge. A faster SAE fall only raises the high-time limit (design
+failures, "Clock limits not balanced by SAE's fall").
+
+The guarded limits were then checked with another sequence, 32 cycles of
+seeded random writes, reads and CE-low cycles (seed 20261227) with every Q bit
+toggling in each of its 15 counted reads, at the guarded high time, low time
+and period together (``make clock-check`` on 6f4f550, 06:43 to 07:00 UTC).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 14 14 14 14
+
+   * - Corner
+     - Mismatch
+     - High
+     - Low
+     - Period
+     - Bits right
+   * - ss, 1.0 V, 125 C
+     - none
+     - 1.48 ns
+     - 1.89 ns
+     - 3.37 ns
+     - 240 of 240
+   * - ss, 1.0 V, 125 C
+     - 4 samples
+     - 1.48 ns
+     - 1.90 ns
+     - 3.37 ns
+     - 960 of 960
+   * - ss, 1.0 V, -40 C
+     - none
+     - 1.48 ns
+     - 1.89 ns
+     - 3.37 ns
+     - 240 of 240
+   * - ff, 1.32 V, -40 C
+     - none
+     - 0.58 ns
+     - 0.66 ns
+     - 1.24 ns
+     - 240 of 240
+
+Each time is measured at the CLK pin. The check at ss, -40 C uses the limits
+found at ss, 125 C. The mismatch samples vary every device of the macro.
 
 The pattern and every other macro-level bench run a 10 ns period with 5 ns
-high. Keep a margin on these limits, because they come from one corner pair
-without mismatch. The model schedules each Q change from the previous one, so
-a clock shorter than the access time was not modelled.
+high. The model schedules each Q change from the previous one and keeps the
+pattern's 10 ns schedule, so it does not cover a clock shorter than the
+access time, the CLK high and low limits or mismatch.
 
 Operation
 ---------
@@ -181,8 +243,10 @@ pulls the global enable SAEN low at a fixed delay after the edge, and each
 column's own buffer turns it into a sharp SAE for its amplifier. Each amplifier
 compares its RBL with its reference node, and its SR latch drives Q. In a write, each write driver pulls WBL or WBLB
 low while the write wordline is high. When CLK falls, SAE and the wordlines
-fall, the precharge resumes, and HOLD falls once the wordline, write enable
-and SAE are low, which opens the latches for the next cycle.
+fall, the precharge resumes, and HOLD falls once the write enable and SAE
+are low, which opens the latches for the next cycle. The wordlines may still
+be falling then, but the wordline enable already holds them low whatever
+address the latches pass.
 
 The inputs of cycle n may therefore change as soon as the hold time after
 edge n-1 has passed, and must be stable for the setup time before edge n.
@@ -199,7 +263,7 @@ The benches change every input 0.4 ns after the rising edge.
                                         |<- access ->|
 
 Assert and release RST_N only while CLK is low, after HOLD has fallen
-(6.8 ns after the rising edge at the slowest corner) and at least the recovery
+(by 6.8 ns after the rising edge at the slowest corner with a 5 ns high time) and at least the recovery
 time below before the next rising edge. RST_N has no input delay cell, so a
 release just after a rising edge meets the control latches' removal time with
 little room, and a release inside the recovery and removal window raised two
@@ -275,9 +339,8 @@ Access time, read energy and idle current
 The pattern bench writes the checkerboard, then reads each word and writes its
 inverse ascending, and reads the inverse descending, 32 counted reads with
 every Q bit toggling. The figures below come from the ``signoff run --release``
-named in the README (aca3f86, 2026-12-26, 21:43 to 22:19 UTC). Every corner
-read all 512 counted bits
-correctly.
+named in the README (6f4f550, 2026-12-27, 06:02 to 06:48 UTC). Every corner
+read all 512 counted bits correctly.
 
 .. list-table::
    :header-rows: 1
@@ -289,48 +352,49 @@ correctly.
      - Idle current a bit
      - Model access time
    * - tt, 1.2 V, 27 C
-     - 1.69 ns
-     - 2.95 pJ
+     - 1.68 ns
+     - 2.99 pJ
      - 0.070 nA
      - 1.62 ns
    * - tt, 0.9 V, 27 C
-     - 3.29 ns
-     - 1.58 pJ
+     - 3.26 ns
+     - 1.60 pJ
      - not run
      - not run
    * - ss, 1.0 V, -40 C
      - 2.97 ns
-     - 1.89 pJ
+     - 1.93 pJ
      - 0.006 nA
      - 2.85 ns
    * - ss, 1.0 V, 125 C
-     - 3.15 ns
-     - 1.98 pJ
+     - 3.14 ns
+     - 2.01 pJ
      - not run
-     - 3.02 ns
+     - 3.01 ns
    * - sf, 1.0 V, 125 C
-     - 2.65 ns
-     - 2.07 pJ
+     - 2.64 ns
+     - 2.09 pJ
      - 2.04 nA
      - 2.53 ns
    * - fs, 1.0 V, -40 C
-     - 2.35 ns
-     - 1.96 pJ
+     - 2.36 ns
+     - 1.99 pJ
      - 0.018 nA
-     - 2.27 ns
+     - 2.26 ns
    * - ff, 1.32 V, 125 C
-     - 1.44 ns
-     - 4.08 pJ
+     - 1.42 ns
+     - 4.01 pJ
      - 9.70 nA
-     - 1.37 ns
+     - 1.36 ns
 
 The specification's limits are 5 ns for the access time, 5 pJ for the read
 energy at tt and 10 nA a bit of idle current at ff, 125 C. The read energy
 exceeds 5 pJ at ff, 1.32 V, 125 C, where the specification does not judge it.
-The idle current at ff_hot is from the same run and the other corners from
-the leak runs of ``make plots`` (2026-12-26, 15:22 to 15:40 UTC, redrawn
-column). The model's access times are from the model bench runs of
-``make model-runs`` on the redrawn column (15:14 to 15:21 UTC).
+The idle current at ff_hot and the model's access times at the five corners
+are from the same run, and the model at ss, 1.0 V, 125 C from one model bench
+run on the same commit. The idle current at the other corners is from the
+leak runs of ``make plots`` on the column before the amplifier was centred
+(2026-12-26, 15:22 to 15:40 UTC), not run again.
 
 The access time is from CLK crossing half the supply to the last Q bit of the
 slowest read within 10% of its rail, with Q on 10 fF. The read energy is the
@@ -346,12 +410,14 @@ less at every locked corner but ff_hot, where the macro draws 9.70 nA a bit,
 2.24 nA of it in the cells (VDDA). The other corners gave 0.070 nA a bit at tt,
 0.006 at ss_cold, 2.04 at sf_hot and 0.018 at fs_cold (``make plots``, leak
 bench with the column extracted, no mismatch). The plot is the leak bench at
-ff, 1.32 V, from -40 to 125 C.
+ff, 1.32 V, from -40 to 125 C, from the same ``make plots`` on the column
+before the amplifier was centred.
 
 .. image:: access.png
 
 The access time against supply at the typical process, from the model bench at
-nine points (``make plots``, redrawn column). The solid lines are the
+nine points (``make plots`` of 2026-12-26, on the redrawn column before the
+amplifier was centred and VREF moved to 0.83 VDD). The solid lines are the
 transistor read of the whole macro and the dashed ones the model, which agree
 within 4.8% at every point. The access time grows by about 1 ns from 1.32 to
 1.0 V and only by 0.2 to 0.3 ns from -40 to 125 C, because it is set by the
@@ -364,26 +430,24 @@ Each column's SAE buffer drives its own amplifier over a few microns, so SAE
 is an edge rather than a ramp. The readsignal bench, which prints every
 20 ps, gives the 10 to 90% rise of column 0's SAE as 0.242 ns at ss, 1.0 V,
 125 C and 0.195 ns at ss, 1.0 V, -40 C (extracted column, no mismatch, run of
-2026-12-26 15:06 UTC). The pattern bench prints the same rise for its slowest
-read, but its time step at that edge is up to 0.2 ns, so its figures (0.18 to
-0.36 ns over the corners of the release run) are upper bounds. SAE crosses
-mid-rail 0.85 to 1.81 ns after CLK, and reaches VDD long before CLK falls at
-every corner.
+2026-12-26 15:06 UTC, whose SAE path is unchanged since). The pattern bench
+prints the same rise for its slowest read, but its time step at that edge is
+up to 0.2 ns, so its figures (0.19 to 0.34 ns over the corners of the
+release run) are upper bounds. SAE crosses mid-rail 0.85 to 1.87 ns after
+CLK, and reaches VDD long before CLK falls at every corner.
 
-The waveforms of the release run's pattern at ss, 1.0 V, 125 C (column
-extracted, every other block from its schematic) give the order of events (read at the 64th clock edge; the reads beside it differ by less
-than 30 ps): RWL crosses mid-rail 1.01 ns after CLK, column 0's SAE 1.83 ns
-after it, and the sixteen Q outputs 2.86 to 3.01 ns after it.
-SAE falls 1.73 ns after CLK falls in each of the 33 reads there, and RWL
-1.14 ns after it. The stages that make the falling edge are small, because
-only the rising edge is timed: a 0.5 um NMOS pulls down the gates of the
-global driver, and a 2 um PMOS of L 0.2 um lifts SAEN and the sixteen column
-buffers' gates. The CLK low time of the clock limits includes this edge.
+SAE ends when CLK falls. In the release run's pattern it falls 0.48 to
+1.26 ns after CLK falls, 1.20 ns at ss, 1.0 V, 125 C, and RWL crosses
+mid-rail 1.10 ns after CLK falls there (model bench, typical passives). The
+control latches open when HOLD falls, 1.30 ns after CLK falls at ss, 1.0 V,
+125 C (model bench), once WR_EN and SAE are low. A shorter CLK high time leaves the
+amplifier too little time after SAE rises, and a shorter low time opens the
+latches too late for the next address, which the clock limits above give.
 
 VREF
 ----
 
-VREF must be 0.8 x VDD. Each column samples it onto its reference node through
+VREF must be 0.83 x VDD. Each column samples it onto its reference node through
 a switch that closes with the precharge, so VREF only restores the reference
 nodes after each read. While idle, the pin carries 0.3 to 0.5 nA (0.0012 to
 0.0019 nA a bit) at every corner of the leak runs above. The current that VREF supplies during reads was
@@ -391,13 +455,69 @@ not measured. The benches feed VREF from a source through 1 kOhm, and the macro
 decouples it with its own 10 um by 10 um MIM capacitor, so use a source of
 1 kOhm or less.
 
+The fraction sets the balance between the two data values. A stored 1 leaves
+RBL at VDD, so its signal is about (1 - 0.83) VDD and hardly spreads over the
+samples. A stored 0's signal is how far RBL has fallen below the reference by
+SAE, which follows the cell's read current and spreads widely at the slow
+process and -40 C. The readsignal bench gave the signals below, 30 mismatch
+samples at each setting with the column extracted and the centred amplifier,
+at 0.8 VDD (commit 2c2d44a, ``signoff sim``) and at 0.83 VDD (the
+``signoff run --release`` of 6f4f550).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Setting
+     - Stored 1, 0.8 VDD
+     - Stored 0, 0.8 VDD
+     - Stored 1, 0.83 VDD
+     - Stored 0, 0.83 VDD
+   * - ff, 1.0 V, 125 C
+     - 204.0 mV
+     - 481.6 mV
+     - 173.8 mV
+     - 524.4 mV
+   * - ff, 1.32 V, 125 C
+     - 267.8 mV
+     - 724.9 mV
+     - 227.8 mV
+     - 784.5 mV
+   * - sf, 1.0 V, 125 C
+     - 206.3 mV
+     - 347.3 mV
+     - 176.1 mV
+     - 386.1 mV
+   * - ss, 1.0 V, -40 C
+     - 210.8 mV
+     - 183.7 mV
+     - 180.7 mV
+     - 202.8 mV
+   * - ss, 1.0 V, 125 C
+     - 207.9 mV
+     - 308.8 mV
+     - 177.7 mV
+     - 342.5 mV
+
+Each figure is the weakest of the 30 samples. A change to any netlist draws
+other samples, because ngspice draws each device's mismatch in turn, so the
+two columns do not hold the same draws. The stored 0 at ss, 1.0 V, -40 C has
+a median of 237 mV and a sigma of 37 mV at 0.8 VDD, and another draw of 30
+samples there (commit 21ec9e1) reached down to 135.9 mV, while the stored 1
+spreads by 0.3 mV sigma. On the rows' own draw the worst margin
+would peak at a fraction near 0.806, but a weak stored 0 as in the second draw
+would then leave about 122 mV beyond the worst offset. At 0.83 VDD the
+stored 1 at ff, 1.0 V, 125 C and that weakest stored 0 both keep about
+142 to 147 mV beyond the worst offset of their setting. The sense instant was
+left where it was, so the margin won by centring the amplifier stays margin.
+
 Margins with mismatch
 ---------------------
 
 The read and offset rows run 30 mismatch samples at each of their corners and
 supplies, and the hold and write rows 30 samples at each of the five corners
-at 1.0 V, all in the ``signoff run --release`` of aca3f86 (2026-12-26, 21:43
-to 22:19 UTC). The read signal is the RBL less the reference node at the SAE
+at 1.0 V, all in the ``signoff run --release`` of 6f4f550 (2026-12-27, 06:02
+to 06:48 UTC). The read signal is the RBL less the reference node at the SAE
 crossing, for the worse data value with 15 cells leaking against it. The
 offset is the input at which the amplifier's decision flips, searched to 1 mV
 after either previous Q.
@@ -412,39 +532,39 @@ after either previous Q.
      - Where
    * - Read signal, ff, 125 C, 1.0 and 1.32 V
      - 50 mV
-     - 200.7 mV
-     - 1.0 V, sample 27
+     - 173.8 mV
+     - 1.0 V, sample 4
    * - Read signal, sf, 1.0 V, 125 C
      - 50 mV
-     - 203.3 mV
-     - sample 27
+     - 176.1 mV
+     - sample 6
    * - Read signal, ss, 1.0 V, -40 and 125 C
      - 50 mV
-     - 163.6 mV
-     - -40 C, sample 9
+     - 177.7 mV
+     - 125 C, sample 6
    * - Offset, ff, 125 C (stretch)
      - 25 mV
-     - 70.0 mV, missed
-     - 1.32 V, sample 26
+     - 31.7 mV, missed
+     - 1.32 V, sample 3
    * - Offset, sf, 1.0 V, 125 C (stretch)
      - 25 mV
-     - 57.0 mV, missed
-     - sample 26
+     - 23.1 mV
+     - sample 3
    * - Offset, ss, 1.0 V, -40 and 125 C (stretch)
      - 25 mV
-     - 56.5 mV, missed
-     - 125 C, sample 26
+     - 21.6 mV
+     - 125 C, sample 3
    * - Read signal less offset, ff
      - 50 mV
-     - 130.7 mV
+     - 142.2 mV
      -
    * - Read signal less offset, sf
      - 50 mV
-     - 146.3 mV
+     - 153.0 mV
      -
    * - Read signal less offset, ss
      - 50 mV
-     - 107.1 mV
+     - 156.1 mV
      -
    * - Hold static noise margin, 1.0 V
      - 80 mV
@@ -455,10 +575,11 @@ after either previous Q.
      - 260.4 mV
      - ss_cold, sample 10
 
-The offset misses its stretch limit of 25 mV at every corner. The read signal
-covers it with at least 107 mV to spare, which meets the specification's
-50 mV beyond the worst offset. The stored 1, whose signal is VDD less VREF,
-is the smaller signal at every corner but ss, -40 C, where the stored 0 is.
+The offset meets its stretch limit of 25 mV at sf and ss and misses it at ff,
+125 C (26.8 mV at 1.0 V, 31.7 mV at 1.32 V). The read signal covers the worst
+offset with at least 142 mV to spare, against the specification's 50 mV. The
+stored 1, whose signal is VDD less VREF, is the smaller signal at every
+setting of this run.
 
 The offset samples of the same run have the mean and spread below
 (``make mismatch``, signed offset of each sample). The last column is the
@@ -475,36 +596,36 @@ spread and not a row.
      - Weakest signal
      - Signal less mean and 4 sigma
    * - ff, 1.0 V, 125 C
-     - 27.9 mV
-     - 13.4 mV
-     - 200.7 mV
-     - 119.2 mV
+     - 2.1 mV
+     - 12.1 mV
+     - 173.8 mV
+     - 123.3 mV
    * - ff, 1.32 V, 125 C
-     - 36.3 mV
-     - 14.5 mV
-     - 262.8 mV
-     - 168.7 mV
+     - 2.3 mV
+     - 13.4 mV
+     - 227.8 mV
+     - 171.9 mV
    * - sf, 1.0 V, 125 C
-     - 28.7 mV
-     - 12.0 mV
-     - 203.3 mV
-     - 126.5 mV
+     - 1.8 mV
+     - 11.0 mV
+     - 176.1 mV
+     - 130.3 mV
    * - ss, 1.0 V, -40 C
-     - 21.2 mV
-     - 10.5 mV
-     - 163.6 mV
-     - 100.4 mV
+     - 0.6 mV
+     - 9.7 mV
+     - 180.7 mV
+     - 141.1 mV
    * - ss, 1.0 V, 125 C
-     - 28.2 mV
-     - 11.7 mV
-     - 205.1 mV
-     - 130.1 mV
+     - 1.8 mV
+     - 10.6 mV
+     - 177.7 mV
+     - 133.4 mV
 
-The mean, which every sample shares, is most of the offset. The redrawn
-amplifier has two known asymmetries that can set it: REF couples about
-0.1 fF more to SAE than RBL does, and X1 carries 0.26 fF more wire than X2.
-No run has separated their shares yet. The spread of 10.5 to 14.5 mV sigma
-includes the latch devices as well as the input pair.
+The mean offset is within 2.3 mV of zero at every setting, so the spread of
+9.7 to 13.4 mV sigma, from the input pair and the latch devices, is now most
+of the worst offset. Before the amplifier was centred the mean was 21 to
+36 mV (``signoff run --release`` of aca3f86). The plot below shows the
+samples of that earlier run.
 
 .. image:: samples.png
 
@@ -629,14 +750,14 @@ amplifier had, and their fixes.
      - -11.7 mV
      - -10.6 mV
      - -12.0 mV
-   * - Extracted column, now (29c081f)
+   * - Extracted column, now (6f4f550)
      - -0.2 mV
      - +0.3 mV
      - +1.2 mV
-   * - Schematic, now (29c081f)
+   * - Schematic, now (6f4f550)
      - +0.7 mV
      - -0.8 mV
-     - +0.4 mV
+     - +0.3 mV
 
 Each figure is the offset bench's worse flip point after a stored 0 and after
 a stored 1, with VREF searched to 1 mV, so each carries about 0.5 mV of
@@ -798,25 +919,30 @@ bench, and catches the planted layout fault. Its release run ended
 
 These were not run or not met:
 
-- The offset misses its stretch limit of 25 mV, as above.
-- The column's extracted wire is 142.6 fF against its goal of 90 fF, after
-  three attempts. Its area, 530.9 um2, meets its goal of 700 um2.
+- The offset misses its stretch limit of 25 mV at ff, 125 C, as above.
+- The column's extracted wire is 145.6 fF against its goal of 90 fF, after
+  three attempts. Its area, 556.4 um2, meets its goal of 700 um2.
 - The kit's passive corners do not scale the extracted wire, which is plain
   capacitance, so every corner simulates nominal drawn wire. With every
   extracted capacitor 10% larger, the pattern at ss, 1.0 V, 125 C read all 512
-  bits in 3.17 ns (``make wire-corner``).
+  bits in 3.17 ns (``make wire-corner`` on the design of 24f1219, not run
+  again).
 - Only the column is drawn. The decoder, timer, write drivers, input delays
   and control latches are simulated from their schematics with estimated wire
   loads, and the macro has no layout of its own.
-- Mismatch was run on the read path, the amplifier and the bitcell only. The
-  pattern, the access times, the setup and hold times, the clock limits and
-  the model have no mismatch.
+- Mismatch was run on the read path, the amplifier and the bitcell, and on
+  four whole-macro samples of the clock check. The pattern, the access times,
+  the setup and hold times, the clock search and the model have no mismatch.
 - The setup and hold times come from the design before the column was
-  redrawn, as above.
+  redrawn, as above. HOLD now falls sooner after CLK falls, which does not
+  move the edge that closes the latches, and the run was not repeated.
 - Transient noise was not simulated. ngspice's devices are silent in a
   transient, and the read signal's margin over the offset is the only guard.
 - The macro's benches run at a 10 ns clock with 5 ns high, at VREF = 0.83 x VDD
-  and with 10 fF on each Q only. The clock limits come from one short
-  sequence at two corners.
-- The current that VREF supplies during reads was not measured.
+  and with 10 fF on each Q only. The clock limits come from two sequences at
+  three corners.
+- The current that VREF supplies during reads was not measured, and VREF was
+  simulated at 0.8 and 0.83 VDD only.
+- The plots of idle current, access time and offset samples come from runs on
+  the column before the amplifier was centred.
 - The 64-word array exists only in the model.

@@ -302,7 +302,114 @@ covered yet.
        bench prints it for its slowest read, 0.36 ns at ss, 125 C in the
        release run, read on time steps of up to 0.2 ns, so an upper bound
        (design failures, "SAE rise in the pattern bench"). Access at the
-       worst corner fell from 4.57 to 3.15 ns.
+       worst corner fell from 4.57 to 3.15 ns. Correction: the finding's own
+       rise times (2.35 ns at ss, 125 C, 1.20 ns at tt, 0.98 ns at ff_hot)
+       and its 0.89 of VDD at ss, -40 C took CLK's highest point as VDD, but
+       the benches' kit buffer lets CLK overshoot the supply by up to 12% as
+       it turns CLK off. Taken from the supply, the landed column's pattern
+       runs give 0.20 ns at tt, 0.28 ns at ss, -40 C, 0.34 to 0.36 ns at ss,
+       125 C and 0.18 to 0.19 ns at ff, 125 C, and SAE reaches VDD in every
+       read. The finding's cause, one driver ramping the whole SAE line,
+       stands.
+
+Findings of the redrawn column's review and the fourth round
+------------------------------------------------------------
+
+Rows 20, 21 and 25 concern the read path and the clock limits, and row 24
+the balance of the two data values. Rows 22, 23 and 26 concern drawing the
+rest of the macro and its CI cost, which belong to the next step, so their
+runs are left to that work. Figures come from the extracted column unless a
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - 20
+     - The drawn amplifier has a systematic offset of about 30 mV, which
+       most of the worst offset with mismatch (70 mV) is.
+     - high
+     - The input half-circuits drawn as mirror images (the input pair in
+       two strips, the reference dummy's drains joined on Metal2, REF off
+       Metal4, RBL across the dummy block on Metal4), the reference dummy
+       widened to 2.52 um and the SR latch's SET and RESET devices moved to
+       VDD. The design failures give each cause.
+     - Offset bench with no mismatch at 6f4f550: -0.2 mV at tt, +0.3 mV at
+       ss, 1.0 V, 125 C and +1.2 mV at ff, 1.32 V, 125 C extracted (+0.7,
+       -0.8 and +0.3 mV on the schematic), against +29.9, +28.2 and
+       +35.5 mV before. In the ``signoff run --release`` of 6f4f550 the
+       mean offset of the 30 samples is 0.6 to 2.3 mV at every setting of
+       the offset rows, sigma 9.7 to 13.4 mV, and the worst 19.4 to
+       31.7 mV. RBL and REF extract to 18.43 and 17.78 fF. DRC and LVS pass
+       in the same run, and ``make abutted`` at 29c081f.
+   * - 21
+     - The datasheet's clock limits fail another sequence, in the first
+       reads after CE-low cycles.
+     - high
+     - ``make clock`` searches with CE-low cycles and stored-0 reads after a
+       read of 1 and a write of ones to another word, gives each limit with
+       a 10% guard band and no period below the high and low limits
+       together, and checks the guarded limits with another seeded sequence
+       and four mismatch samples.
+     - ``make clock`` on 6f4f550 (search 06:00 to 06:42 UTC, check to 07:00):
+       at ss, 1.0 V, 125 C the high, low and period limits are 1.33, 1.70
+       and 3.07 ns, 1.46, 1.87 and 3.38 ns guarded, and at ff, 1.32 V,
+       -40 C 0.53, 0.60 and 1.13 ns, 0.59, 0.66 and 1.24 ns guarded. The
+       seeded check sequence read 240 of 240 bits at the guarded limits at
+       ss 125 C, ss -40 C and ff -40 C, and 960 of 960 in four mismatch
+       samples at ss 125 C. The guarded period of 3.38 ns meets the plan's
+       4.0 ns target at 43 to 45% duty, and a 50% duty cycle needs 3.75 ns.
+   * - 22
+     - Power straps on Metal4 would short the columns' own Metal4.
+     - medium
+     - For the step that draws the rest of the macro.
+     - Not run yet: it needs the whole macro's layout and LVS.
+   * - 23
+     - The corner block can't hold its cells, the D inputs cross the macro,
+       and the area sum hid the bounding box.
+     - medium
+     - For the step that draws the rest of the macro.
+     - Not run yet: it needs the drawn periphery.
+   * - 24
+     - Moving SAE earlier would take the stored 0 at ss, -40 C under its
+       limit, and centring removes the offset that favoured it.
+     - high
+     - The margin won by centring is kept. The two data values are
+       balanced with VREF's fraction, now 0.83 VDD, and the sense instant
+       is unchanged.
+     - readsignal with 30 samples at every setting of the read rows, at
+       0.8 VDD (2c2d44a) and 0.83 VDD (0a55e43). At ss, -40 C the stored 0's
+       weakest sample rose from 183.7 to 214.2 mV, and the stored 1 at ff,
+       1.0 V, 125 C fell from 204.0 to 173.6 mV. read_signal_slow less
+       sa_offset_slow was 162.2 mV at 0.8 VDD. The datasheet gives both
+       values at every setting.
+   * - 25
+     - A fast SAE fall moves the clock limit from the low time to the high
+       time.
+     - medium
+     - SAE's fall placed so that the high and low limits come out about
+       equal at ss, 1.0 V, 125 C.
+     - SAE falls 1.20 ns after CLK falls at ss, 1.0 V, 125 C (pattern of the
+       release run of 6f4f550). The first attempt, SAE 0.26 ns sooner, raised
+       the high-time limit from 1.33 to 1.48 ns and left the low-time limit
+       at 1.83 ns, because HOLD's fall, not SAE's, sets the low time. HOLD now
+       falls about 0.1 ns sooner, which took the low-time limit to 1.70 ns.
+       The limits still differ by 0.37 ns (design failures, "Clock limits not
+       balanced by SAE's fall"). The leak bench gave 9.70 nA a bit at
+       ff_hot in the release run, against 9.71 before.
+   * - 26
+     - New configurations push CI on two cores past 120 minutes.
+     - high
+     - For the step that draws the rest of the macro: each new configuration
+       and row counts its CPU before it lands.
+     - The pattern bench now prints its time points and Newton iterations,
+       and the README gives them for each pattern run. The counts before and
+       after the periphery is extracted belong to the next step.
 
 Control logic cases
 -------------------

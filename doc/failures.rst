@@ -121,6 +121,11 @@ still over the stretch limit of 25 mV, so the offset rows stay pending with
 the figures of the whole run. Its tail was later widened back to 2 um for
 access time on the drawn column (see below), and the latch devices were kept.
 
+With the drawn amplifier centred (see "Systematic offset of the drawn
+amplifier"), the ``signoff run --release`` of 6f4f550 met the stretch limit at
+sf, 1.0 V, 125 C (23.1 mV) and at ss, 1.0 V, -40 and 125 C (21.6 mV), and
+missed it at ff, 125 C only, with 31.7 mV at 1.32 V (26.8 mV at 1.0 V).
+
 Idle current over the budget
 ----------------------------
 
@@ -502,9 +507,9 @@ running the offset bench again.
   load that followed the previous read (about 3 mV). They now sit at VDD.
 
 The offset bench with no mismatch now gives -0.2 mV at tt, +0.3 mV at ss,
-1.0 V, 125 C and +1.2 mV at ff, 1.32 V, 125 C on the extracted column, the
-same after a stored 0 and a stored 1, and +0.7, -0.8 and +0.4 mV on the
-schematic.
+1.0 V, 125 C and +1.2 mV at ff, 1.32 V, 125 C on the extracted column of
+6f4f550, the same after a stored 0 and a stored 1, and +0.7, -0.8 and
++0.3 mV on the schematic.
 
 Abutted columns' ground stubs
 -----------------------------
@@ -538,3 +543,30 @@ bench refuses. The slope is now taken from 30 to 100 mV below the supply.
 The patched copy's transistor read at ss_cold then returned 8 wrong bits, as
 before, and the unpatched model agreed within 3.7 to 4.7% at the five
 corners.
+
+Clock limits not balanced by SAE's fall
+---------------------------------------
+
+The plan placed SAE's fall so that the shortest CLK high and low times would
+come out about equal, on the view that SAE's reset sets the low time. Below
+the low-time limit every counted read returned its 16 bits wrong with Q
+unmoved. The clock search (``make clock`` at ss, 1.0 V, 125 C, worst
+passives) gave, on the column of 21ec9e1 with SAE falling 1.17 ns after CLK,
+a high-time limit of 1.33 ns and a low-time limit of 1.83 ns.
+
+In a first attempt SAE fell 0.26 ns sooner (0.91 ns after CLK, through a
+wider XF1P and XF5P, with SAE's rise held within 2 ps). The high-time limit
+rose to 1.48 ns and the low-time limit stayed at 1.83 ns, because SAE's
+amplifier needs a share of CLK's high time once SAE falls with CLK. The
+failing trial, simulated again with the timer's nodes saved, showed the
+cause. The cycle before the failing read is a write. HOLD fell 1.51 ns after
+CLK, so the address latches passed the next address only after the next
+rising edge, and the selected wordline rose 0.3 ns late. SAE's sizes went back.
+
+The second attempt opens the latches sooner. IDLE now follows ACT itself
+instead of ACT delayed by two inverters, because WL_EN already holds every
+wordline low and WR_EN keeps a new D off the bitlines. HOLD falls 90 ps
+sooner (1.30 against about 1.41 ns after CLK at ss, 125 C, typical
+passives, model bench), and the low-time limit fell to 1.70 ns, with the
+high-time limit at 1.33 ns (``make clock`` on 6f4f550). The two limits still differ by 0.37 ns. The wordline's own fall (to
+10% of VDD 1.46 ns after CLK) and the control latches then set the low time.

@@ -32,39 +32,39 @@ ADDR|            +---------------v--------------+                               
 ## Results
 
 The tables below come from `signoff run --release` on a clean clone of this
-repository at commit aca3f86 on 2026-12-26 (21:43 to 22:19 UTC, eight
-simulations at once). It ended `SIGNOFF PASS` for `signoff/erdcell.toml`, with
-233.2 CPU minutes (13,858 s user and 136 s system) and 33 minutes of wall
-time. Every figure is the same, to the last digit, as in the release runs of
-24f1219 and 4d320a2 (see Run time).
+repository at commit 6f4f550 on 2026-12-27 (06:02 to 06:48 UTC, four
+simulations at once beside a clock search of four). It ended `SIGNOFF PASS`
+for `signoff/erdcell.toml`, with 155.5 CPU minutes (9239 s user and 94 s
+system) and 45.6 minutes of wall time.
 `signoff run --release signoff/column.toml` on the same clone ended
 `SIGNOFF FAIL`, because the column's wire goal of 90 fF, which stands in
-`signoff/pending` after three attempts, is missed (142.58 fF); its DRC, LVS,
+`signoff/pending` after three attempts, is missed (145.62 fF); its DRC, LVS,
 extraction, read bench and planted fault passed, and its area goal (700 um2)
-was met at 530.92 um2. Every row of the specification passed, and the three
-offset rows, which are stretch rows and gate nothing, missed their stretch
-limit. In every macro-level bench the sixteen columns are the drawn column's
-capacitance-only extraction, and every other block is simulated from its
-schematic. The hold and write benches simulate the bitcell's schematic. The
-logic bench and the reset test run the real-number model with the control RTL
-inside it, and the flow rows come from the routed control logic. Worst is the
-least favourable value over the row's corners and samples, and Where is the
-corner, supply, temperature or mismatch sample that gave it.
+was met at 556.4 um2. Every row of the specification passed. Of the three
+offset rows, which are stretch rows and gate nothing, two now meet their
+stretch limit and the one at ff, 125 C misses it. In every macro-level bench
+the sixteen columns are the drawn column's capacitance-only extraction, and
+every other block is simulated from its schematic. The hold and write benches
+simulate the bitcell's schematic. The logic bench and the reset test run the
+real-number model with the control RTL inside it, and the flow rows come from
+the routed control logic. Worst is the least favourable value over the row's
+corners and samples, and Where is the corner, supply, temperature or mismatch
+sample that gave it.
 
 | Row | What | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
 | function_typical | checkerboard and inverse, bits read back correctly, typical corner | at least 512 bits | 512 bits | tt | met, column extracted |
 | function | checkerboard and inverse, bits read back correctly, every corner | at least 512 bits | 512 bits | every corner | met, column extracted |
 | bit_errors | checkerboard and inverse written and read, drawn column extracted | at most 0 bits | 0 bits | every corner | met, column extracted |
-| access_time | clock edge to valid output driving 10 fF, drawn column extracted | at most 5 ns | 2.9675 ns | ss_cold | met, column extracted |
+| access_time | clock edge to valid output driving 10 fF, drawn column extracted | at most 5 ns | 2.9704 ns | ss_cold | met, column extracted |
 | bit_errors_slow_hot | checkerboard and inverse at the slow process, 1.0 V and 125 C | at most 0 bits | 0 bits | ss_cold temp=125 | met, column extracted |
-| access_time_slow_hot | access time at the slow process, 1.0 V and 125 C | at most 5 ns | 3.1485 ns | ss_cold temp=125 | met, column extracted |
-| read_energy | supply energy of one word read | at most 5 pJ | 2.9485 pJ | tt | met, column extracted |
+| access_time_slow_hot | access time at the slow process, 1.0 V and 125 C | at most 5 ns | 3.1377 ns | ss_cold temp=125 | met, column extracted |
+| read_energy | supply energy of one word read | at most 5 pJ | 2.9879 pJ | tt | met, column extracted |
 | low_supply | checkerboard and inverse at 0.9 V | at least 512 bits | 512 bits | tt vdd=0.9 | met, column extracted (stretch) |
-| leakage | idle supply current of the macro for each bit | at most 10 nA | 9.6963 nA | ff_hot | met, column extracted |
-| model_agreement | real-number model against the transistors, access time | at most 15 % | 4.91 % | ss_cold | met, model against the macro with the column extracted |
-| read_signal | read bitline against reference at the sense instant, worse data value, 15 cells leaking | at least 50 mV | 200.70 mV | ff_hot vdd=1.0 sample 27 | met, column extracted |
-| sa_offset | worst sense amplifier offset | at most 25 mV | 69.959 mV | ff_hot vdd=1.32 sample 26 | missed, column extracted (stretch) |
+| leakage | idle supply current of the macro for each bit | at most 10 nA | 9.6984 nA | ff_hot | met, column extracted |
+| model_agreement | real-number model against the transistors, access time | at most 15 % | 4.68 % | fs_cold | met, model against the macro with the column extracted |
+| read_signal | read bitline against reference at the sense instant, worse data value, 15 cells leaking | at least 50 mV | 173.83 mV | ff_hot vdd=1.0 sample 4 | met, column extracted |
+| sa_offset | worst sense amplifier offset | at most 25 mV | 31.667 mV | ff_hot vdd=1.32 sample 3 | missed, column extracted (stretch) |
 | hold_snm | hold static noise margin at 1.0 V | at least 80 mV | 306.23 mV | ff_hot sample 6 | met, schematic |
 | write_margin | write margin at 1.0 V | at least 100 mV | 260.37 mV | ss_cold sample 10 | met, schematic |
 | logic_bench | self-checking bench of the control logic around the model | at most 0 | 0 | 5000 seeded cycles | met, model |
@@ -73,101 +73,99 @@ corner, supply, temperature or mismatch sample that gave it.
 | flow_hold | worst hold slack of the routed control logic, slow and fast corners, 5% derate | at least 0 ns | 0.1677 ns | slow | met, routed logic |
 | flow_violations | routing violations of the control logic | at most 0 | 0 | | met, routed logic |
 | model_read_slow | the pattern's slowest read, read once by the macro on transistors in the model bench | at most 0 bits | 0 bits | ss_cold | met, column extracted |
-| read_signal_sf_hot | read signal, slow NMOS at 125 C | at least 50 mV | 203.33 mV | sf_hot sample 27 | met, column extracted |
-| read_signal_slow | read signal, slow process at both temperatures | at least 50 mV | 163.60 mV | ss_cold (-40 C) sample 9 | met, column extracted |
-| sa_offset_sf_hot | worst offset, slow NMOS at 125 C | at most 25 mV | 56.989 mV | sf_hot sample 26 | missed, column extracted (stretch) |
-| sa_offset_slow | worst offset, slow process at both temperatures | at most 25 mV | 56.471 mV | ss_cold temp=125 sample 26 | missed, column extracted (stretch) |
+| read_signal_sf_hot | read signal, slow NMOS at 125 C | at least 50 mV | 176.09 mV | sf_hot sample 6 | met, column extracted |
+| read_signal_slow | read signal, slow process at both temperatures | at least 50 mV | 177.72 mV | ss_cold temp=125 sample 6 | met, column extracted |
+| sa_offset_sf_hot | worst offset, slow NMOS at 125 C | at most 25 mV | 23.123 mV | sf_hot sample 3 | met, column extracted (stretch) |
+| sa_offset_slow | worst offset, slow process at both temperatures | at most 25 mV | 21.594 mV | ss_cold temp=125 sample 3 | met, column extracted (stretch) |
 
 The goals of the same run, read signal less worst offset:
 
 | Goal | Limit | Value |
 |---|---|---|
-| read_margin_mv (ff_hot, 1.0 and 1.32 V) | at least 50 mV | 130.74 mV |
-| read_margin_sf_hot_mv | at least 50 mV | 146.34 mV |
-| read_margin_slow_mv (ss, -40 and 125 C) | at least 50 mV | 107.13 mV |
+| read_margin_mv (ff_hot, 1.0 and 1.32 V) | at least 50 mV | 142.16 mV |
+| read_margin_sf_hot_mv | at least 50 mV | 152.97 mV |
+| read_margin_slow_mv (ss, -40 and 125 C) | at least 50 mV | 156.12 mV |
 
-The redrawn column's sharp SAE and its smaller bitline left room to place the
-sense delay later, so the slow margin grew from 60.1 to 107.1 mV while the
-access time at the worst corner fell from 4.57 to 3.15 ns. The worst offset
-grew from 34 to 70 mV. Its mean over the samples is 21 to 36 mV at the five
-settings and its sigma 10.5 to 14.5 mV (`make mismatch`, datasheet), so most
-of it is shared by every sample.
+The drawn amplifier is now centred. The offset bench with no mismatch flips
+within 1.3 mV of balance at tt, ss, 1.0 V, 125 C and ff, 1.32 V, 125 C on the
+extracted column, where it flipped 28 to 36 mV off before, and the mean
+offset of the mismatch samples is 0.6 to 2.3 mV at every setting (sigma 9.7
+to 13.4 mV, `make mismatch`). The worst offset fell from 70.0 to 31.7 mV. The
+margin this won is kept as margin: VREF moved from 0.8 to 0.83 VDD to balance
+the stored 1 against the weakest stored 0, and the sense instant stayed where
+it was. The slowest margin rose from 107.1 to 142.2 mV, now at ff, 1.0 V,
+125 C, with access at the worst corner at 3.14 ns and read energy at tt at
+2.99 pJ. The datasheet gives each data value's signal at every setting.
 
 The planted faults of both configurations were caught in the same runs:
 
 | Fault | Caught by |
 |---|---|
 | `fault_bitcell_ratio`, the half-cell pull-up drawn like a logic PMOS | write_margin, 48.06 mV at sf_hot, 1.0 V, sample 18 |
-| `fault_sae_chain`, two stages dropped from the sense delay | model_read_slow, 8 wrong bits at ss_cold. On a patched copy the model's sense instant moved from 1.66 to 1.22 ns and it read all 256 stored-0 bits of the pattern wrong. |
+| `fault_sae_chain`, two stages dropped from the sense delay | model_read_slow, 8 wrong bits at ss_cold |
 | `fault_we_polarity`, WE's polarity slipped in the control logic | logic_bench, 5179 failures |
 | `fault_layout` (column), the bitcell's WBLB via left out | LVS of the drawn column |
 
 The pattern bench at each corner of the same run (column extracted, slowest
 of the 32 counted reads), each with 512 q_edges and no bit error. SAE is
-column 0's own enable, and its rise is read on the pattern's time step, which
-is up to 0.2 ns at that edge, so it is an upper bound (the datasheet gives the
-edge from the finer readsignal deck).
+column 0's own enable. Its rise (10 to 90%) and its fall (CLK's fall to SAE's
+mid-rail crossing) are read on the pattern's time step, which is up to 0.2 ns
+at those edges, so they are upper bounds (the datasheet gives the rise from
+the finer readsignal deck).
 
-| Corner | Access | RWL from CLK | SAE from CLK | SAE rise, 10 to 90% | Read energy |
-|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 1.69 ns | 0.53 ns | 1.00 ns | 0.20 ns | 2.95 pJ |
-| tt, 0.9 V, 27 C | 3.29 ns | 1.08 ns | 1.90 ns | 0.36 ns | 1.58 pJ |
-| ss, 1.0 V, -40 C | 2.97 ns | 1.00 ns | 1.67 ns | 0.27 ns | 1.89 pJ |
-| ss, 1.0 V, 125 C | 3.15 ns | 0.99 ns | 1.81 ns | 0.36 ns | 1.98 pJ |
-| sf, 1.0 V, 125 C | 2.65 ns | 0.80 ns | 1.53 ns | 0.29 ns | 2.07 pJ |
-| fs, 1.0 V, -40 C | 2.35 ns | 0.80 ns | 1.38 ns | 0.25 ns | 1.96 pJ |
-| ff, 1.32 V, 125 C | 1.44 ns | 0.42 ns | 0.85 ns | 0.18 ns | 4.08 pJ |
+| Corner | Access | RWL from CLK | SAE from CLK | SAE rise | SAE fall after CLK falls | Read energy |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 1.68 ns | 0.53 ns | 0.99 ns | 0.19 ns | 0.65 ns | 2.99 pJ |
+| tt, 0.9 V, 27 C | 3.26 ns | 1.07 ns | 1.87 ns | 0.34 ns | 1.26 ns | 1.60 pJ |
+| ss, 1.0 V, -40 C | 2.97 ns | 1.00 ns | 1.66 ns | 0.27 ns | 1.23 ns | 1.93 pJ |
+| ss, 1.0 V, 125 C | 3.14 ns | 0.99 ns | 1.80 ns | 0.33 ns | 1.20 ns | 2.01 pJ |
+| sf, 1.0 V, 125 C | 2.64 ns | 0.80 ns | 1.52 ns | 0.29 ns | 0.91 ns | 2.09 pJ |
+| fs, 1.0 V, -40 C | 2.36 ns | 0.80 ns | 1.38 ns | 0.25 ns | 0.99 ns | 1.99 pJ |
+| ff, 1.32 V, 125 C | 1.42 ns | 0.42 ns | 0.85 ns | 0.19 ns | 0.48 ns | 4.01 pJ |
 
 The leak bench of the same run gave 9.70 nA a bit at ff_hot with all zeros
 stored (cells 2.24, periphery 7.45, VREF 0.001 nA a bit), within the 9.72 nA
-of the column before it was redrawn. The read energy at tt fell from 4.19 to
-2.95 pJ, because the row lines and SAE now cross sixteen 5.5 um columns
-instead of 19.8 um ones. `make wire-corner` on the same design (2026-12-26
-15:14 UTC, every extracted capacitor 1.1 times larger) read all 512 bits at
-ss, 1.0 V, 125 C in 3.17 ns. The datasheet gives the figures by corner, the
-margins, the model, the clock limits and the control logic for an
-integrator, with the run behind each.
+of the column before it was redrawn. `make wire-corner` on the design of
+24f1219 (2026-12-26 15:14 UTC, every extracted capacitor 1.1 times larger)
+read all 512 bits at ss, 1.0 V, 125 C in 3.17 ns, and was not run again. The
+datasheet gives the figures by corner, the margins, the model, the clock
+limits and the control logic for an integrator, with the run behind each.
 
 ### Run time
 
 `make signoff` runs as many simulations at once as the machine has cores and
-prints the CPU time of each `signoff run`. A quiet `signoff run --release`
-with two simulations at once, as a 2-core machine would run, was made on a
-clean clone at 4d320a2 (2026-12-26, 19:21 to 21:40 UTC, nothing else running
-but one 27 s readsignal run, the first seconds of a stopped pattern run and
-short Python checks). Its figures are the same as those of the
-release run above, to the last digit, but the model's amplifier deck of that
-commit stopped on the patched timer of `fault_sae_chain`, so that run ended
-`SIGNOFF FAIL` on its faults (design failures, "Operating-point guesses in the
-model's amplifier deck"). It took 269.9 CPU minutes (16,033 s user and 164 s
-system) and 139 minutes of wall time for the macro, and 1.0 CPU minute for the
-column. That is over the plan's budget of 190 CPU minutes, and the item stands
-in `signoff/pending` after three attempts ("Whole run over the CPU budget on
-the redrawn column"). The pattern runs took 58% of it. They simulate the same
-work as before the column was redrawn, but this machine ran the same tt deck
-in 1228 s at 15:13 UTC and in 1575 s at 19:21 UTC.
+prints the CPU time of each `signoff run`. A run's seconds move with the
+machine's load by a third or more, so each pattern run is also counted in
+ngspice's time points and Newton iterations (its `rusage`), which do not. The
+pattern bench prints both as `time_points` and `newton_iterations`.
 
-| Pattern run | Quiet, two at once (4d320a2) | Release 24f1219, two at once, shared | Three at once (7669047) |
+| Pattern run | Time points | Newton iterations | Analysis time, release 6f4f550 |
 |---|---|---|---|
-| tt, 1.2 V, 27 C | 1574.8 s | 1228.3 s | 924.3 s |
-| ff, 1.32 V, 125 C | 1188.7 s | 1015.7 s | 955.0 s |
-| fs, 1.0 V, -40 C | 1316.0 s | 997.9 s | 953.1 s |
-| ss, 1.0 V, -40 C | 1610.3 s | 1176.6 s | 885.5 s |
-| sf, 1.0 V, 125 C | 1303.4 s | 985.8 s | 828.9 s |
-| ss, 1.0 V, 125 C | 1160.3 s | 1021.9 s | 868.5 s |
-| tt, 0.9 V, 27 C | 1174.2 s | 1207.1 s | 832.7 s |
+| tt, 1.2 V, 27 C | 8559 | 38,933 | 1057.0 s |
+| ff, 1.32 V, 125 C | 8835 | 38,596 | 836.5 s |
+| fs, 1.0 V, -40 C | 7644 | 37,221 | 1011.4 s |
+| ss, 1.0 V, -40 C | 7923 | 40,084 | 1089.5 s |
+| sf, 1.0 V, 125 C | 7376 | 34,059 | 944.8 s |
+| ss, 1.0 V, 125 C | 7499 | 36,498 | 774.4 s |
+| tt, 0.9 V, 27 C | 7269 | 35,529 | 759.8 s |
 
-Each pattern run is over the plan's 15 minutes for one pattern run. That item
-stands in `signoff/pending` with the attempts in the design failures ("Run time
-over the CPU budget").
+The seven runs hold 55,105 time points and 260,920 Newton iterations, about
+4.7 iterations a point. The release run of 6f4f550 ran four simulations at
+once beside a clock search of four, on eight cores. The tt deck of 9f37e22,
+before the amplifier was centred, took 8647 time points and 40,123
+iterations, against 8559 and 38,933 now.
 
-A `.ci/run` of abf3c3c on a clean clone with an empty HOME and the default of
-eight simulations at once (2026-12-26, 22:20 to 22:54 UTC) exited 0: 346
-pytest cases passed, and it ended `SIGNOFF PASS` for the macro and
-`SIGNOFF OPEN` for the column, with the figures above. It took 34 minutes of
-wall time (2036 s) and 241.2 CPU minutes in all; its `signoff run` of the
-macro took 239.2 CPU minutes (14,210 s user and 144 s system) and 1987 s of
-wall time, and that of the column 0.9 CPU minutes.
+A quiet `signoff run --release` with two simulations at once, as a 2-core
+machine would run, was made on a clean clone at 4d320a2 (2026-12-26, 19:21
+to 21:40 UTC). It took 269.9 CPU minutes (16,033 s user and 164 s system) and
+139 minutes of wall time for the macro, and 1.0 CPU minute for the column,
+over the plan's budget of 190 CPU minutes. The item stands in
+`signoff/pending` after three attempts ("Whole run over the CPU budget on the
+redrawn column"). The pattern runs took 58% of it, 1160 to 1610 s each, and
+this machine ran the same tt deck in 1228 s at 15:13 UTC and in 1575 s at
+19:21 UTC. Each pattern run is over the plan's 15 minutes, an item that stands
+in `signoff/pending` with the attempts in the design failures ("Run time over
+the CPU budget"). That quiet run was not repeated on the centred amplifier.
 
 ## Layout
 
@@ -279,7 +277,7 @@ kit folder that holds `ihp-sg13g2`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds everything from source (the control latches through Yosys, the typed-out netlists and decks, the column's GDS) and runs the pattern bench once at tt, 1.2 V, 27 C, printing its figures. The pattern run takes 15 to 20 minutes on one core. |
+| `make` | Builds everything from source (the control latches through Yosys, the typed-out netlists and decks, the column's GDS) and runs the pattern bench once at tt, 1.2 V, 27 C, printing its figures. The pattern run takes 15 to 20 minutes on one core, and its deck and log are in `build/signoff/erdcell.sim.pattern/spec/pattern`. |
 | `make test` | Runs the pytest tests, then `signoff run` whole on every configuration in `signoff/`, with as many simulations at once as the machine has cores (`SIGNOFF_JOBS` sets another count). This is the test command that CI calls. |
 | `make leak-clocked` | Outside CI: the macro's supply current at ff_hot with the clock running and no access. |
 | `make gds` | Draws the column into `build/gds/erdcell_column.gds` (part of `make build`). |
@@ -296,7 +294,8 @@ kit folder that holds `ihp-sg13g2`.
 | `make flow` | The control logic through the kit's stock OpenROAD flow, into `build/flow`. |
 | `make plots` | Outside CI: the datasheet's plots, from their own runs and from the mismatch samples of the last `make signoff`. |
 | `make mismatch` | Outside CI: the offset's mean and sigma and the read signal less four sigma at each mismatch setting of the last `make signoff`. |
-| `make clock` | Outside CI: the shortest CLK high time, low time and period at ss, 1.0 V, 125 C and ff, 1.32 V, -40 C. |
+| `make clock` | Outside CI: the shortest CLK high time, low time and period at ss, 1.0 V, 125 C and ff, 1.32 V, -40 C with a sequence of writes, reads and CE-low cycles, then another seeded sequence at the limits with a 10% guard band at those corners and at ss, 1.0 V, -40 C, and four mismatch samples at ss, 1.0 V, 125 C. On 6f4f550 the search took 45 minutes with each corner in its own run of two simulations (2.0 CPU hours), and the check 17 minutes (0.5 CPU hours). |
+| `make clock-check` | Outside CI: the guarded check alone, on the limits of the last search. |
 
 ## Tools
 
