@@ -799,28 +799,28 @@ whole macro as the reference.
      - Transistor read
      - Difference
    * - tt, 1.2 V, 27 C
-     - 1.622 ns
-     - 1.680 ns
-     - 3.42%
+     - 1.616 ns
+     - 1.685 ns
+     - 4.10%
    * - ss, 1.0 V, -40 C
-     - 2.851 ns
-     - 2.998 ns
-     - 4.91%
+     - 2.848 ns
+     - 2.981 ns
+     - 4.45%
    * - sf, 1.0 V, 125 C
-     - 2.528 ns
-     - 2.643 ns
-     - 4.34%
+     - 2.534 ns
+     - 2.638 ns
+     - 3.95%
    * - fs, 1.0 V, -40 C
-     - 2.272 ns
-     - 2.383 ns
-     - 4.63%
+     - 2.258 ns
+     - 2.369 ns
+     - 4.68%
    * - ff, 1.32 V, 125 C
-     - 1.368 ns
-     - 1.431 ns
-     - 4.36%
+     - 1.365 ns
+     - 1.420 ns
+     - 3.89%
 
-The table is the model bench in the ``signoff run --release`` of aca3f86
-(2026-12-26, 21:43 to 22:19 UTC), against the specification's 15%. The
+The table is the model bench in the ``signoff run --release`` of 6f4f550
+(2026-12-27, 06:02 to 06:48 UTC), against the specification's 15%. The
 transistor read is one read of the whole macro with the drawn column
 extracted. The model reads 3 to 5% early at every corner. Part of that is
 its sense instant, which it takes from the one-column deck with the other
@@ -831,7 +831,8 @@ r0) on the 16 words in the model at the five corners and at ss, 1.0 V, 125 C,
 once with all-0 and all-1 words and once with the checkerboard and its
 inverse. All 80 reads of each run returned every bit, with the same slowest
 access as the pattern (model, parameters from the model bench runs of
-2026-12-26 15:14 to 15:21 UTC on the redrawn column).
+2026-12-26 15:14 to 15:21 UTC on the redrawn column, before the amplifier was
+centred and VREF moved to 0.83 VDD, not run again).
 
 ``make words64`` puts the same column into a 64-word array in the model: 63
 cells leak on an RBL with 48 more cells' capacitance, read with the 16-word
