@@ -642,7 +642,7 @@ The drawn column
 The column holds the sixteen cells and, below them, the RBL precharge, the
 reference node, the SAE buffer and the sense amplifier with its output stage,
 all within the bitcell's width. It is 5.525 um wide and 100.69 um tall
-(556.4 um2), so sixteen abutted columns span 88.4 um, 34.8 um2 a bit. The
+(556.4 um2 by LVS), so sixteen abutted columns span 88.4 um, 34.8 um2 a bit. The
 bitcell is 5.525 um by 3.54 um (19.56 um2) and the amplifier slice 43.27 um
 tall. RBL, WBL and WBLB run on Metal2, VSS and VDDA on Metal2 at the column
 edges and VDD on Metal4 over the array, and the row lines cross on Metal3 from

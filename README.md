@@ -167,6 +167,14 @@ this machine ran the same tt deck in 1228 s at 15:13 UTC and in 1575 s at
 in `signoff/pending` with the attempts in the design failures ("Run time over
 the CPU budget"). That quiet run was not repeated on the centred amplifier.
 
+A `.ci/run` of 0409d09 on a clean clone with an empty HOME and the default of
+eight simulations at once (2026-12-27, 07:03 to 07:24 UTC, nothing else
+running) exited 0: 377 pytest cases passed, and it ended `SIGNOFF PASS` for
+the macro and `SIGNOFF OPEN` for the column, with the figures of the release
+run above, to the last digit. It took 21 minutes of wall time (1252 s) and
+152.0 CPU minutes in all; its `signoff run` of the macro took 150.8 CPU
+minutes (8961 s user and 86 s system) and 1225 s of wall time.
+
 ## Layout
 
 The column (`erdcell_column`) is drawn by `layout/column.py` with KLayout's
@@ -186,7 +194,7 @@ capacitance-only extraction).
 
 | Item | Value |
 |---|---|
-| Column | 5.525 um by 100.69 um, 556.4 um2 |
+| Column | 5.525 um by 100.69 um, 556.4 um2 by LVS |
 | Sixteen columns | 88.4 um wide, 34.8 um2 a bit |
 | Bitcell | 5.525 um by 3.54 um (19.56 um2), every other word mirrored so that pairs share wells, ties and rails |
 | Amplifier slice | 43.27 um tall: the SR latch and Q driver, the output inverters with the SAE buffer, the latch, the input pair in two strips, the tail, the reference drains, the precharge and reference switch, and above them the reference node's dummy line |
@@ -247,7 +255,7 @@ access time, the reference and their difference, which model_agreement holds to
 ss_cold. `make march` and `make words64` run March C- and the 64-word array in
 the model; the datasheet records their results, failures too. The 64-word
 array with this column and the 16-word timer reads wrong at every 1.0 V
-corner (model, redrawn column).
+corner (model, redrawn column before the amplifier was centred).
 
 ## Control logic
 
