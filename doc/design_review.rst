@@ -408,8 +408,11 @@ row says otherwise.
      - For the step that draws the rest of the macro: each new configuration
        and row counts its CPU before it lands.
      - The pattern bench now prints its time points and Newton iterations,
-       and the README gives them for each pattern run. The counts before and
-       after the periphery is extracted belong to the next step.
+       and the README gives them for each pattern run. A quiet
+       ``signoff run --release`` of 0409d09 with two simulations at once took
+       152.7 CPU minutes and 78 minutes of wall time, within the 200-minute
+       target. The counts before and after the periphery is extracted belong
+       to the next step.
 
 Control logic cases
 -------------------

@@ -465,6 +465,13 @@ The pattern runs hold 58% of the run's CPU time, and their sequence and time
 step were the subject of the attempts in "Run time over the CPU budget", so
 the budget is out of reach on this machine as it is now. The item stays in ``signoff/pending``.
 
+A quiet ``signoff run --release`` of 0409d09 with two simulations at once,
+on the centred amplifier, took 152.7 CPU minutes and 78 minutes of wall time,
+and its pattern runs 713 to 844 s each. The tt pattern took 8559 time points
+and 38,933 Newton iterations there, against 8647 and 40,123 on 9f37e22, so
+the work hardly changed and the machine's state made most of the difference.
+Both budget items were then met and left ``signoff/pending``.
+
 Operating-point guesses in the model's amplifier deck
 -----------------------------------------------------
 

@@ -156,16 +156,18 @@ before the amplifier was centred, took 8647 time points and 40,123
 iterations, against 8559 and 38,933 now.
 
 A quiet `signoff run --release` with two simulations at once, as a 2-core
-machine would run, was made on a clean clone at 4d320a2 (2026-12-26, 19:21
-to 21:40 UTC). It took 269.9 CPU minutes (16,033 s user and 164 s system) and
-139 minutes of wall time for the macro, and 1.0 CPU minute for the column,
-over the plan's budget of 190 CPU minutes. The item stands in
-`signoff/pending` after three attempts ("Whole run over the CPU budget on the
-redrawn column"). The pattern runs took 58% of it, 1160 to 1610 s each, and
-this machine ran the same tt deck in 1228 s at 15:13 UTC and in 1575 s at
-19:21 UTC. Each pattern run is over the plan's 15 minutes, an item that stands
-in `signoff/pending` with the attempts in the design failures ("Run time over
-the CPU budget"). That quiet run was not repeated on the centred amplifier.
+machine would run, was made on a clean clone at 0409d09 (2026-12-27, 07:28 to
+08:46 UTC, nothing else running but short scripts). It ended `SIGNOFF PASS` with the figures of
+the release run above, to the last digit, and took 152.7 CPU minutes
+(9070 s user and 92 s system) and 78 minutes of wall time, within the plan's
+budget of 190 CPU minutes and the standing target of 200. Its pattern runs
+took 713 to 844 s of ngspice analysis time each, within the plan's 900 s a
+run, with the time points and Newton iterations of the table above. The
+earlier quiet run of 4d320a2, on the column before the amplifier was centred,
+took 269.9 CPU minutes and 139 minutes of wall time, and its pattern runs 1160
+to 1610 s each (design failures, "Whole run over the CPU budget on the
+redrawn column"). The tt pattern's counts moved by 3% or less since 9f37e22,
+so the machine's state made most of that difference.
 
 A `.ci/run` of 0409d09 on a clean clone with an empty HOME and the default of
 eight simulations at once (2026-12-27, 07:03 to 07:24 UTC, nothing else
