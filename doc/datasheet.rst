@@ -400,8 +400,11 @@ The access time is from CLK crossing half the supply to the last Q bit of the
 slowest read within 10% of its rail, with Q on 10 fF. The read energy is the
 charge that VDD and VDDA deliver over one read cycle times VDD, averaged over
 the 32 counted reads of the pattern. The idle current is the macro's whole
-supply current, VDD, VDDA and VREF, divided by its 256 bits, with CLK parked
-low and the worse of two stored patterns (all zeros and the checkerboard).
+supply current, VDD, VDDA and VREF, divided by its 256 bits, with CLK, CE, WE,
+A[3:0] and D[15:0] parked low, RST_N high, and the worse of two stored patterns
+(all zeros and the checkerboard). With the inputs parked high the idle current
+at ff, 1.32 V, 125 C exceeds the specification's 10 nA a bit, so park them low
+while the macro is idle.
 
 .. image:: idle.png
 

@@ -61,7 +61,7 @@ sample that gave it.
 | access_time_slow_hot | access time at the slow process, 1.0 V and 125 C | at most 5 ns | 3.1377 ns | ss_cold temp=125 | met, column extracted |
 | read_energy | supply energy of one word read | at most 5 pJ | 2.9879 pJ | tt | met, column extracted |
 | low_supply | checkerboard and inverse at 0.9 V | at least 512 bits | 512 bits | tt vdd=0.9 | met, column extracted (stretch) |
-| leakage | idle supply current of the macro for each bit | at most 10 nA | 9.6984 nA | ff_hot | met, column extracted |
+| leakage | idle supply current of the macro for each bit, CLK and the inputs parked low | at most 10 nA | 9.6984 nA | ff_hot | met, column extracted |
 | model_agreement | real-number model against the transistors, access time | at most 15 % | 4.68 % | fs_cold | met, model against the macro with the column extracted |
 | read_signal | read bitline against reference at the sense instant, worse data value, 15 cells leaking | at least 50 mV | 173.83 mV | ff_hot vdd=1.0 sample 4 | met, column extracted |
 | sa_offset | worst sense amplifier offset | at most 25 mV | 31.667 mV | ff_hot vdd=1.32 sample 3 | missed, column extracted (stretch) |
